@@ -1,0 +1,102 @@
+buffer block bench
+
+* supplies, the block on its own source for idd
+vsup vdd 0 {vdd}
+vblk vddb 0 {vdd}
+
+* pbias stand-in until the bias block lands: one PMOS unit diode on an ideal 5 uA sink
+xmb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ib pbias 0 5u
+
+* input level stand-in for biquad2's output: its M2 diode-connected at 23 uA
+xmc cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
+icm cm 0 23u
+
+* differential drive, 200 mVpp, through 1 kohm per side for biquad2's output impedance
+* The resistors are noiseless so that the noise figure is the buffer's alone.
+vin d 0 dc 0 ac 1 sin(0 0.1 1meg)
+ep ip cm d 0 0.5
+en in cm d 0 -0.5
+rsp ip inp 1k noisy=0
+rsn in inn 1k noisy=0
+
+xdut vddb 0 inp inn outp outn pbias buffer
+
+* ADC sampling capacitors
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+* operating point
+op
+let out_cm = (v(outp)+v(outn))/2
+let in_cm = v(cm)
+let idd = -i(vblk)*1e6
+let gm = (@m.xdut.xfp1.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xfp2.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xfp3.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xfp4.msky130_fd_pr__pfet_01v8[gm])*1e3
+let gds = (@m.xdut.xfp1.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfp2.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfp3.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xfp4.msky130_fd_pr__pfet_01v8[gds])*1e3
+let gm_source = 6*@m.xdut.xsp1.msky130_fd_pr__pfet_01v8[gm]*1e3
+let vsg = v(outp)-v(inp)
+let vsd = v(vddb)-v(outp)
+let vdsat = abs(@m.xdut.xsp1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "out_cm_v = $&out_cm"
+echo "in_cm_v = $&in_cm"
+echo "idd_ua = $&idd"
+echo "vsg_follower_v = $&vsg"
+echo "vsd_source_v = $&vsd"
+echo "vdsat_source_v = $&vdsat"
+echo "gm_ms = $&gm"
+echo "gds_ms = $&gds"
+echo "gm_source_ms = $&gm_source"
+
+* small signal
+ac dec 40 1e4 1e9
+let h = db(v(outp)-v(outn))
+meas ac gain_100k find h at=1e5
+let hn = h - gain_100k
+meas ac f3_hz when hn=-3
+let gain = gain_100k
+let f3db = f3_hz/1e6
+let cin = imag((v(ip)-v(inp))/1e3/v(inp))/(2*pi*frequency)*1e15
+meas ac cin_1m find cin at=1e6
+echo "gain_db = $&gain"
+echo "f3db_mhz = $&f3db"
+echo "cin_ff = $&cin_1m"
+
+* noise from 1 kHz to 5 MHz, referred to the differential input
+noise v(outp,outn) vin dec 20 1k 5meg
+let noise_uv = inoise_total*1e6
+echo "input_noise_uvrms = $&noise_uv"
+
+* HD3 at 200 mVpp differential, eight whole periods after 2 us of settling
+save v(outp) v(outn) v(vddb) @m.xdut.xsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsn1.msky130_fd_pr__pfet_01v8[vdsat]
+tran 1n 10u 2u 1n
+linearize v(outp) v(outn)
+let t = time[0,7999]
+let vd = v(outp)[0,7999] - v(outn)[0,7999]
+let w = 2*pi*1e6
+let h1 = sqrt(mean(vd*cos(w*t))^2 + mean(vd*sin(w*t))^2)
+let h3 = sqrt(mean(vd*cos(3*w*t))^2 + mean(vd*sin(3*w*t))^2)
+let hd3 = db(h3/h1)
+let amplitude = 2*h1
+echo "hd3_dbc = $&hd3"
+echo "out_amplitude_v = $&amplitude"
+
+* headroom at 0.12 V peak per side, the largest swing biquad2 can hand over
+alter @vin[sin] = [ 0 0.24 1meg ]
+tran 1n 10u 2u 1n
+let vdsat_p = abs(@m.xdut.xsp1.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_n = abs(@m.xdut.xsn1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_p = v(vddb) - v(outp) - vdsat_p
+let margin_n = v(vddb) - v(outn) - vdsat_n
+let vsd_margin = min(vecmin(margin_p), vecmin(margin_n))
+echo "vsd_margin_v = $&vsd_margin"
+linearize v(outp) v(outn)
+let t = time[0,7999]
+let vd = v(outp)[0,7999] - v(outn)[0,7999]
+let w = 2*pi*1e6
+let h1 = sqrt(mean(vd*cos(w*t))^2 + mean(vd*sin(w*t))^2)
+let h3 = sqrt(mean(vd*cos(3*w*t))^2 + mean(vd*sin(3*w*t))^2)
+let hd3_large = db(h3/h1)
+echo "hd3_large_dbc = $&hd3_large"
+.endc
+.end

@@ -1,0 +1,14 @@
+* whole filter between the preamplifier model and the ADC sampling capacitors
+vsup vdd supply_step {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vdd}
+rsourcep source_p inp 500
+rsourcen source_n inn 500
+xdut vdd 0 inp inn outp outn ien trim0 trim1 trim2 trim3 hydrofilter
+csamplep outp 0 1p
+csamplen outn 0 1p
+
+* reads the simulator temperature back for the trim search
+bthermometer thermometer 0 v=temper

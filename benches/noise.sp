@@ -1,0 +1,27 @@
+hydrofilter input-referred noise, 1 kHz to 5 MHz
+.include design/hydrofilter.spice
+.include benches/harness.inc
+vinp source_p 0 dc 1.25 ac 0.5
+vinn source_n 0 dc 1.25 ac 0.5 180
+ienable vdd ien dc 1u
+vstep supply_step 0 0
+.include benches/trim.inc
+
+.control
+* seven core diode fingers
+let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+set bias_core = "$&bias_core_ua"
+ac lin 1 1e3 1e3
+let dc_gain = mag(v(outp) - v(outn))
+set dc_gain = "$&dc_gain"
+noise v(outp, outn) vinp dec 40 1e3 5e6 1000
+let input_uvrms = 1e6 * onoise_total / $dc_gain
+echo "input_uvrms = $&input_uvrms"
+echo "bias_core_ua = $bias_core"
+
+* per-device totals for the contributor list
+let dc_gain = $dc_gain
+set filetype = ascii
+write noise_integrated.raw
+.endc
+.end

@@ -1,0 +1,18 @@
+hydrofilter differential output offset, no input signal
+.include design/hydrofilter.spice
+.include benches/harness.inc
+vinp source_p 0 dc 1.25 ac 0.5
+vinn source_n 0 dc 1.25 ac 0.5 180
+ienable vdd ien dc 1u pwl(0 0 1u 0 1.1u 1u)
+vstep supply_step 0 0
+.include benches/trim.inc
+
+.control
+save outp outn
+tran 20n 15u
+let out = v(outp) - v(outn)
+meas tran output_v avg out from=13u to=15u
+let output_mv = 1000 * output_v
+echo "output_mv = $&output_mv"
+.endc
+.end

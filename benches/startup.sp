@@ -1,0 +1,30 @@
+hydrofilter start-up from the enable current
+.include design/hydrofilter.spice
+.include benches/harness.inc
+vinp source_p 0 dc 1.25 ac 0.5
+vinn source_n 0 dc 1.25 ac 0.5 180
+ienable vdd ien dc 1u pwl(0 0 1u 0 1.1u 1u)
+vstep supply_step 0 0
+.include benches/trim.inc
+
+.control
+save outp outn vdd vsup#branch @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+tran 10n 25u
+let common = (v(outp) + v(outn)) / 2
+let core = @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let supply = -v(vdd) * i(vsup)
+meas tran output_cm_v avg common from=23u to=25u
+meas tran core_final avg core from=23u to=25u
+meas tran power_w avg supply from=23u to=25u
+
+* settled: output common mode within 2 mV and core current within 1 %
+let common_error = abs(common - output_cm_v)
+let core_error = abs(core / core_final - 1)
+meas tran common_settled when common_error=2m cross=last
+meas tran core_settled when core_error=0.01 cross=last
+let settle_us = 1e6 * (max(common_settled, core_settled) - 1u)
+let power_mw = 1e3 * power_w
+echo "settle_us = $&settle_us"
+echo "power_mw = $&power_mw"
+.endc
+.end

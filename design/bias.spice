@@ -1,0 +1,80 @@
+* hydrofilter constant-gm bias
+.subckt bias vdd vss ien trim0 trim1 trim2 trim3 nbias pbias
+
+* enable detect
+* ien is mirrored 1:2 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
+xmen1 ien ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ien, long for a low current
+xmen2a enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 2 with xmen2b
+xmen2b enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 2 with xmen2a
+xmenu1 enx vss enp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=32 in two
+xmenu2 enp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=32 in two
+xmeni1 enb enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
+xmeni2 enb enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
+cwenx enx vss 5f
+cwenb enb vss 5f
+
+* pmos mirror
+* 1:2 mirror, so the diode side runs at 8.75 uA and the nbias side at 17.5 uA
+xmp3a pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low density for headroom, 40 um2
+xmp3b pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low density for headroom, 40 um2
+xmp4a nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
+xmp4b nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
+xmp4c nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
+xmp4d nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
+cwpcore pcore vss 5f
+
+* nmos core
+* xmn1 runs at the unit sink density (1.25 uA/um at l=1), so nbias is its gate. xmn2 has twice the width at half the current.
+xmn1a nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn1b nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn1c nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn1d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn1e nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn1f nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn1g nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit density, 14 um2 in seven
+xmn2a pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+xmn2b pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+xmn2c pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+xmn2d pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+xmn2e pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+xmn2f pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+xmn2g pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
+cwrtop rtop vss 10f
+
+* trimmed resistor
+* Segments are binary in ohms including the head, and the switched ones sit at the bottom so every switch has its source within 30 mV of vss.
+xrf rtop r3 vss sky130_fd_pr__res_high_po w=5.73 l=86.5 $ fixed part, 5 kohm
+xr3 r3 r2 vss sky130_fd_pr__res_high_po w=5.73 l=44.4 $ 8 lsb
+xr2 r2 r1 vss sky130_fd_pr__res_high_po w=5.73 l=21.7 $ 4 lsb
+xr1 r1 r0 vss sky130_fd_pr__res_high_po w=5.73 l=10.2 $ 2 lsb
+xr0 r0 vss vss sky130_fd_pr__res_high_po w=5.73 l=4.4 $ 1 lsb, 320 ohm
+xms3 r3 trim3 r2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
+xms2 r2 trim2 r1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
+xms1 r1 trim1 r0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
+xms0 r0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
+
+* start-up
+* kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.
+xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA when running, beats the pull-up
+xmsu1 kick enx sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, on when enabled
+xmsu2 sup enx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, on when enabled
+xmsk kick enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
+xmsi pcore kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off with kick low
+cwkick kick vss 5f
+
+* pbias reference
+xmnpa pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink copy
+xmnpb pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink copy
+xmppa pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit source copy, diode
+xmppb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit source copy, diode
+
+* disable
+xmoffn nbias enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nbias to vss when off
+xmoffp pbias enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pbias to vdd when off
+xmoffc pcore enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror gate to vdd when off
+
+* decoupling
+* pbias returns to vdd so that every source in the filter follows a supply step
+xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.3 pF
+xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.3 pF
+.ends

@@ -1,0 +1,1 @@
+"""hydrofilter measurement helpers and behavioural model."""

@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from hydrofilter import measure
+
+
+def uneven_time(stop, step, seed=3):
+    generator = np.random.default_rng(seed)
+    steps = step * (0.5 + generator.random(int(2 * stop / step)))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+def test_hd3_of_a_known_third_harmonic():
+    time = uneven_time(6e-6, 2e-9)
+    value = 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.1 * 10 ** (-50 / 20) * np.sin(2 * np.pi * 3e6 * time + 0.4)
+    assert measure.hd3_dbc(time, value, 1e6, 2e-6, 4) == pytest.approx(-50.0, abs=0.1)
+
+
+def test_hd3_catches_a_factor_of_two():
+    time = uneven_time(6e-6, 2e-9)
+    value = 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.002 * np.sin(2 * np.pi * 3e6 * time)
+    assert measure.hd3_dbc(time, value, 1e6, 2e-6, 4) == pytest.approx(20 * np.log10(0.02), abs=0.1)
+    assert measure.hd3_dbc(time, 2 * value, 1e6, 2e-6, 4) == pytest.approx(20 * np.log10(0.02), abs=0.1)
+
+
+def test_rejection_in_both_orders():
+    time = uneven_time(14e-6, 1e-9)
+    passed, rejected = 0.05, 0.05 * 10 ** (-45 / 20)
+    value = passed * np.sin(2 * np.pi * 1e6 * time) + rejected * np.sin(2 * np.pi * 20e6 * time + 1.0)
+    assert measure.rejection_db(time, value, 1e6, 20e6, 10e-6, 4e-6) == pytest.approx(45.0, abs=0.1)
+    swapped = rejected * np.sin(2 * np.pi * 1e6 * time) + passed * np.sin(2 * np.pi * 20e6 * time)
+    assert measure.rejection_db(time, swapped, 1e6, 20e6, 10e-6, 4e-6) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_window_must_hold_whole_periods():
+    time = uneven_time(6e-6, 2e-9)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_amplitude(time, value, 1e6, 1e-6, 2.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_amplitude(time, value, 1e6, 4e-6, 4e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+    assert measure.main(["hd3", str(tmp_path / "absent.txt"), "--frequency", "1e6", "--start", "0", "--periods", "1"]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1e-9 nonsense\n" * 20)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(garbled)
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("".join(f"{1e-6 - k * 1e-9} 0\n" for k in range(40)))
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(backwards)
+
+
+def test_command_prints_the_figure(tmp_path, capsys):
+    time = uneven_time(6e-6, 2e-9)
+    value = 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.001 * np.sin(2 * np.pi * 3e6 * time)
+    data = tmp_path / "out.txt"
+    np.savetxt(data, np.column_stack([time, value]))
+    assert measure.main(["hd3", str(data), "--frequency", "1e6", "--start", "2e-6", "--periods", "4"]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("hd3_dbc = ")
+    assert float(line.split("=")[1]) == pytest.approx(-40.0, abs=0.1)
