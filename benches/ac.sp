@@ -16,6 +16,7 @@ meas ac f3db when relative=-3
 meas ac peaking_db max relative
 let f3db_mhz = f3db / 1e6
 echo "f3db_mhz = $&f3db_mhz"
+wrdata ac_response.txt response
 
 * biquad Q from the frequency where each stage is 90 degrees off its DC phase
 let first = (v(xdut.mid_p) - v(xdut.mid_n)) / (v(inp) - v(inn))

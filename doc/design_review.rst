@@ -1,0 +1,64 @@
+Design review record
+====================
+
+The plan was reviewed before any design work, and a second set of cases was raised later from the plan and the specification alone. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures are from ``signoff run signoff/hydrofilter.toml`` on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With the follower body on vss, gmb/gm of 0.21 to 0.33 lowers both Qs (Q1 to 0.41 to 0.45, Q2 to 0.98 to 1.09) and leaves the slow corners out of the trim's reach.
+     - serious
+     - The followers have their body on their source (deep n-well), and C1, C2 are sized from the simulated follower. The follower bench measures n = gs/gm3 at 1.012 to 1.032 over the corners.
+     - Stretch rows ``follower_n_first``, ``follower_n_second``, ``q_first``, ``q_second``; rows ``cutoff`` and ``function`` at every corner.
+   * - R2
+     - A 50 mV supply step with a 10 ns edge overshoots the output common mode by about 74 %, since the second biquad sees the whole step before the first one follows.
+     - serious
+     - C1 and C2 of both biquads return to vdd and pbias is decoupled to vdd. Measured overshoot is 5.0 to 12.5 % over the corners.
+     - Row ``cm_stability`` (bench ``cmstep``) at every corner.
+   * - R3
+     - The second biquad's input pair leaves saturation at the HD3 signal's peak at fast_hot, since its margin is abs(Vtp) - VGS(M3).
+     - serious
+     - Deep n-well followers (R1). The hd3 bench prints the smallest VSD - VDSAT of that pair over the cycle, 0.19 V worst (slow_hot).
+     - Row ``second_input_margin`` (at least 0.1 V, project's own) and row ``hd3`` at every corner.
+   * - R4
+     - The noise budget recomputes to 143 to 153 uV with the kit's thermal factors and flicker at small device areas.
+     - serious
+     - The first biquad's input pair runs at twice its needed gm with source degeneration (220 um2 each), x sinks and sources are degenerated with res_high_po, and the noise bench lists its five largest contributors. 120.6 uV at slow_hot.
+     - Row ``noise`` at slow_hot; contributor list in the noise bench's post log.
+   * - R5
+     - The offset budget left out res_high_po mismatch and each pair's gain to the output.
+     - minor
+     - Degeneration resistors in the signal path are 1.41 um wide or more, pairs are sized for matching. 3 sigma of 30 samples is -6.9 to +7.2 mV.
+     - Row ``offset``, 30 fixed seeds at tt.
+   * - R6
+     - Headroom at the slow corners was optimistic: the tail, the output sinks and the bias core at 1.62 V.
+     - minor
+     - Input common mode stated as 1.25 V within 50 mV, references inside the biquads resized for 1.62 V with the top trim code (see the design failures). The crossings at 1.20 and 1.30 V of input common mode are not run yet.
+     - Rows ``hd3`` and ``function`` at both slow corners; the crossings stand in ``signoff/pending``.
+   * - R7
+     - The bias core's ratio-4 device has body effect, so gm is about 0.8/R and the untrimmed cutoff falls far below 5 MHz if R is sized from 1/R.
+     - minor
+     - R is sized from the bias block's own operating point and tt lands on code 8. Untrimmed cutoff at code 8 is 3.93 to 5.94 MHz over the corners.
+     - Stretch rows ``trim_code`` and ``cutoff_untrimmed`` (bench ``ac``).
+   * - R8
+     - The beta multiplier's zero-current state is a DC solution, so .op can converge there and .noise divides near-zero noise by near-zero gain.
+     - minor
+     - The bias has its own start-up, and the ac and noise benches report the core current at their operating point. A broken start-up can still reach the running state in .op, so start-up itself is judged on the transient of the startup bench.
+     - Rows ``bias_core_ac`` and ``bias_core_noise`` (at least 8.75 uA, half the 17.5 uA design value, project's own); row ``startup``.
+   * - S1
+     - Only the ac bench was trimmed, so HD3, noise, offset and start-up could pass at the middle code while the part must run at another (code 14 at the slow corners raises every current by about 30 %).
+     - serious
+     - Every bench includes the same trim search and measures at the code it finds.
+     - Every row at every corner; ``trim_code`` shows the code.
+   * - S2
+     - The supply step moves every node with vdd, so ``cmstep`` barely excites the common-mode loops and would pass at any damping.
+     - serious
+     - The cmkick bench steps 1 uA into both x nodes of each biquad in turn and measures that biquad's output common mode. The first biquad shows no overshoot and the second 21 to 27 %, as its Q of about 1.3 predicts.
+     - Rows ``cm_loop_first`` and ``cm_loop_second`` (at most 40 %, project's own), with ``cm_stability`` kept.
