@@ -4,9 +4,9 @@ buffer block bench
 vsup vdd 0 {vdd}
 vblk vddb 0 {vdd}
 
-* pbias stand-in until the bias block lands: one PMOS unit diode on an ideal 5 uA sink
-xmb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-ib pbias 0 5u
+* bias block at code 8, enabled by its bench current
+xbias vdd 0 ien 0 0 0 vdd nbias pbias bias
+ienable vdd ien dc 1u
 
 * input level stand-in for biquad2's output: its M2 diode-connected at 23 uA
 xmc cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -70,16 +70,8 @@ echo "input_noise_uvrms = $&noise_uv"
 * HD3 at 200 mVpp differential, eight whole periods after 2 us of settling
 save v(outp) v(outn) v(vddb) @m.xdut.xsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsn1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1n 10u 2u 1n
-linearize v(outp) v(outn)
-let t = time[0,7999]
-let vd = v(outp)[0,7999] - v(outn)[0,7999]
-let w = 2*pi*1e6
-let h1 = sqrt(mean(vd*cos(w*t))^2 + mean(vd*sin(w*t))^2)
-let h3 = sqrt(mean(vd*cos(3*w*t))^2 + mean(vd*sin(3*w*t))^2)
-let hd3 = db(h3/h1)
-let amplitude = 2*h1
-echo "hd3_dbc = $&hd3"
-echo "out_amplitude_v = $&amplitude"
+let out = v(outp) - v(outn)
+wrdata buffer_hd3.txt out
 
 * headroom at 0.12 V peak per side, the largest swing biquad2 can hand over
 alter @vin[sin] = [ 0 0.24 1meg ]
@@ -90,13 +82,7 @@ let margin_p = v(vddb) - v(outp) - vdsat_p
 let margin_n = v(vddb) - v(outn) - vdsat_n
 let vsd_margin = min(vecmin(margin_p), vecmin(margin_n))
 echo "vsd_margin_v = $&vsd_margin"
-linearize v(outp) v(outn)
-let t = time[0,7999]
-let vd = v(outp)[0,7999] - v(outn)[0,7999]
-let w = 2*pi*1e6
-let h1 = sqrt(mean(vd*cos(w*t))^2 + mean(vd*sin(w*t))^2)
-let h3 = sqrt(mean(vd*cos(3*w*t))^2 + mean(vd*sin(3*w*t))^2)
-let hd3_large = db(h3/h1)
-echo "hd3_large_dbc = $&hd3_large"
+let out = v(outp) - v(outn)
+wrdata buffer_hd3_large.txt out
 .endc
 .end

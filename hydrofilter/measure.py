@@ -112,6 +112,7 @@ def main(argv=None):
     hd3.add_argument("--frequency", type=float, required=True)
     hd3.add_argument("--start", type=float, required=True)
     hd3.add_argument("--periods", type=int, required=True)
+    hd3.add_argument("--name", default="hd3_dbc")
 
     rejection = commands.add_parser("rejection")
     rejection.add_argument("data")
@@ -119,6 +120,7 @@ def main(argv=None):
     rejection.add_argument("--stopband", type=float, required=True)
     rejection.add_argument("--start", type=float, required=True)
     rejection.add_argument("--duration", type=float, required=True)
+    rejection.add_argument("--name", default="rejection_db")
 
     contributors = commands.add_parser("noise-contributors")
     contributors.add_argument("data")
@@ -135,11 +137,11 @@ def main(argv=None):
         time, value = read_wrdata(arguments.data)
         if arguments.command == "hd3":
             figure = hd3_dbc(time, value, arguments.frequency, arguments.start, arguments.periods)
-            print(f"hd3_dbc = {figure:.3f}")
+            print(f"{arguments.name} = {figure:.3f}")
         else:
             figure = rejection_db(time, value, arguments.passband, arguments.stopband,
                                   arguments.start, arguments.duration)
-            print(f"rejection_db = {figure:.3f}")
+            print(f"{arguments.name} = {figure:.3f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

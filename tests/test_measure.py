@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -68,3 +70,42 @@ def test_command_prints_the_figure(tmp_path, capsys):
     line = capsys.readouterr().out.strip()
     assert line.startswith("hd3_dbc = ")
     assert float(line.split("=")[1]) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_command_takes_the_figure_name(tmp_path, capsys):
+    time = uneven_time(6e-6, 2e-9)
+    value = 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.01 * np.sin(2 * np.pi * 3e6 * time)
+    data = tmp_path / "out.txt"
+    np.savetxt(data, np.column_stack([time, value]))
+    arguments = ["hd3", str(data), "--frequency", "1e6", "--start", "2e-6", "--periods", "4", "--name", "hd3_large_dbc"]
+    assert measure.main(arguments) == 0
+    assert capsys.readouterr().out.strip().startswith("hd3_large_dbc = -20.0")
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_noise_contributors_rank_device_totals():
+    vectors = measure.read_ascii_raw(CASES / "noise_integrated.raw")
+    ranked = measure.noise_contributors(vectors, vectors["dc_gain"], count=3)
+    assert [device for device, _ in ranked] == ["m.x1.msky130_fd_pr__nfet_01v8", "r1", "r2"]
+    assert ranked[0][1] == pytest.approx(8.0e-5)
+    assert ranked[2][1] == pytest.approx(2.0e-5)
+
+
+def test_noise_contributors_in_either_order():
+    forward = {"onoise_total_a": 2e-6, "onoise_total_b": 5e-6}
+    backward = {"onoise_total_a": 5e-6, "onoise_total_b": 2e-6}
+    assert measure.noise_contributors(forward, 1.0)[0][0] == "b"
+    assert measure.noise_contributors(backward, 1.0)[0][0] == "a"
+
+
+def test_noise_contributors_need_devices_and_gain(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_contributors({"onoise_total": 1e-5}, 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_contributors({"onoise_total_a": 1e-5}, 0.0)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text("Title: x\nNo. Variables: 3\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n 0\t1.0\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_ascii_raw(garbled)
