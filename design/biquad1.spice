@@ -44,14 +44,14 @@ xmsn5 xn px sn vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=
 xrsn4 vdd sn vss sky130_fd_pr__res_high_po w=1.41 l=129
 xrsn5 vdd sn vss sky130_fd_pr__res_high_po w=1.41 l=129
 
-* followers, body on source in deep n-well
+* followers, body on source in deep n-well, about 300 uS at 17 uA
 xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * follower sinks, 3.4 units
 xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
 
-* integrating capacitors, returned to vdd
+* integrating capacitors, returned to vdd, C1 10.0 pF and C2 3.9 pF for Q and 5 MHz with the simulated gm
 xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=83.4
 xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=83.4
 xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=48.7

@@ -20,22 +20,22 @@ The plan was reviewed before any design work, and a second set of cases was rais
    * - R2
      - A 50 mV supply step with a 10 ns edge overshoots the output common mode by about 74 %, since the second biquad sees the whole step before the first one follows.
      - serious
-     - C1 and C2 of both biquads return to vdd and pbias is decoupled to vdd. Measured overshoot is 5.0 to 12.5 % over the corners.
+     - C1 and C2 of both biquads return to vdd and pbias is decoupled to vdd. Measured overshoot is 5.1 to 13.0 % over the corners.
      - Row ``cm_stability`` (bench ``cmstep``) at every corner.
    * - R3
      - The second biquad's input pair leaves saturation at the HD3 signal's peak at fast_hot, since its margin is abs(Vtp) - VGS(M3).
      - serious
-     - Deep n-well followers (R1). The hd3 bench prints the smallest VSD - VDSAT of that pair over the cycle, 0.19 V worst (slow_hot).
+     - Deep n-well followers (R1). The hd3 bench prints the smallest VSD - VDSAT of that pair over the cycle, 0.20 V worst (slow_hot).
      - Row ``second_input_margin`` (at least 0.1 V, project's own) and row ``hd3`` at every corner.
    * - R4
      - The noise budget recomputes to 143 to 153 uV with the kit's thermal factors and flicker at small device areas.
      - serious
-     - The first biquad's input pair runs at twice its needed gm with source degeneration (220 um2 each), x sinks and sources are degenerated with res_high_po, and the noise bench lists its five largest contributors. 120.6 uV at slow_hot.
+     - The first biquad's input pair runs at twice its needed gm with source degeneration (220 um2 each), x sinks and sources are degenerated with res_high_po, and the noise bench lists its five largest contributors. 118.2 uV at slow_hot.
      - Row ``noise`` at slow_hot; contributor list in the noise bench's post log.
    * - R5
      - The offset budget left out res_high_po mismatch and each pair's gain to the output.
      - minor
-     - Degeneration resistors in the signal path are 1.41 um wide or more, pairs are sized for matching. 3 sigma of 30 samples is -6.9 to +7.2 mV.
+     - Degeneration resistors in the signal path are 1.41 um wide or more, pairs are sized for matching. 3 sigma of 30 samples is -7.0 to +7.3 mV.
      - Row ``offset``, 30 fixed seeds at tt.
    * - R6
      - Headroom at the slow corners was optimistic: the tail, the output sinks and the bias core at 1.62 V.
@@ -45,7 +45,7 @@ The plan was reviewed before any design work, and a second set of cases was rais
    * - R7
      - The bias core's ratio-4 device has body effect, so gm is about 0.8/R and the untrimmed cutoff falls far below 5 MHz if R is sized from 1/R.
      - minor
-     - R is sized from the bias block's own operating point and tt lands on code 8. Untrimmed cutoff at code 8 is 3.93 to 5.94 MHz over the corners.
+     - R is sized from the bias block's own operating point and tt lands on code 8. Untrimmed cutoff at code 8 is 3.96 to 5.99 MHz over the corners.
      - Stretch rows ``trim_code`` and ``cutoff_untrimmed`` (bench ``ac``).
    * - R8
      - The beta multiplier's zero-current state is a DC solution, so .op can converge there and .noise divides near-zero noise by near-zero gain.
@@ -60,5 +60,5 @@ The plan was reviewed before any design work, and a second set of cases was rais
    * - S2
      - The supply step moves every node with vdd, so ``cmstep`` barely excites the common-mode loops and would pass at any damping.
      - serious
-     - The cmkick bench steps 1 uA into both x nodes of each biquad in turn and measures that biquad's output common mode. The first biquad shows no overshoot and the second 21 to 27 %, as its Q of about 1.3 predicts.
+     - The cmkick bench steps 1 uA into both x nodes of each biquad in turn and measures that biquad's output common mode. The first biquad shows no overshoot and the second 22 to 27 %, as its Q of about 1.3 predicts.
      - Rows ``cm_loop_first`` and ``cm_loop_second`` (at most 40 %, project's own), with ``cm_stability`` kept.

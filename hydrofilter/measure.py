@@ -137,11 +137,10 @@ def main(argv=None):
         time, value = read_wrdata(arguments.data)
         if arguments.command == "hd3":
             figure = hd3_dbc(time, value, arguments.frequency, arguments.start, arguments.periods)
-            print(f"{arguments.name} = {figure:.3f}")
         else:
             figure = rejection_db(time, value, arguments.passband, arguments.stopband,
                                   arguments.start, arguments.duration)
-            print(f"{arguments.name} = {figure:.3f}")
+        print(f"{arguments.name} = {figure:.3f}")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

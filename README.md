@@ -18,18 +18,18 @@ Every figure below comes from `signoff run signoff/hydrofilter.toml` on the sche
 
 | figure | tt | worst corner | limit |
 |---|---|---|---|
-| -3 dB cutoff | 4.98 MHz | 4.66 MHz (slow_hot) | 4.0 to 6.0 MHz |
-| DC gain | -1.61 dB | -2.62 dB (slow_hot), -1.08 dB (fast_hot) | -3 to 0 dB |
+| -3 dB cutoff | 5.02 MHz | 4.70 MHz (slow_hot) | 4.0 to 6.0 MHz |
+| DC gain | -1.26 dB | -2.25 dB (slow_hot), -0.74 dB (fast_hot) | -3 to 0 dB |
 | passband peaking | 0.00 dB | 0.00 dB | at most 1 dB |
-| Q of biquad1, biquad2 | 0.554, 1.311 | 0.531 to 0.563, 1.205 to 1.402 | shown |
-| HD3, 200 mVpp differential at 1 MHz | -49.8 dBc | -47.4 dBc (fast_hot) | at most -40 dBc |
-| input-referred noise, 1 kHz to 5 MHz | 106.7 uV | 120.6 uV (slow_hot, the row's corner) | at most 150 uV |
-| output offset, 3 sigma of 30 samples | -6.9 to +7.2 mV | tt only | within 10 mV |
-| power | 0.752 mW | tt only | at most 1.0 mW |
-| 20 MHz rejection against 1 MHz | 48.3 dB | 46.2 dB (slow_cold) | at least 40 dB |
-| output common-mode overshoot, 50 mV supply step | 6.3 % | 12.5 % (slow_hot) | at most 40 % |
+| Q of biquad1, biquad2 | 0.556, 1.321 | 0.532 to 0.564, 1.214 to 1.414 | shown |
+| HD3, 200 mVpp differential at 1 MHz | -49.6 dBc | -47.6 dBc (fast_hot) | at most -40 dBc |
+| input-referred noise, 1 kHz to 5 MHz | 104.6 uV | 118.2 uV (slow_hot, the row's corner) | at most 150 uV |
+| output offset, 3 sigma of 30 samples | -7.0 to +7.3 mV | tt only | within 10 mV |
+| power | 0.762 mW | tt only | at most 1.0 mW |
+| 20 MHz rejection against 1 MHz | 48.2 dB | 46.1 dB (slow_cold) | at least 40 dB |
+| output common-mode overshoot, 50 mV supply step | 6.5 % | 13.0 % (slow_hot) | at most 40 % |
 | start-up from the enable current | 1.29 us | 1.54 us (slow_cold) | at most 20 us |
-| output common mode | 1.373 V | 1.148 to 1.493 V | shown |
+| output common mode | 1.368 V | 1.143 to 1.488 V | shown |
 
 The model's cutoff row is open, because the behavioural model is not built yet, and no block is drawn yet. `signoff/pending` lists every open item, and CI prints it.
 
