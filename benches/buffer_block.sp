@@ -67,7 +67,7 @@ noise v(outp,outn) vin dec 20 1k 5meg
 let noise_uv = inoise_total*1e6
 echo "input_noise_uvrms = $&noise_uv"
 
-* HD3 at 200 mVpp differential, eight whole periods after 2 us of settling
+* HD3 at 200 mVpp differential, seven whole periods from 2.5 us, taken by the post script
 save v(outp) v(outn) v(vddb) @m.xdut.xsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xsn1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1n 10u 2u 1n
 let out = v(outp) - v(outn)
