@@ -1,9 +1,9 @@
 hydrofilter ac response
 .include design/hydrofilter.spice
 .include benches/harness.inc
-vinp source_p 0 dc 1.25 ac 0.5
-vinn source_n 0 dc 1.25 ac 0.5 180
-ienable vdd ien dc 1u
+vinp source_p 0 dc {input_cm} ac 0.5
+vinn source_n 0 dc {input_cm} ac 0.5 180
+ienable vdd ien dc {enable_current}
 vstep supply_step 0 0
 .include benches/trim.inc
 

@@ -1,9 +1,9 @@
 hydrofilter common-mode loops kicked by a current step into each biquad's x nodes
 .include design/hydrofilter.spice
 .include benches/harness.inc
-vinp source_p 0 dc 1.25 ac 0.5
-vinn source_n 0 dc 1.25 ac 0.5 180
-ienable vdd ien dc 1u
+vinp source_p 0 dc {input_cm} ac 0.5
+vinn source_n 0 dc {input_cm} ac 0.5 180
+ienable vdd ien dc {enable_current}
 vstep supply_step 0 0
 
 * 1 uA into both x nodes of the first biquad at 2 us, of the second at 6 us

@@ -1,4 +1,8 @@
 * whole filter between the preamplifier model and the ADC sampling capacitors
+
+* operating conditions, overridden by the crossing corners
+.param input_cm = 1.25
+.param enable_current = 1u
 vsup vdd supply_step {vdd}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0

@@ -1,5 +1,5 @@
 * hydrofilter constant-gm bias
-.subckt bias vdd vss ien trim0 trim1 trim2 trim3 nbias pbias
+.subckt bias vdd vss ien nbias pbias
 
 * enable detect
 * ien is mirrored 1:2 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
@@ -41,17 +41,10 @@ xmn2f pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xmn2g pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
 cwrtop rtop vss 10f
 
-* trimmed resistor
-* Segments are binary in ohms including the head, and the switched ones sit at the bottom so every switch has its source within 30 mV of vss.
-xrf rtop r3 vss sky130_fd_pr__res_high_po w=5.73 l=86.5 $ fixed part, 5 kohm
-xr3 r3 r2 vss sky130_fd_pr__res_high_po w=5.73 l=44.4 $ 8 lsb
-xr2 r2 r1 vss sky130_fd_pr__res_high_po w=5.73 l=21.7 $ 4 lsb
-xr1 r1 r0 vss sky130_fd_pr__res_high_po w=5.73 l=10.2 $ 2 lsb
-xr0 r0 vss vss sky130_fd_pr__res_high_po w=5.73 l=4.4 $ 1 lsb, 320 ohm
-xms3 r3 trim3 r2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
-xms2 r2 trim2 r1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
-xms1 r1 trim1 r0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
-xms0 r0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 ohm on, small against the lsb
+* core resistor
+* The cutoff is trimmed on the capacitors, so R is fixed and gm times every degeneration
+* resistor in the filter stays the same at every code.
+xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=122.8 $ 7 kohm, core at 17.5 uA at tt
 
 * start-up
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.

@@ -1,5 +1,5 @@
 * first biquad, Q 0.541: NMOS input pair into a mixed integrator
-.subckt biquad1 vdd vss inp inn outp outn nbias
+.subckt biquad1 vdd vss inp inn outp outn nbias trim0 trim1 trim2 trim3
 
 * input pair, 50 uA a side, 220 um2 for flicker
 xm1p xp inp tailp vss sky130_fd_pr__nfet_01v8 w=44 l=5 ad=12.76 as=12.76 pd=88.58 ps=88.58
@@ -11,9 +11,9 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.5
 xrdegp tailp tail vss sky130_fd_pr__res_high_po w=2.85 l=19
 xrdegn tailn tail vss sky130_fd_pr__res_high_po w=2.85 l=19
 
-* feedback pair, 25 uA at 0.27 V overdrive for HD3, 77 um2 for offset
-xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=25.6 l=3 ad=7.42 as=7.42 pd=51.78 ps=51.78
-xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=25.6 l=3 ad=7.42 as=7.42 pd=51.78 ps=51.78
+* feedback pair, 5 units of the second biquad's PMOS unit, 25 uA at 0.27 V overdrive for HD3
+xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * x sources reference, one unit
 * Wide and lightly degenerated, so the unit sink under it stays saturated at 1.62 V with
@@ -51,11 +51,47 @@ xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
 
-* integrating capacitors, returned to vdd, C1 10.0 pF and C2 3.9 pF for Q and 5 MHz with the simulated gm
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=83.4
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=83.4
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=48.7
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=48.7
+* integrating capacitors, returned to vdd
+* Each is 12 fixed units and 1, 2, 4, 8 switched: C1 on a 16 x 16 unit (0.51 pF), C2 on a
+* 10 x 10 unit (0.2 pF), the same code law as the second biquad.
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=192
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=32
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=64
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=128
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=192
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=32
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=64
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=128
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=120
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=120
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80
+
+* trim switches, PMOS from each switched bottom plate to vdd
+xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs1p1 c1p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs1p2 c1p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs1p3 c1p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs1n0 c1n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs1n1 c1n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs1n2 c1n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xs1n3 c1n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xs2p0 c2p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2p1 c2p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2p2 c2p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2p3 c2p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs2n0 c2n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2n1 c2n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire loads
 cwxp xp vss 20f
