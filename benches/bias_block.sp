@@ -1,19 +1,13 @@
-bias block: start-up, trim and enable
+bias block: start-up and enable
 vsup vdd 0 {vdd}
 
 * block supply, measured apart from the test units and the enable current
 vblk vdd vdb 0
-xdut vdb 0 ien t0 t1 t2 t3 nbias pbias bias
+xdut vdb 0 ien nbias pbias bias
 
 * enable current, stepped for the transient and held for the operating points
 ienstep vdd ien pwl(0 0 1u 0 1.1u 1u)
 iendc vdd ien dc 0
-
-* trim code 8
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 {vdd}
 
 * unit sink and source under test
 vdn dn 0 0.5
@@ -39,8 +33,6 @@ alter iendc dc = 1u
 op
 let iu_op = -i(vdn)*1e6
 echo "startup_op_iu_ua = $&iu_op"
-let vddv = v(vdd)
-set hi = $&vddv
 alter iendc dc = 0
 
 * start-up from the enable edge
@@ -62,38 +54,7 @@ echo "iu_p_ua = $&iu_p_ua"
 echo "idd_ua = $&idd_ua"
 echo "settle_us = $&settle_us"
 
-* trim codes
-alter iendc dc = 1u
-alter vt3 dc = 0
-op
-let iu_0 = -i(vdn)*1e6
-echo "iu_code0_ua = $&iu_0"
-set code0 = $&iu_0
-alter vt2 dc = $hi
-op
-let iu_4 = -i(vdn)*1e6
-echo "iu_code4_ua = $&iu_4"
-alter vt2 dc = 0
-alter vt3 dc = $hi
-op
-let iu_8 = -i(vdn)*1e6
-echo "iu_code8_ua = $&iu_8"
-alter vt2 dc = $hi
-op
-let iu_12 = -i(vdn)*1e6
-echo "iu_code12_ua = $&iu_12"
-alter vt0 dc = $hi
-alter vt1 dc = $hi
-op
-let iu_15 = -i(vdn)*1e6
-echo "iu_code15_ua = $&iu_15"
-let trim_ratio = iu_15/$code0
-echo "trim_ratio = $&trim_ratio"
-
-* enable range at code 8
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
+* enable range
 alter iendc dc = 0.5u
 op
 let iu_lo = -i(vdn)*1e6

@@ -8,7 +8,11 @@ vstep supply_step 0 0
 .include benches/trim.inc
 
 .control
+set bias_nodes = ( enx enp enb pcore rtop kick sup feed )
 save outp outn vdd vsup#branch @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+foreach node $bias_nodes
+  save xdut.xbias.$node
+end
 tran 10n 25u
 let common = (v(outp) + v(outn)) / 2
 let core = @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
@@ -26,5 +30,14 @@ let settle_us = 1e6 * (max(common_settled, core_settled) - 1u)
 let power_mw = 1e3 * power_w
 echo "settle_us = $&settle_us"
 echo "power_mw = $&power_mw"
+
+* worst swing of an inner bias node past vdd or vss
+let bias_excursion_v = -vecmax(v(vdd))
+foreach node $bias_nodes
+  let above = vecmax(v(xdut.xbias.$node) - v(vdd))
+  let below = vecmax(-v(xdut.xbias.$node))
+  let bias_excursion_v = max(bias_excursion_v, max(above, below))
+end
+echo "bias_excursion_v = $&bias_excursion_v"
 .endc
 .end

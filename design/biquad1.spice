@@ -52,28 +52,28 @@ xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
 
 * integrating capacitors, returned to vdd
-* Each is 12 fixed units and 1, 2, 4, 8 switched: C1 on a 16 x 16 unit (0.51 pF), C2 on a
-* 10 x 10 unit (0.2 pF), the same code law as the second biquad.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=192
-xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=32
-xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=64
-xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=128
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=192
-xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=32
-xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=64
-xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=128
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=120
-xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20
-xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40
-xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=120
-xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20
-xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40
-xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80
+* Each is 12 fixed units and 1, 2, 4, 8 switched: C1 on a 16 x 17.36 unit (0.56 pF), C2 on a
+* 10 x 10.85 unit (0.22 pF), the same code law as the second biquad.
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=208.32
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.36
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=34.72
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=69.44
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=138.88
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=208.32
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.36
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=34.72
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=69.44
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=138.88
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=130.2
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.85
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.7
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.4
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=86.8
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=130.2
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.85
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.7
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.4
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=86.8
 
 * trim switches, PMOS from each switched bottom plate to vdd
 xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -9,10 +9,16 @@ xm1n xn inn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58
 xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 units
 xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 units
 
-* sink replica, one unit on each input
-* Its drain sits near x, so it copies the input pair at the same VSD.
-xmrp nx inp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
-xmrn nx inn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
+* sink replica, two units on the input common mode
+* The replica must not see the signal: on the inputs themselves its current carried a
+* 2 MHz term that modulated the sinks and gave -42 dBc of HD3. The common mode is averaged
+* by two 250 kohm resistors and filtered at 60 kHz by a MOS capacitor to vdd, so it still
+* follows a supply step.
+xrcp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250 kohm, 1.5 % of the first biquad's output conductance
+xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=270
+xmcm vdd cm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 pF gate capacitor
+xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
+xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
 * x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=43.7
 xmd nx nx sr vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units
@@ -31,33 +37,33 @@ xrsn sn vss vss sky130_fd_pr__res_high_po w=2.85 l=43.7 $ one segment
 * followers, body on source in deep n-well, about 300 uS at 17 uA
 xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* follower sinks
-xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
-xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
+* follower sinks, 4 bias units, so Q stays at 1.31 with C2 twice C1
+xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* integrating capacitors, MIM unit 12 x 12 (0.29 pF), returned to vdd
+* integrating capacitors, MIM unit 12.5 x 12.5 (0.31 pF), returned to vdd
 * C1 is 12 fixed units and 1, 2, 4, 8 switched, C2 twice that. A trim bit at vdd opens its
 * switch and takes its units out, so a higher code gives a higher cutoff.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=144 $ 12 units
-xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 1 unit
-xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12 l=24 $ 2 units
-xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12 l=48 $ 4 units
-xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12 l=96 $ 8 units
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=144
-xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=24
-xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12 l=48
-xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12 l=96
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=288 $ 24 units
-xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12 l=24 $ 2 units
-xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12 l=48 $ 4 units
-xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12 l=96 $ 8 units
-xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12 l=192 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=288
-xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12 l=24
-xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12 l=48
-xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12 l=96
-xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=12 l=192
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=150 $ 12 units
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 1 unit
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=150
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300 $ 24 units
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200 $ 16 units
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200
 
 * trim switches, PMOS from each switched bottom plate to vdd, 3 um of width per unit
 xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
