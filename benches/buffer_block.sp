@@ -4,13 +4,14 @@ buffer block bench
 vsup vdd 0 {vdd}
 vblk vddb 0 {vdd}
 
-* bias block at code 8, enabled by its bench current
-xbias vdd 0 ien 0 0 0 vdd nbias pbias bias
+* bias block, enabled by its bench current
+xbias vdd 0 ien nbias pbias bias
 ienable vdd ien dc 1u
 
-* input level stand-in for biquad2's output: its M2 diode-connected at 23 uA
-xmc cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
-icm cm 0 23u
+* input level: biquad2's feedback pair, eight PMOS units diode-connected at the 48 uA
+* that it carries in the whole filter at tt
+xmc cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+icm cm 0 48u
 
 * differential drive, 200 mVpp, through 1 kohm per side for biquad2's output impedance
 * The resistors are noiseless so that the noise figure is the buffer's alone.

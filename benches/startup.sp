@@ -8,6 +8,7 @@ vstep supply_step 0 0
 .include benches/trim.inc
 
 .control
+* every inner node of the bias block
 set bias_nodes = ( enx enp enb pcore rtop kick sup feed )
 save outp outn vdd vsup#branch @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
 foreach node $bias_nodes
@@ -24,6 +25,10 @@ meas tran power_w avg supply from=23u to=25u
 * settled: output common mode within 2 mV and core current within 1 %
 let common_error = abs(common - output_cm_v)
 let core_error = abs(core / core_final - 1)
+* A bias that never starts leaves the errors flat, so both measures find nothing and keep
+* the end of the run, which reads as not settled.
+let common_settled = 25u
+let core_settled = 25u
 meas tran common_settled when common_error=2m cross=last
 meas tran core_settled when core_error=0.01 cross=last
 let settle_us = 1e6 * (max(common_settled, core_settled) - 1u)

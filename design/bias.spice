@@ -3,6 +3,7 @@
 
 * enable detect
 * ien is mirrored 1:2 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
+* The mirror's channel charge lifts enx above vdd while ien rises, so xmenc loads enx to keep that small.
 xmen1 ien ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ien, long for a low current
 xmen2a enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 2 with xmen2b
 xmen2b enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 2 with xmen2a
@@ -10,6 +11,7 @@ xmenu1 enx vss enp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.
 xmenu2 enp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=32 in two
 xmeni1 enb enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmeni2 enb enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
+xmenc vdd enx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enx decoupling to vdd
 cwenx enx vss 5f
 cwenb enb vss 5f
 
@@ -44,13 +46,16 @@ cwrtop rtop vss 10f
 * core resistor
 * The cutoff is trimmed on the capacitors, so R is fixed and gm times every degeneration
 * resistor in the filter stays the same at every code.
-xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=122.8 $ 7 kohm, core at 17.5 uA at tt
+xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=125.55 $ 7.2 kohm, sets the 17.5 uA core at tt
 
 * start-up
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.
+* The long pull-up stays on and the short xmsw switches it, because switching the l=20 gates would pull
+* their channel charge out of kick and sup on enable and drive both below vss.
 xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA when running, beats the pull-up
-xmsu1 kick enx sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, on when enabled
-xmsu2 sup enx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, on when enabled
+xmsu1 feed vss sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=40 in two
+xmsu2 sup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=40 in two
+xmsw kick enx feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on when enabled, l=0.15 would leak nA at ff 70 C
 xmsk kick enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xmsi pcore kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off with kick low
 cwkick kick vss 5f

@@ -22,17 +22,17 @@ xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=1
 
 * x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=43.7
 xmd nx nx sr vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units
-xrd1 sr sr1 vss sky130_fd_pr__res_high_po w=2.85 l=43.7 $ 7 segments in series
-xrd2 sr1 sr2 vss sky130_fd_pr__res_high_po w=2.85 l=43.7
-xrd3 sr2 sr3 vss sky130_fd_pr__res_high_po w=2.85 l=43.7
-xrd4 sr3 sr4 vss sky130_fd_pr__res_high_po w=2.85 l=43.7
-xrd5 sr4 sr5 vss sky130_fd_pr__res_high_po w=2.85 l=43.7
-xrd6 sr5 sr6 vss sky130_fd_pr__res_high_po w=2.85 l=43.7
-xrd7 sr6 vss vss sky130_fd_pr__res_high_po w=2.85 l=43.7
-xmsp xp nx sp vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units, 0.35 V degeneration for noise
-xrsp sp vss vss sky130_fd_pr__res_high_po w=2.85 l=43.7 $ one segment
+xrd1 sr sr1 vss sky130_fd_pr__res_high_po w=2.85 l=32 $ 7 segments in series
+xrd2 sr1 sr2 vss sky130_fd_pr__res_high_po w=2.85 l=32
+xrd3 sr2 sr3 vss sky130_fd_pr__res_high_po w=2.85 l=32
+xrd4 sr3 sr4 vss sky130_fd_pr__res_high_po w=2.85 l=32
+xrd5 sr4 sr5 vss sky130_fd_pr__res_high_po w=2.85 l=32
+xrd6 sr5 sr6 vss sky130_fd_pr__res_high_po w=2.85 l=32
+xrd7 sr6 vss vss sky130_fd_pr__res_high_po w=2.85 l=32
+xmsp xp nx sp vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units, 0.28 V degeneration for noise
+xrsp sp vss vss sky130_fd_pr__res_high_po w=2.85 l=32 $ one segment
 xmsn xn nx sn vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units
-xrsn sn vss vss sky130_fd_pr__res_high_po w=2.85 l=43.7 $ one segment
+xrsn sn vss vss sky130_fd_pr__res_high_po w=2.85 l=32 $ one segment
 
 * followers, body on source in deep n-well, about 300 uS at 17 uA
 xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -42,24 +42,26 @@ xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * integrating capacitors, MIM unit 12.5 x 12.5 (0.31 pF), returned to vdd
-* C1 is 12 fixed units and 1, 2, 4, 8 switched, C2 twice that. A trim bit at vdd opens its
+* C1 is 10 fixed units and 1, 2, 4, 8 switched, C2 22 fixed and twice the switched ones.
+* Two fixed units of each go to the 0.9 pF of wiring that the extraction adds to x and out,
+* so the drawn biquad keeps the first biquad's code law. A trim bit at vdd opens its
 * switch and takes its units out, so a higher code gives a higher cutoff.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=150 $ 12 units
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=125 $ 10 units
 xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 1 unit
 xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=150
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=125
 xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300 $ 24 units
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275 $ 22 units
 xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275
 xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100

@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work, and a second set of cases was raised later from the plan and the specification alone. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures are from ``signoff run signoff/hydrofilter.toml`` on the schematic unless a row says otherwise.
+The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 was then reviewed once more (cases V). Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures are from ``signoff run signoff/hydrofilter.toml`` on the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The plan was reviewed before any design work, and a second set of cases was rais
      - serious
      - The cmkick bench steps 1 uA into both x nodes of each biquad in turn and measures that biquad's output common mode. The first biquad shows no overshoot and the second 22 to 27 %, as its Q of about 1.3 predicts.
      - Rows ``cm_loop_first`` and ``cm_loop_second`` (at most 40 %, project's own), with ``cm_stability`` kept.
+   * - C1
+     - The DC gain left its window where passives cross the transistors (+0.59 dB at ss, 1.62 V, 0 C with res and cap low, -3.09 dB at ff, 1.98 V, 0 C with them high). The first biquad's degeneration was not trimmed with the bias resistor, and the second biquad's feedback current was a difference of unlike mirror currents.
+     - serious
+     - The trim moved to the capacitors (binary MIM groups switched to vdd by PMOS switches), and the bias resistor is fixed, so gm times every degeneration resistor no longer moves with the code. The second biquad's input pair, feedback pair and sink replica are whole PMOS units at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8. Over the crossings the DC gain reads -0.79 to -1.95 dB (schematic).
+     - Row ``dc_gain`` at every corner; every crossing in the crossings record.
+   * - C2
+     - HD3 read -39.9 dBc at 1.30 V of input common mode at ss, 1.62 V, 0 C with res and cap low.
+     - serious
+     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. HD3 reads -49.0 dBc at that crossing and -49.0 to -56.5 dBc over the crossings (schematic).
+     - Row ``hd3`` at every corner; crossings at 1.20 and 1.30 V in the crossings record.
+   * - C3
+     - The trim search ended at code 0 or 15 at several crossings.
+     - minor
+     - The capacitor trim spans 27 to 12 units (2.25:1 before fixed capacitance) and the unit was sized so that tt lands on code 8. The search lands on codes 2 to 12 over the crossings on the schematic.
+     - Stretch row ``trim_code``; the crossings record.
+   * - C4
+     - The start-up node kick swung to -0.4 V at slow_cold as enx fell.
+     - minor
+     - See the bias block's start-up in the design failures.
+     - Figure ``bias_excursion_v`` printed by the startup bench, row ``bias_excursion``.
+   * - C5
+     - The buffer's block bench stood in for the second biquad's output with a diode of the first-cut size.
+     - minor
+     - The stand-in is now the second biquad's feedback pair (eight PMOS units) at its 48 uA, which sets 0.453 V at tt against 0.463 V in the whole filter.
+     - Bench ``buffer_block`` (a design bench, no row).

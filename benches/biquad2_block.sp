@@ -1,0 +1,46 @@
+biquad2 block: Q, f0 and DC gain from its real source into the buffer
+.include design/bias.spice
+.include design/buffer.spice
+vsup vdd 0 {vdd}
+
+* bias block, enabled by its bench current
+xbias vdd 0 ien nbias pbias bias
+ienable vdd ien dc 1u
+
+* first biquad's output level: its feedback pair, five PMOS units diode-connected at the
+* 29 uA that they carry in the whole filter at tt, set by a 5.8 unit copy of the bias sink
+xmlevel mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmsink mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=23.2 l=1 ad=6.73 as=6.73 pd=47.58 ps=47.58
+
+* differential drive through the first biquad's output resistance, about 1 / gm3
+vin drive 0 dc 0 ac 1
+ep sp mid drive 0 0.5
+en sn mid drive 0 -0.5
+rsp sp inp 3.3k
+rsn sn inn 3.3k
+
+* code 8, trim3 alone at vdd
+vtrim3 trim3 0 {vdd}
+xdut vdd 0 inp inn pre_p pre_n nbias 0 0 0 trim3 biquad2
+
+* buffer and ADC sampling capacitors as the load
+xbuf vdd 0 pre_p pre_n outp outn pbias buffer
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+save pre_p pre_n inp inn
+ac dec 100 1e4 1e8
+let response = (v(pre_p) - v(pre_n)) / (v(inp) - v(inn))
+let magnitude = mag(response)
+let response_real = real(response)
+meas ac f0 when response_real=0
+meas ac peak find magnitude at=f0
+let q_block = peak / magnitude[0]
+let f0_block_mhz = f0 / 1e6
+let gain_block_db = db(magnitude[0])
+echo "q_block = $&q_block"
+echo "f0_block_mhz = $&f0_block_mhz"
+echo "gain_block_db = $&gain_block_db"
+.endc
+.end

@@ -1,0 +1,86 @@
+"""Writes doc/crossings.rst from the values and log of `make crossings`."""
+
+import csv
+import sys
+from collections import defaultdict
+
+COLUMNS = [
+    ("trim_code", "code", "{:.0f}"),
+    ("cutoff", "cutoff MHz", "{:.2f}"),
+    ("dc_gain", "gain dB", "{:.2f}"),
+    ("peaking", "peak dB", "{:.2f}"),
+    ("hd3", "HD3 dBc", "{:.1f}"),
+    ("noise", "noise uV", "{:.1f}"),
+    ("function", "reject dB", "{:.1f}"),
+    ("cm_stability", "cm step %", "{:.1f}"),
+    ("cm_loop_second", "cm kick %", "{:.1f}"),
+    ("startup", "start us", "{:.2f}"),
+    ("output_cm", "out cm V", "{:.3f}"),
+]
+
+
+def read_values(path):
+    table = defaultdict(dict)
+    netlists = set()
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            try:
+                table[row["where"]][row["row"]] = float(row["value"])
+            except ValueError:
+                table[row["where"]][row["row"]] = row["value"]
+            netlists.add(row["netlist"])
+    return table, netlists
+
+
+def cell(value, form):
+    if value is None:
+        return "--"
+    if isinstance(value, str):
+        return value
+    return form.format(value)
+
+
+def main(values_path, log_path, output_path):
+    table, netlists = read_values(values_path)
+    log = open(log_path).read().splitlines()
+    verdict = next((line for line in reversed(log) if line.startswith("SIGNOFF")), "no verdict line")
+    misses = [line.strip() for line in log if " missed" in line or "failed" in line.lower()]
+
+    corners = list(table)
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "This file is written by ``crossings/table.py`` from ``make crossings``, which runs",
+        "``signoff run crossings/crossings.toml --only spec``: every row of",
+        "``signoff/hydrofilter.toml`` at the four locked corners and at the crossings of the",
+        "specification's ranges listed in ``crossings/crossings.toml``. Netlists: "
+        + ", ".join(sorted(netlists)) + ".",
+        "Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then",
+        "measured at its own supply and temperature.",
+        "",
+        f"Verdict of the run: ``{verdict}``",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - corner",
+    ]
+    lines += [f"     - {title}" for _, title, _ in COLUMNS]
+    for corner in corners:
+        lines.append(f"   * - {corner}")
+        for key, _, form in COLUMNS:
+            lines.append(f"     - {cell(table[corner].get(key), form)}")
+    lines += ["", "Misses", "------", ""]
+    if misses:
+        lines += ["The run printed these misses::", ""] + [f"    {line}" for line in misses]
+    else:
+        lines.append("The run printed no missed row.")
+    lines.append("")
+    open(output_path, "w").write("\n".join(lines))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: table.py VALUES_CSV RUN_LOG OUTPUT_RST")
+    main(*sys.argv[1:])

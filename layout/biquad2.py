@@ -1,0 +1,515 @@
+# biquad2 drawn from SKY130 layers into build/layout/biquad2.gds, run from the project root
+import os
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("biquad2")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                            snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def label(net, layer, x, y):
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    top.shapes(layout.layer(number, 16)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+
+
+def centred(start, stop, size, pitch):
+    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
+    first = (start + stop) / 2 - ((count - 1) * pitch) / 2
+    return [first + k * pitch for k in range(count)]
+
+
+# cut, size, lower metal and pad, upper metal and pad
+VIAS = {
+    "mcon": ("li", 0.17, 0.17, "met1", 0.29),
+    "via1": ("met1", 0.15, 0.32, "met2", 0.32),
+    "via2": ("met2", 0.2, 0.37, "met3", 0.5),
+    "via3": ("met3", 0.2, 0.5, "met4", 0.5),
+    "via4": ("met4", 0.8, 1.2, "met5", 2.0),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+
+
+def via(cut, x, y):
+    lower, size, lower_pad, upper, upper_pad = VIAS[cut]
+    box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box(lower, x - lower_pad / 2, y - lower_pad / 2, x + lower_pad / 2, y + lower_pad / 2)
+    box(upper, x - upper_pad / 2, y - upper_pad / 2, x + upper_pad / 2, y + upper_pad / 2)
+
+
+def stack(x, y, lower, upper):
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        via(list(VIAS)[level], x, y)
+
+
+class Bus:
+    """A horizontal wire that grows to cover every point that lands on it; drawn last."""
+    every = []
+
+    def __init__(self, layer, y, width):
+        self.layer, self.y, self.width, self.xs = layer, y, width, []
+        Bus.every.append(self)
+
+    def reach(self, *xs):
+        self.xs.extend(xs)
+
+    def draw(self):
+        half = self.width / 2
+        box(self.layer, min(self.xs) - 0.5, self.y - half, max(self.xs) + 0.5, self.y + half)
+
+
+# source/drain length between gates
+SD = 0.5
+
+
+def mos_row(x, y, w, l, islands, kind, gap=0.6, flip=False):
+    """Islands of fingers, each given as (source/drain nets, gate nets); gate heads on top,
+    or below with flip. Returns the terminals as (kind, x, net, bottom, top, strap width)."""
+    def at(offset):
+        return y + w - offset if flip else y + offset
+
+    terminals = []
+    start = x
+    head = at(w + 0.32)
+    for sd_nets, gate_nets in islands:
+        length = len(sd_nets) * SD + len(gate_nets) * l
+        box("diff", x, y, x + length, y + w)
+        centres = [x + SD / 2 + k * (SD + l) for k in range(len(sd_nets))]
+        for centre, net in zip(centres, sd_nets):
+            licons = centred(y + 0.06, y + w - 0.06, 0.17, 0.34)
+            for cy in licons:
+                box("licon", centre - 0.085, cy - 0.085, centre + 0.085, cy + 0.085)
+            li_bottom, li_top = licons[0] - 0.165, licons[-1] + 0.165
+            box("li", centre - 0.085, li_bottom, centre + 0.085, li_top)
+            mcons = centred(li_bottom, li_top, 0.17, 0.36)
+            for cy in mcons:
+                box("mcon", centre - 0.085, cy - 0.085, centre + 0.085, cy + 0.085)
+            bottom, top_edge = mcons[0] - 0.145, mcons[-1] + 0.145
+            box("met1", centre - 0.175, bottom, centre + 0.175, top_edge)
+            if net != "tie":
+                terminals.append(("sd", centre, net, bottom, top_edge, 0.35))
+        for k, net in enumerate(gate_nets):
+            left = x + SD + k * (SD + l)
+            right = left + l
+            extra = max(0.0, (0.33 - l) / 2)
+            box("poly", left, at(-0.13), right, at(w + 0.155))
+            box("poly", left - extra, at(w + 0.155), right + extra, at(w + 0.485))
+            contacts = [(left + right) / 2] if l < 0.5 else centred(left + 0.15, right - 0.15, 0.17, 0.34)
+            for cx in contacts:
+                box("licon", cx - 0.085, head - 0.085, cx + 0.085, head + 0.085)
+            pad_left, pad_right = contacts[0] - 0.165, contacts[-1] + 0.165
+            if net == "tie":
+                # dummy gate joined in li to the diffusion on both sides
+                pad_left, pad_right = centres[k] - 0.085, centres[k + 1] + 0.085
+                for centre in centres[k:k + 2]:
+                    box("li", centre - 0.085, at(w - 0.3), centre + 0.085, head)
+            box("li", pad_left, head - 0.145, pad_right, head + 0.145)
+            if net == "tie":
+                continue
+            mcons = centred(contacts[0] - 0.085, contacts[-1] + 0.085, 0.17, 0.36)
+            for cx in mcons:
+                box("mcon", cx - 0.085, head - 0.085, cx + 0.085, head + 0.085)
+            box("met1", mcons[0] - 0.145, head - 0.115, mcons[-1] + 0.145, head + 0.115)
+            pad = mcons[-1] - mcons[0] + 0.29
+            terminals.append(("gate", (left + right) / 2, net, head - 0.115, head + 0.115, min(pad, 0.6)))
+        x += length + gap
+    stop = x - gap
+    box("psdm" if kind == "p" else "nsdm", start - 0.125, y - 0.125, stop + 0.125, y + w + 0.125)
+    box("npc", start - 0.1, at(w + 0.135), stop + 0.1, at(w + 0.505))
+    return terminals
+
+
+def connect(terminal, bus):
+    """First-metal strap from a terminal to a bus, with one via1 on the bus."""
+    _, x, _, bottom, top_edge, width = terminal
+    box("met1", x - width / 2, min(bottom, bus.y - 0.16), x + width / 2, max(top_edge, bus.y + 0.16))
+    via("via1", x, bus.y)
+    bus.reach(x)
+
+
+def guard_ring(x0, y0, x1, y1, kind, sides=("left", "right")):
+    """Tap ring 0.5 um wide, contacted to li all round and to met1 on the given sides."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    bars = {"left": (x0, y0, x0 + 0.5, y1), "right": (x1 - 0.5, y0, x1, y1),
+            "bottom": (x0, y0, x1, y0 + 0.5), "top": (x0, y1 - 0.5, x1, y1)}
+    for side, (a, b, c, d) in bars.items():
+        box("tap", a, b, c, d)
+        box("li", a, b, c, d)
+        box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        vertical = side in ("left", "right")
+        along = centred(b + 0.6, d - 0.6, 0.17, 0.34) if vertical else centred(a + 0.6, c - 0.6, 0.17, 0.34)
+        for position in along:
+            cx, cy = ((a + c) / 2, position) if vertical else (position, (b + d) / 2)
+            box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        if side in sides:
+            box("met1", a, b, c, d)
+            for position in centred(b + 0.6, d - 0.6, 0.17, 0.36):
+                box("mcon", (a + c) / 2 - 0.085, position - 0.085, (a + c) / 2 + 0.085, position + 0.085)
+
+
+# MIM array: 154 active units on 18 x 9 places in a ring of dummies
+UNIT, PITCH_X, PITCH_Y = 12.5, 14.5, 17.0
+COLUMNS, ROWS = 20, 11
+TRACKS = ["xp", "outp", "vdd", "outn", "xn"]
+BOTTOMS = ["vdd"] + [f"c{c}{s}{b}" for c in "12" for s in "pn" for b in range(4)]
+GROUPS = [  # (top net, bottom net, units) per side, p then n
+    [("xp", "vdd", 10), ("xn", "vdd", 10)],
+    [("xp", "c1p1", 2), ("xn", "c1n1", 2)],
+    [("xp", "c1p2", 4), ("xn", "c1n2", 4)],
+    [("xp", "c1p3", 8), ("xn", "c1n3", 8)],
+    [("outp", "vdd", 22), ("outn", "vdd", 22)],
+    [("outp", "c2p0", 2), ("outn", "c2n0", 2)],
+    [("outp", "c2p1", 4), ("outn", "c2n1", 4)],
+    [("outp", "c2p2", 8), ("outn", "c2n2", 8)],
+    [("outp", "c2p3", 16), ("outn", "c2n3", 16)],
+]
+
+
+def assign_units():
+    """Common centroid: each group takes units in pairs mirrored through the array centre, the
+    p side one pair and the n side the same pair reflected left to right, spread over the
+    distance from the centre in proportion to the group's size."""
+    last_column, last_row = COLUMNS - 1, ROWS - 1
+    middle = last_row // 2
+
+    def pair(column, row):
+        return [(column, row), (last_column - column, last_row - row)]
+
+    quads = []
+    for row in range(1, middle):
+        for column in range(1, last_column):
+            distance = ((column - last_column / 2) * PITCH_X) ** 2 + ((row - last_row / 2) * PITCH_Y) ** 2
+            if column < last_column / 2:
+                quads.append((distance, pair(column, row), pair(last_column - column, row)))
+    # the middle row mirrors onto itself: the two units next to the centre take the one-unit LSB
+    # of C1, the rest go to the largest group with p and n alternating ABBA outwards
+    row_pairs = [pair(column, middle) for column in range(last_column // 2, 0, -1)]
+    units = {}
+    for unit in row_pairs[0]:
+        units[unit] = ("xp", "c1p0") if unit[0] < last_column / 2 else ("xn", "c1n0")
+    largest = max(range(len(GROUPS)), key=lambda g: GROUPS[g][0][2])
+    for k, positions in enumerate(row_pairs[1:]):
+        top_net, bottom_net, _ = GROUPS[largest][0 if k % 4 in (0, 3) else 1]
+        for unit in positions:
+            units[unit] = (top_net, bottom_net)
+    quads.sort()
+    wanted = [group[0][2] // 2 for group in GROUPS]
+    wanted[largest] -= (len(row_pairs) - 1) // 2
+    given = [0] * len(GROUPS)
+    total = sum(wanted)
+    # places past the last wanted unit, farthest from the centre, stay dummies
+    for step, (_, p_pair, n_pair) in enumerate(quads[:total]):
+        choice = max(range(len(GROUPS)), key=lambda g: (wanted[g] * (step + 1) / total - given[g], -g))
+        given[choice] += 1
+        for side, positions in enumerate((p_pair, n_pair)):
+            top_net, bottom_net, _ = GROUPS[choice][side]
+            for unit in positions:
+                units[unit] = (top_net, bottom_net)
+    return units
+
+
+def draw_array(top_buses, bottom_buses):
+    units = assign_units()
+    for column in range(COLUMNS):
+        x = column * PITCH_X
+        dummy_column = column in (0, COLUMNS - 1)
+        nets = [(units.get((column, row), ("vdd", "vdd")), row) for row in range(ROWS)]
+        for (top_net, bottom_net), row in nets:
+            y = row * PITCH_Y
+            box("capm", x, y, x + UNIT, y + UNIT)
+            box("met3", x - 0.2, y - 2.6, x + UNIT + 0.2, y + UNIT + 0.2)
+            track = x + 1.25 + 2.5 * TRACKS.index(top_net)
+            for k in range(6):
+                cy = y + UNIT / 2 - 1.0 + 0.4 * k
+                box("via3", track - 0.1, cy - 0.1, track + 0.1, cy + 0.1)
+            slot = x + 0.55 + 0.7 * BOTTOMS.index(bottom_net)
+            for cy in (y - 2.1, y - 1.7):
+                box("via2", slot - 0.1, cy - 0.1, slot + 0.1, cy + 0.1)
+        # top-plate tracks run over the whole column so that every unit sees the same metal
+        for net in (["vdd"] if dummy_column else TRACKS):
+            track = x + 1.25 + 2.5 * TRACKS.index(net)
+            bus = top_buses[net]
+            box("met4", track - 0.3, bus.y, track + 0.3, (ROWS - 1) * PITCH_Y + UNIT - 0.3)
+            via("via4", track, bus.y)
+            bus.reach(track)
+        for net in sorted({bottom for (_, bottom), _ in nets}, key=BOTTOMS.index):
+            slot = x + 0.55 + 0.7 * BOTTOMS.index(net)
+            highest = max(row for (_, bottom), row in nets if bottom == net) * PITCH_Y
+            bus = bottom_buses[net]
+            box("met2", slot - 0.17, bus.y - 0.2, slot + 0.17, highest - 1.4)
+            via("via2", slot, bus.y)
+            bus.reach(slot)
+
+
+# res_high_po segments: degeneration w = 2.85, common-mode averaging w = 0.35
+DEGENERATION_L, DEGENERATION_PITCH = 32.0, 4.0
+AVERAGING_L, AVERAGING_SEGMENTS, AVERAGING_PITCH = 30.0, 9, 1.2
+HEAD = 2.08
+
+
+def resistor(x, y, width, length):
+    """One segment, heads of 2.08 um with 0.19 x 2.0 contacts. Returns the bottom and top head centres."""
+    box("poly", x, y, x + width, y + length + 2 * HEAD)
+    box("polyres", x, y + HEAD, x + width, y + HEAD + length)
+    heads = []
+    for bottom in (y + 0.08, y + HEAD + length):
+        for cx in centred(x + 0.08, x + width - 0.08, 0.19, 0.71):
+            box("licon", cx - 0.095, bottom, cx + 0.095, bottom + 2.0)
+        box("li", x, bottom - 0.08, x + width, bottom + 2.08)
+        for cy in centred(bottom, bottom + 2.0, 0.17, 0.36):
+            for cx in centred(x + 0.09, x + width - 0.09, 0.17, 0.36):
+                box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+        box("met1", x + min(0.05, width / 2 - 0.14), bottom - 0.06, x + width - min(0.05, width / 2 - 0.14), bottom + 2.06)
+        heads.append((x + width / 2, bottom + 1.0))
+    return heads
+
+
+def implants(x0, y0, x1, y1):
+    for layer, margin in (("psdm", 0.11), ("npc", 0.095), ("rpm", 0.2)):
+        box(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def main():
+    # MIM array and its buses: top plates on met5 (band A), bottom plates on met3 (band B)
+    top_buses = {net: Bus("met5", -5.0 - 3.6 * k, 2.0) for k, net in enumerate(["xp", "xn", "outp", "outn", "vdd"])}
+    bottom_buses = {net: Bus("met3", -22.5 - 1.2 * k, 0.6) for k, net in enumerate(BOTTOMS)}
+    draw_array(top_buses, bottom_buses)
+
+    # top-plate nets come down on met4 in the gaps between array columns
+    line_x = {net: PITCH_X * column - 1.0 for net, column in
+              zip(["xp", "xn", "outp", "outn", "vdd"], [10, 11, 12, 13, 14])}
+
+    # PMOS block in one n-well and one n+ ring: trim switches, the cm capacitor, the M1/M2 row
+    ring_top = -45.0
+    trim_y = ring_top - 9.0
+    trim_buses = {f"trim{b}": Bus("met2", ring_top - 1.5 - 1.0 * b, 0.5) for b in range(4)}
+    trim_vdd = Bus("met2", trim_y - 2.2, 0.5)
+    islands, segments = [], {}
+    order = [(c, b) for c in "12" for b in range(4)]
+    for side in "pn":
+        for c, b in (order if side == "p" else order[::-1]):
+            fingers = (2 ** b) * (1 if c == "1" else 2)
+            net = f"c{c}{side}{b}"
+            islands.append(([("vdd" if k % 2 == 0 else net) for k in range(fingers + 1)], [f"trim{b}"] * fingers))
+            segments[net] = Bus("met2", trim_y - 1.0, 0.5)
+    for terminal in mos_row(8.0, trim_y, 3.0, 0.15, islands, "p", gap=0.8):
+        kind, x, net = terminal[:3]
+        connect(terminal, trim_buses[net] if kind == "gate" else trim_vdd if net == "vdd" else segments[net])
+    for net, segment in segments.items():
+        middle = snap(sum(segment.xs) / len(segment.xs))
+        stack(middle, segment.y, "met2", "met4")
+        bus = bottom_buses[net]
+        box("met4", middle - 0.3, segment.y, middle + 0.3, bus.y + 0.25)
+        via("via3", middle, bus.y)
+        bus.reach(middle)
+
+    # cm capacitor, gates down to the gate buses
+    strip_y = trim_y - 3.4
+    cap_y = trim_y - 16.6
+    cap_vdd = Bus("met2", trim_y - 4.1, 0.5)
+    cap = mos_row(8.0, cap_y, 12.0, 20.0, [(["vdd"] * 6, ["cm"] * 5)], "p", flip=True)
+    gate_buses = {net: Bus("met2", cap_y - 1.5 - 1.0 * k, 0.5) for k, net in
+                  enumerate(["cm", "inp", "inn", "outp", "outn"])}
+    for terminal in cap:
+        connect(terminal, cap_vdd if terminal[2] == "vdd" else gate_buses["cm"])
+
+    # M1/M2 row: p and n pairs share one centroid, the replica sits in the middle
+    pair_y = cap_y - 12.0
+    devices = {"M1p": ("inp", "xp"), "M1n": ("inn", "xn"), "M2p": ("outp", "xp"), "M2n": ("outn", "xn")}
+    left = ["M2p", "M2n", "M2n", "M2p", "M1n", "M1p", "M1p"]
+    right = ["M1n", "M1n", "M1p", "M2n", "M2p", "M2p", "M2n"]
+    sd_nets, gate_nets = ["vdd"], ["tie"]
+    for name in left:
+        sd_nets += ["vdd", devices[name][1]]
+        gate_nets += [devices[name][0]] * 2
+    sd_nets += ["vdd", "nx"]
+    gate_nets += ["cm", "cm"]
+    for name in right:
+        sd_nets += ["vdd", devices[name][1]]
+        gate_nets += [devices[name][0]] * 2
+    sd_nets += ["vdd", "vdd"]
+    gate_nets += ["tie"]
+    ring_bottom = pair_y - 1.5
+    upper = {net: Bus("met2", ring_bottom - 1.5 - 1.0 * k, 0.5) for k, net in enumerate(["vdd", "xp", "xn", "nx"])}
+    for terminal in mos_row(8.0, pair_y, 5.0, 3.0, [(sd_nets, gate_nets)], "p"):
+        connect(terminal, (gate_buses if terminal[0] == "gate" else upper)[terminal[2]])
+    ring_right = 8.0 + len(sd_nets) * SD + len(gate_nets) * 3.0 + 1.5
+    guard_ring(6.0, ring_bottom, ring_right, ring_top, "n")
+    box("nwell", 5.8, ring_bottom - 0.2, ring_right + 0.2, ring_top + 0.2)
+    # n+ strip across the ring keeps the capacitor within latch-up reach of a tap
+    box("tap", 6.0, strip_y - 0.25, ring_right, strip_y + 0.25)
+    box("li", 6.0, strip_y - 0.25, ring_right, strip_y + 0.25)
+    box("nsdm", 5.875, strip_y - 0.375, ring_right + 0.125, strip_y + 0.375)
+    for cx in centred(6.6, ring_right - 0.6, 0.17, 0.34):
+        box("licon", cx - 0.085, strip_y - 0.085, cx + 0.085, strip_y + 0.085)
+    for bus in (trim_vdd, cap_vdd):
+        bus.reach(6.25, ring_right - 0.25)
+        via("via1", 6.25, bus.y)
+        via("via1", ring_right - 0.25, bus.y)
+
+    # NMOS row: follower sinks at the ends, dummies, the x sinks around their diode
+    lower = {net: Bus("met2", ring_bottom - 6.0 - 1.0 * k, 0.5) for k, net in
+             enumerate(["xp", "xn", "nx", "outp", "outn", "nbias"])}
+    nring_top = ring_bottom - 12.5
+    sink_y = nring_top - 6.5
+    sources = {net: Bus("met2", sink_y - 2.0 - 1.0 * k, 0.5) for k, net in enumerate(["sp", "sn", "sr", "vss"])}
+    kinds = {"p": (["sp", "xp", "sp"], ["nx", "nx"]), "n": (["sn", "xn", "sn"], ["nx", "nx"]),
+             "d": (["sr", "nx", "sr"], ["nx", "nx"]), "x": (["vss", "vss"], ["tie"]),
+             "P": (["vss", "outp", "vss", "outp", "vss"], ["nbias"] * 4),
+             "N": (["vss", "outn", "vss", "outn", "vss"], ["nbias"] * 4)}
+    islands = [kinds[key] for key in "PxpnnpnppdnnpnppnxN"]
+    for terminal in mos_row(16.0, sink_y, 4.0, 1.0, islands, "n"):
+        connect(terminal, lower.get(terminal[2]) or sources[terminal[2]])
+    row_end = 16.0 + sum(len(sd) * SD + len(gates) * 1.0 + 0.6 for sd, gates in islands) - 0.6
+
+    # degeneration resistors: dummies at the ends, the diode string around the two sinks
+    names = ["x", "d1", "d2", "d3", "p", "d4", "n", "d5", "d6", "d7", "x"]
+    res_x = 18.0
+    res_y = sink_y - 8.0 - (DEGENERATION_L + 2 * HEAD)
+    heads = [resistor(res_x + DEGENERATION_PITCH * k, res_y, 2.85, DEGENERATION_L) for k in range(len(names))]
+    implants(res_x, res_y, res_x + DEGENERATION_PITCH * (len(names) - 1) + 2.85, res_y + DEGENERATION_L + 2 * HEAD)
+    bottom_vss = Bus("met2", res_y - 2.0, 0.5)
+
+    def to_source(head, net):
+        x, y = head
+        stack(x, y + 0.5, "met1", "met3")
+        box("met3", x - 0.25, y + 0.5, x + 0.25, sources[net].y)
+        via("via2", x, sources[net].y)
+        sources[net].reach(x)
+
+    def to_ground(head):
+        x, y = head
+        box("met1", x - 0.5, y, x + 0.5, bottom_vss.y)
+        via("via1", x, bottom_vss.y)
+        bottom_vss.reach(x)
+
+    tops = {"x": "vss", "d1": "sr", "p": "sp", "n": "sn"}
+    for name, (bottom, top_head) in zip(names, heads):
+        if name in tops:
+            to_source(top_head, tops[name])
+        if name in ("x", "p", "n", "d7"):
+            to_ground(bottom)
+    for first, second, end in [("d1", "d2", 0), ("d2", "d3", 1), ("d3", "d4", 0),
+                               ("d4", "d5", 1), ("d5", "d6", 0), ("d6", "d7", 1)]:
+        (ax, ay), (bx, _) = heads[names.index(first)][end], heads[names.index(second)][end]
+        y = ay - 0.5 * end
+        via("via1", ax, y)
+        via("via1", bx, y)
+        box("met2", ax, y - 0.3, bx, y + 0.3)
+
+    # common-mode averaging resistors: inp to cm and cm to inn, nine segments each, folded
+    avg_x = res_x + DEGENERATION_PITCH * (len(names) - 1) + 2.85 + 4.0
+    count = 2 * AVERAGING_SEGMENTS + 2
+    avg_heads = [resistor(avg_x + AVERAGING_PITCH * k, res_y, 0.35, AVERAGING_L) for k in range(count)]
+    avg_right = avg_x + AVERAGING_PITCH * (count - 1) + 0.35
+    implants(avg_x, res_y, avg_right, res_y + AVERAGING_L + 2 * HEAD)
+    for k in range(1, count - 2):
+        end = 1 if k % 2 == 0 else 0
+        (ax, ay), (bx, _) = avg_heads[k][end], avg_heads[k + 1][end]
+        box("li", ax, ay - 1.0, bx, ay + 1.0)
+    for k in (0, count - 1):
+        to_source(avg_heads[k][1], "vss")
+        to_ground(avg_heads[k][0])
+    cm_x = (avg_heads[AVERAGING_SEGMENTS][0][0] + avg_heads[AVERAGING_SEGMENTS + 1][0][0]) / 2
+    averaging = {"inp": avg_heads[1][1], "inn": avg_heads[count - 2][1], "cm": (cm_x, avg_heads[1][0][1])}
+    for net, (x, y) in averaging.items():
+        stack(x, y, "li" if net == "cm" else "met1", "met3")
+        box("met3", x - 0.25, y, x + 0.25, gate_buses[net].y)
+        via("via2", x, gate_buses[net].y)
+        gate_buses[net].reach(x)
+
+    nring_left, nring_right = 13.0, max(row_end + 2.5, avg_right + 2.5)
+    nring_bottom = bottom_vss.y - 2.0
+    guard_ring(nring_left, nring_bottom, nring_right, nring_top, "p")
+    for bus in (sources["vss"], bottom_vss):
+        bus.reach(nring_left + 0.25, nring_right - 0.25)
+        via("via1", nring_left + 0.25, bus.y)
+        via("via1", nring_right - 0.25, bus.y)
+
+    # nx: the PMOS replica and the NMOS diode meet on the left
+    for bus in (upper["nx"], lower["nx"]):
+        bus.reach(3.0)
+        via("via2", 3.0, bus.y)
+    box("met3", 2.75, lower["nx"].y, 3.25, upper["nx"].y)
+
+    # followers, each in its own p-well inside deep n-well
+    followers = []
+    for k, (gate, out) in enumerate([("xp", "outp"), ("xn", "outn")]):
+        x0, y0 = line_x["vdd"] + 10.0, nring_top - 4.0 - 22.0 * k
+        box("dnwell", x0, y0 - 14.0, x0 + 12.0, y0)
+        # n-well ring over the deep n-well edge, 0.5 um outside and 1.1 um inside
+        for a, b, c, d in [(x0 - 0.5, y0 - 14.5, x0 + 1.1, y0 + 0.5), (x0 + 10.9, y0 - 14.5, x0 + 12.5, y0 + 0.5),
+                           (x0 - 0.5, y0 - 14.5, x0 + 12.5, y0 - 12.9), (x0 - 0.5, y0 - 1.1, x0 + 12.5, y0 + 0.5)]:
+            box("nwell", a, b, c, d)
+        guard_ring(x0 - 0.3, y0 - 14.3, x0 + 12.3, y0 + 0.3, "n", sides=("top",))
+        device_x, device_y = x0 + 4.6, y0 - 10.5
+        terminals = mos_row(device_x, device_y, 4.0, 0.5, [([out, "vdd", out], [gate, gate])], "n")
+        for tap_x in (device_x - 1.4, device_x + 3.0):
+            box("tap", tap_x, device_y, tap_x + 0.5, device_y + 4.0)
+            box("psdm", tap_x - 0.125, device_y - 0.125, tap_x + 0.625, device_y + 4.125)
+            box("li", tap_x + 0.165, device_y + 0.1, tap_x + 0.335, device_y + 3.9)
+            for cy in centred(device_y + 0.1, device_y + 3.9, 0.17, 0.34):
+                box("licon", tap_x + 0.165, cy - 0.085, tap_x + 0.335, cy + 0.085)
+            for cy in centred(device_y + 0.2, device_y + 3.8, 0.17, 0.36):
+                box("mcon", tap_x + 0.165, cy - 0.085, tap_x + 0.335, cy + 0.085)
+            box("met1", tap_x + 0.075, device_y + 0.1, tap_x + 0.425, device_y + 3.9)
+            terminals.append(("sd", tap_x + 0.25, out, device_y + 0.1, device_y + 3.9, 0.35))
+        buses = {gate: Bus("met2", y0 - 4.5, 0.5), "vdd": Bus("met2", y0 + 0.05, 0.5),
+                 out: Bus("met2", device_y - 1.5, 0.5)}
+        for terminal in terminals:
+            connect(terminal, buses[terminal[2]])
+        for x in centred(x0 + 1.0, x0 + 3.5, 0.32, 1.0) + centred(x0 + 8.5, x0 + 11.0, 0.32, 1.0):
+            via("via1", x, buses["vdd"].y)
+            buses["vdd"].reach(x)
+        followers.append(buses)
+
+    # top-plate lines down to every bus they feed
+    drops = {"xp": [upper["xp"], lower["xp"], followers[0]["xp"]],
+             "xn": [upper["xn"], lower["xn"], followers[1]["xn"]],
+             "outp": [gate_buses["outp"], lower["outp"], followers[0]["outp"]],
+             "outn": [gate_buses["outn"], lower["outn"], followers[1]["outn"]],
+             "vdd": [trim_vdd, cap_vdd, upper["vdd"], followers[0]["vdd"], followers[1]["vdd"]]}
+    for net, x in line_x.items():
+        box("met4", x - 0.6, min(bus.y for bus in drops[net]) - 0.3, x + 0.6, top_buses[net].y)
+        via("via4", x, top_buses[net].y)
+        top_buses[net].reach(x)
+        for bus in drops[net]:
+            stack(x, bus.y, "met2", "met4")
+            bus.reach(x)
+    via("via3", line_x["vdd"], bottom_buses["vdd"].y)
+    bottom_buses["vdd"].reach(line_x["vdd"])
+
+    for bus in Bus.every:
+        bus.draw()
+
+    # ports
+    for net, bus in list(trim_buses.items()) + [("inp", gate_buses["inp"]), ("inn", gate_buses["inn"]),
+                                                ("nbias", lower["nbias"]), ("vss", sources["vss"])]:
+        label(net, "met2", min(bus.xs), bus.y)
+    for net in ("outp", "outn", "vdd"):
+        label(net, "met4", line_x[net], top_buses[net].y - 3.0)
+
+    os.makedirs("build/layout", exist_ok=True)
+    layout.write("build/layout/biquad2.gds")
+
+
+main()
