@@ -1,4 +1,4 @@
-hydrofilter follower body factor n = gs / gm3 at the operating point
+hydrofilter follower body factor n = gs / gm3, from the follower's own gain
 .include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p 0 dc {input_cm} ac 0.5
@@ -7,19 +7,14 @@ ienable vdd ien dc {enable_current}
 vstep supply_step 0 0
 .include benches/trim.inc
 
+* At 1 kHz no capacitor carries current, so each follower's gain from x to its output is
+* gm3 over the whole conductance at its output, 1/n. Node voltages only, since the drawn
+* biquad's devices are renamed by the extraction.
 .control
-op
-let gm_first = @m.xdut.xbq1.xm3p.msky130_fd_pr__nfet_01v8[gm]
-let gs_first = gm_first + @m.xdut.xbq1.xm3p.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xbq1.xmfp.msky130_fd_pr__nfet_01v8[gds]
-let gm_second = @m.xdut.xbq2.xm3p.msky130_fd_pr__nfet_01v8[gm]
-let gs_second = gm_second + @m.xdut.xbq2.xm3p.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xbq2.xmfp.msky130_fd_pr__nfet_01v8[gds]
-let n_first = gs_first / gm_first
-let n_second = gs_second / gm_second
-let gm3_first_us = 1e6 * gm_first
-let gm3_second_us = 1e6 * gm_second
+ac lin 1 1e3 1e3
+let n_first = mag((v(xdut.xbq1.xp) - v(xdut.xbq1.xn)) / (v(xdut.mid_p) - v(xdut.mid_n)))
+let n_second = mag((v(xdut.xbq2.xp) - v(xdut.xbq2.xn)) / (v(xdut.pre_p) - v(xdut.pre_n)))
 echo "n_first = $&n_first"
 echo "n_second = $&n_second"
-echo "gm3_first_us = $&gm3_first_us"
-echo "gm3_second_us = $&gm3_second_us"
 .endc
 .end

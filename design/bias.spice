@@ -46,7 +46,7 @@ cwrtop rtop vss 10f
 * core resistor
 * The cutoff is trimmed on the capacitors, so R is fixed and gm times every degeneration
 * resistor in the filter stays the same at every code.
-xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=125.55 $ 7.2 kohm, sets the 17.5 uA core at tt
+xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=129 $ 7.4 kohm, sets the 16.9 uA core and code 8 at tt
 
 * start-up
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.

@@ -52,24 +52,25 @@ xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
 
 * integrating capacitors, returned to vdd
-* Each is 12 fixed units and 1, 2, 4, 8 switched: C1 on a 16 x 17.36 unit (0.56 pF), C2 on a
-* 10 x 10.85 unit (0.22 pF), the same code law as the second biquad.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=208.32
+* Each has 1, 2, 4, 8 switched units: C1 on a 16 x 17.36 unit (0.56 pF) with 9 fixed, C2 on
+* a 10 x 10.85 unit (0.22 pF) with 7 fixed, the same code law as the second biquad. The fixed
+* parts leave room for the wiring below, so tt trims to code 8.
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=156.24
 xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.36
 xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=34.72
 xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=69.44
 xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=138.88
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=208.32
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=156.24
 xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.36
 xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=34.72
 xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=69.44
 xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=138.88
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=130.2
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=75.95
 xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.85
 xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.7
 xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.4
 xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=86.8
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=130.2
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=75.95
 xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.85
 xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.7
 xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.4
@@ -94,12 +95,34 @@ xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire loads
-cwxp xp vss 20f
-cwxn xn vss 20f
-cwop outp vss 20f
-cwon outn vss 20f
+* x and out as the drawn second biquad extracts them, and 0.23 fF/um2 under each switched
+* bottom plate, which is what an open group keeps.
+cwxp xp vss 360f
+cwxn xn vss 360f
+cwxx xp xn 110f
+cwxop xp outp 140f
+cwxon xn outn 140f
+cwop outp vss 490f
+cwon outn vss 490f
+cwoo outp outn 40f
 cwtp tailp vss 10f
 cwtn tailn vss 10f
 cwt tail vss 10f
 cwpx px vss 10f
+cwb1p0 c1p0 vss 64f
+cwb1p1 c1p1 vss 128f
+cwb1p2 c1p2 vss 256f
+cwb1p3 c1p3 vss 512f
+cwb1n0 c1n0 vss 64f
+cwb1n1 c1n1 vss 128f
+cwb1n2 c1n2 vss 256f
+cwb1n3 c1n3 vss 512f
+cwb2p0 c2p0 vss 25f
+cwb2p1 c2p1 vss 50f
+cwb2p2 c2p2 vss 100f
+cwb2p3 c2p3 vss 200f
+cwb2n0 c2n0 vss 25f
+cwb2n1 c2n1 vss 50f
+cwb2n2 c2n2 vss 100f
+cwb2n3 c2n3 vss 200f
 .ends biquad1

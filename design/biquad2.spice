@@ -42,26 +42,26 @@ xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * integrating capacitors, MIM unit 12.5 x 12.5 (0.31 pF), returned to vdd
-* C1 is 10 fixed units and 1, 2, 4, 8 switched, C2 22 fixed and twice the switched ones.
-* Two fixed units of each go to the 0.9 pF of wiring that the extraction adds to x and out,
-* so the drawn biquad keeps the first biquad's code law. A trim bit at vdd opens its
+* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 18 fixed and twice the switched ones.
+* The fixed parts leave room for the 0.9 pF of wiring that the extraction adds to x and out
+* and for what an open group keeps, so tt trims to code 8. A trim bit at vdd opens its
 * switch and takes its units out, so a higher code gives a higher cutoff.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=125 $ 10 units
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 1 unit
 xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=125
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
 xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275 $ 22 units
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=225 $ 18 units
 xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=225
 xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100

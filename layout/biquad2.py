@@ -166,17 +166,17 @@ def guard_ring(x0, y0, x1, y1, kind, sides=("left", "right")):
                 box("mcon", (a + c) / 2 - 0.085, position - 0.085, (a + c) / 2 + 0.085, position + 0.085)
 
 
-# MIM array: 154 active units on 18 x 9 places in a ring of dummies
+# MIM array: 142 active units on 18 x 9 places in a ring of dummies
 UNIT, PITCH_X, PITCH_Y = 12.5, 14.5, 17.0
 COLUMNS, ROWS = 20, 11
 TRACKS = ["xp", "outp", "vdd", "outn", "xn"]
 BOTTOMS = ["vdd"] + [f"c{c}{s}{b}" for c in "12" for s in "pn" for b in range(4)]
 GROUPS = [  # (top net, bottom net, units) per side, p then n
-    [("xp", "vdd", 10), ("xn", "vdd", 10)],
+    [("xp", "vdd", 8), ("xn", "vdd", 8)],
     [("xp", "c1p1", 2), ("xn", "c1n1", 2)],
     [("xp", "c1p2", 4), ("xn", "c1n2", 4)],
     [("xp", "c1p3", 8), ("xn", "c1n3", 8)],
-    [("outp", "vdd", 22), ("outn", "vdd", 22)],
+    [("outp", "vdd", 18), ("outn", "vdd", 18)],
     [("outp", "c2p0", 2), ("outn", "c2n0", 2)],
     [("outp", "c2p1", 4), ("outn", "c2n1", 4)],
     [("outp", "c2p2", 8), ("outn", "c2n2", 8)],
