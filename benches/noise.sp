@@ -8,10 +8,11 @@ vstep supply_step 0 0
 .include benches/trim.inc
 
 .control
-* seven core diode fingers
+ac lin 1 1e3 1e3
+
+* seven core diode fingers, at the operating point of the corner that the ac run just solved
 let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
 set bias_core = "$&bias_core_ua"
-ac lin 1 1e3 1e3
 let dc_gain = mag(v(outp) - v(outn))
 set dc_gain = "$&dc_gain"
 noise v(outp, outn) vinp dec 40 1e3 5e6 1000
