@@ -1,6 +1,7 @@
 """Writes doc/crossings.rst from the values and log of `make crossings`."""
 
 import csv
+import pathlib
 import sys
 from collections import defaultdict
 
@@ -10,13 +11,14 @@ COLUMNS = [
     ("dc_gain", "gain dB", "{:.2f}"),
     ("peaking", "peak dB", "{:.2f}"),
     ("hd3", "HD3 dBc", "{:.1f}"),
-    ("noise", "noise uV", "{:.1f}"),
     ("function", "reject dB", "{:.1f}"),
     ("cm_stability", "cm step %", "{:.1f}"),
     ("cm_loop_second", "cm kick %", "{:.1f}"),
     ("startup", "start us", "{:.2f}"),
     ("output_cm", "out cm V", "{:.3f}"),
+    ("first_output_margin", "sink margin V", "{:.3f}"),
 ]
+SINGLE_CORNER = ["noise", "power", "offset"]
 
 
 def read_values(path):
@@ -25,9 +27,13 @@ def read_values(path):
     with open(path) as handle:
         for row in csv.DictReader(handle):
             try:
-                table[row["where"]][row["row"]] = float(row["value"])
+                value = float(row["value"])
             except ValueError:
-                table[row["where"]][row["row"]] = row["value"]
+                value = row["value"]
+            # a statistic row gives its two ends under one name
+            if row["row"] in table[row["where"]]:
+                value = f"{cell(table[row['where']][row['row']], '{:.2f}')} and {cell(value, '{:.2f}')}"
+            table[row["where"]][row["row"]] = value
             netlists.add(row["netlist"])
     return table, netlists
 
@@ -40,11 +46,24 @@ def cell(value, form):
     return form.format(value)
 
 
+def netlist_sources(folder):
+    """Each block's netlist in the run and its first line, which says how it was made."""
+    sources = []
+    for path in sorted(pathlib.Path(folder).glob("*.spice")):
+        first = path.read_text().splitlines()[0].lstrip("* ").strip()
+        sources.append(f"{path.name} ({first})")
+    if not sources:
+        raise SystemExit(f"no netlists in {folder}")
+    return sources
+
+
 def main(values_path, log_path, output_path):
     table, netlists = read_values(values_path)
+    sources = netlist_sources(pathlib.Path(values_path).parent.parent / "netlists")
     log = open(log_path).read().splitlines()
     verdict = next((line for line in reversed(log) if line.startswith("SIGNOFF")), "no verdict line")
-    misses = [line.strip() for line in log if " missed" in line or "failed" in line.lower()]
+    misses = [line.strip() for line in log
+              if line.strip().startswith(("fail ", "error ")) or " missed" in line]
 
     corners = list(table)
     lines = [
@@ -54,8 +73,9 @@ def main(values_path, log_path, output_path):
         "This file is written by ``crossings/table.py`` from ``make crossings``, which runs",
         "``signoff run crossings/crossings.toml --only spec``: every row of",
         "``signoff/hydrofilter.toml`` at the four locked corners and at the crossings of the",
-        "specification's ranges listed in ``crossings/crossings.toml``. Netlists: "
-        + ", ".join(sorted(netlists)) + ".",
+        "specification's ranges listed in ``crossings/crossings.toml``. The netlists it",
+        "simulated: " + ", ".join(sources) + ". signoff's own table labels this mix "
+        + " and ".join(f"``{name}``" for name in sorted(netlists)) + ".",
         "Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then",
         "measured at its own supply and temperature.",
         "",
@@ -71,6 +91,13 @@ def main(values_path, log_path, output_path):
         lines.append(f"   * - {corner}")
         for key, _, form in COLUMNS:
             lines.append(f"     - {cell(table[corner].get(key), form)}")
+    lines += ["", "Rows held at fewer corners", "--------------------------", "",
+              "These rows are judged only where the specification sets them, so the crossings",
+              "do not move them:", ""]
+    for key in SINGLE_CORNER:
+        for corner in corners:
+            if key in table[corner]:
+                lines.append(f"- ``{key}`` at {corner}: {cell(table[corner][key], '{:.2f}')}")
     lines += ["", "Misses", "------", ""]
     if misses:
         lines += ["The run printed these misses::", ""] + [f"    {line}" for line in misses]

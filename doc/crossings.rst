@@ -4,7 +4,8 @@ Crossings
 This file is written by ``crossings/table.py`` from ``make crossings``, which runs
 ``signoff run crossings/crossings.toml --only spec``: every row of
 ``signoff/hydrofilter.toml`` at the four locked corners and at the crossings of the
-specification's ranges listed in ``crossings/crossings.toml``. Netlists: schematic.
+specification's ranges listed in ``crossings/crossings.toml``. The netlists it
+simulated: bias.schematic.spice (bias), biquad1.schematic.spice (biquad1), biquad2.spice (biquad2, extracted by Magic), buffer.schematic.spice (buffer). signoff's own table labels this mix ``schematic``.
 Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then
 measured at its own supply and temperature.
 
@@ -19,372 +20,468 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - gain dB
      - peak dB
      - HD3 dBc
-     - noise uV
      - reject dB
      - cm step %
      - cm kick %
      - start us
      - out cm V
+     - sink margin V
    * - tt
-     - 9
-     - 4.99
-     - -1.33
+     - 8
+     - 5.05
+     - -1.25
      - 0.00
-     - --
-     - --
-     - 48.5
-     - 2.7
-     - 14.6
-     - 7.44
-     - 1.355
+     - -52.3
+     - 48.1
+     - 5.2
+     - 14.7
+     - 7.40
+     - 1.358
+     - 0.309
    * - slow_cold
-     - 12
-     - 5.28
-     - -1.93
-     - 0.29
-     - --
-     - --
-     - 48.2
-     - 3.2
-     - 13.2
-     - 8.44
-     - 1.216
+     - 10
+     - 5.06
+     - -1.85
+     - 0.04
+     - -50.4
+     - 49.7
+     - 6.3
+     - 13.3
+     - 8.41
+     - 1.218
+     - 0.113
    * - slow_hot
-     - 12
-     - 4.82
-     - -1.76
-     - 0.09
-     - --
-     - 122.4
-     - 50.8
-     - 2.8
-     - 12.1
-     - 8.11
-     - 1.140
-   * - fast_hot
-     - 5
-     - 4.68
-     - -0.83
+     - 10
+     - 4.61
+     - -1.68
      - 0.00
-     - --
-     - --
-     - 48.3
-     - 2.1
-     - 15.8
-     - 6.62
-     - 1.469
-   * - ss_cold_low
-     - 3
-     - 5.07
-     - -1.36
-     - 0.00
-     - --
-     - --
-     - 46.8
-     - 2.3
-     - 19.3
-     - 6.68
-     - 1.180
-   * - ff_hot_lv_low
-     - 5
-     - 4.64
-     - -0.86
-     - 0.00
-     - --
-     - --
-     - 49.6
-     - 2.3
-     - 16.5
-     - 6.63
-     - 1.113
-   * - ff_hot_lv_high
-     - 13
-     - 4.68
-     - -1.27
-     - 0.11
-     - --
-     - --
+     - -52.3
      - 52.2
-     - 2.8
-     - 9.8
-     - 8.34
-     - 1.149
-   * - ff_cold_high
-     - 13
+     - 6.0
+     - 12.3
+     - 8.08
+     - 1.143
+     - 0.154
+   * - fast_hot
+     - 4
+     - 4.73
+     - -0.75
+     - 0.00
+     - -54.3
+     - 48.1
+     - 3.4
+     - 16.0
+     - 6.59
+     - 1.472
+     - 0.498
+   * - ss_cold_low
+     - 2
      - 5.15
-     - -1.36
-     - 0.05
-     - --
-     - --
-     - 48.5
-     - 2.7
-     - 10.0
-     - 8.34
-     - 1.582
-   * - sf_hot_lv
-     - 10
-     - 4.67
-     - -0.97
-     - 0.00
-     - --
-     - --
-     - 50.9
-     - 2.7
-     - 14.2
-     - 7.32
-     - 1.156
-   * - sf_cold_hv
-     - 10
-     - 5.13
-     - -0.98
-     - 0.00
-     - --
-     - --
-     - 47.4
-     - 2.6
-     - 14.4
-     - 7.32
-     - 1.592
-   * - fs_hot_lv
-     - 8
-     - 4.72
-     - -1.66
-     - 0.00
-     - --
-     - --
-     - 50.1
-     - 2.2
-     - 14.1
-     - 7.49
-     - 1.102
-   * - fs_cold_hv
-     - 8
-     - 5.32
-     - -1.82
-     - 0.00
-     - --
-     - --
-     - 45.9
-     - 2.5
-     - 14.5
-     - 7.44
-     - 1.534
-   * - tt_cm120
-     - 9
-     - 4.95
      - -1.29
      - 0.00
-     - --
-     - --
-     - 48.6
-     - 2.5
-     - 14.5
-     - 7.43
-     - 1.357
-   * - tt_cm130
-     - 9
-     - 5.02
-     - -1.36
-     - 0.00
-     - --
-     - --
-     - 48.4
-     - 2.8
-     - 14.6
-     - 7.44
-     - 1.353
-   * - tt_en0p5
-     - 9
-     - 4.99
-     - -1.33
-     - 0.00
-     - --
-     - --
-     - 48.5
-     - 2.7
-     - 14.6
-     - 7.58
-     - 1.355
-   * - tt_en2
-     - 9
-     - 4.99
-     - -1.33
-     - 0.00
-     - --
-     - --
-     - 48.5
-     - 2.7
-     - 14.6
-     - 7.37
-     - 1.355
-   * - slow_cold_cm120
-     - 12
-     - 5.24
-     - -1.89
-     - 0.25
-     - --
-     - --
-     - 48.3
-     - 3.0
-     - 13.1
-     - 8.43
-     - 1.218
-   * - slow_cold_cm130
-     - 11
-     - 4.99
-     - -1.96
-     - 0.26
-     - --
-     - --
-     - 50.1
-     - 3.1
-     - 13.3
-     - 8.45
-     - 1.214
-   * - slow_cold_en0p5
-     - 12
-     - 5.28
-     - -1.93
-     - 0.29
-     - --
-     - --
-     - 48.2
-     - 3.2
-     - 13.2
-     - 8.54
-     - 1.216
-   * - slow_cold_en2
-     - 12
-     - 5.28
-     - -1.93
-     - 0.29
-     - --
-     - --
-     - 48.2
-     - 3.2
-     - 13.2
-     - 8.38
-     - 1.216
-   * - slow_hot_cm120
-     - 12
-     - 4.78
-     - -1.71
-     - 0.06
-     - --
-     - --
-     - 50.9
-     - 2.6
-     - 12.0
-     - 8.10
-     - 1.142
-   * - slow_hot_cm130
-     - 11
-     - 4.55
-     - -1.80
-     - 0.07
-     - --
-     - --
-     - 52.7
-     - 2.8
-     - 12.2
-     - 8.13
-     - 1.137
-   * - slow_hot_en0p5
-     - 12
-     - 4.82
-     - -1.76
-     - 0.09
-     - --
-     - --
-     - 50.8
-     - 2.8
-     - 12.1
-     - 8.23
-     - 1.140
-   * - slow_hot_en2
-     - 12
-     - 4.82
-     - -1.76
-     - 0.09
-     - --
-     - --
-     - 50.7
-     - 2.8
-     - 12.1
-     - 8.05
-     - 1.140
-   * - fast_hot_cm120
-     - 6
-     - 4.84
+     - -49.8
+     - 46.4
+     - 3.3
+     - 19.4
+     - 6.66
+     - 1.183
+     - 0.040
+   * - ff_hot_lv_low
+     - 4
+     - 4.69
      - -0.78
      - 0.00
-     - --
-     - --
-     - 47.1
-     - 2.0
-     - 15.7
-     - 6.60
-     - 1.472
-   * - fast_hot_cm130
-     - 5
-     - 4.72
-     - -0.87
+     - -52.6
+     - 49.4
+     - 3.6
+     - 16.7
+     - 6.59
+     - 1.117
+     - 0.143
+   * - ff_hot_lv_high
+     - 12
+     - 4.74
+     - -1.19
      - 0.00
-     - --
-     - --
-     - 48.2
-     - 2.2
-     - 15.9
-     - 6.63
-     - 1.466
-   * - fast_hot_en0p5
-     - 5
-     - 4.68
-     - -0.83
-     - 0.00
-     - --
-     - --
-     - 48.3
-     - 2.1
-     - 15.8
-     - 6.85
-     - 1.469
-   * - fast_hot_en2
-     - 5
-     - 4.68
-     - -0.83
-     - 0.00
-     - --
-     - --
-     - 48.3
-     - 2.1
-     - 15.8
-     - 6.53
-     - 1.469
-   * - ss_cold_low_cm120
-     - 4
+     - -50.2
+     - 51.7
+     - 7.1
+     - 9.7
+     - 8.30
+     - 1.152
+     - 0.221
+   * - ff_cold_high
+     - 12
      - 5.22
+     - -1.27
+     - 0.00
+     - -49.0
+     - 48.0
+     - 7.0
+     - 10.0
+     - 8.30
+     - 1.584
+     - 0.533
+   * - sf_hot_lv
+     - 9
+     - 4.71
+     - -0.88
+     - 0.00
+     - -50.7
+     - 50.7
+     - 5.6
+     - 14.3
+     - 7.28
+     - 1.160
+     - 0.134
+   * - sf_cold_hv
+     - 9
+     - 5.17
+     - -0.90
+     - 0.00
+     - -49.9
+     - 47.2
+     - 5.5
+     - 14.5
+     - 7.29
+     - 1.595
+     - 0.453
+   * - fs_hot_lv
+     - 6
+     - 4.58
+     - -1.59
+     - 0.00
+     - -52.8
+     - 51.3
+     - 4.1
+     - 14.4
+     - 7.47
+     - 1.105
+     - 0.173
+   * - fs_cold_hv
+     - 6
+     - 5.15
+     - -1.74
+     - 0.00
+     - -53.4
+     - 47.0
+     - 4.2
+     - 14.7
+     - 7.42
+     - 1.537
+     - 0.491
+   * - sf_hot_lv_low
+     - 5
+     - 4.81
+     - -0.68
+     - 0.00
+     - -51.3
+     - 48.5
+     - 4.1
+     - 17.5
+     - 6.42
+     - 1.138
+     - 0.087
+   * - sf_hot_lv_high
+     - 12
+     - 4.67
+     - -1.07
+     - 0.00
+     - -49.8
+     - 52.2
+     - 7.2
+     - 11.0
+     - 8.07
+     - 1.175
+     - 0.168
+   * - sf_cold_hv_low
+     - 5
+     - 5.29
+     - -0.64
+     - 0.00
+     - -51.7
+     - 45.1
+     - 4.0
+     - 17.8
+     - 6.41
+     - 1.576
+     - 0.413
+   * - sf_cold_hv_high
+     - 12
+     - 5.12
+     - -1.12
+     - 0.00
+     - -48.7
+     - 48.6
+     - 7.1
+     - 11.1
+     - 8.09
+     - 1.608
+     - 0.482
+   * - fs_hot_lv_low
+     - 2
+     - 4.74
      - -1.31
      - 0.00
-     - --
-     - --
-     - 45.7
-     - 2.0
-     - 19.1
-     - 6.67
-     - 1.183
-   * - ss_cold_low_cm130
-     - 3
-     - 5.10
-     - -1.41
+     - -53.8
+     - 48.6
+     - 2.6
+     - 17.5
+     - 6.55
+     - 1.084
+     - 0.126
+   * - fs_hot_lv_high
+     - 10
+     - 4.67
+     - -1.82
      - 0.00
-     - --
-     - --
-     - 46.7
-     - 2.5
-     - 19.4
-     - 6.69
-     - 1.177
+     - -51.9
+     - 51.8
+     - 5.9
+     - 11.0
+     - 8.29
+     - 1.121
+     - 0.208
+   * - fs_cold_hv_low
+     - 2
+     - 5.35
+     - -1.42
+     - 0.00
+     - -54.9
+     - 44.4
+     - 3.0
+     - 18.0
+     - 6.50
+     - 1.518
+     - 0.450
+   * - fs_cold_hv_high
+     - 10
+     - 5.26
+     - -2.01
+     - 0.00
+     - -52.3
+     - 47.5
+     - 5.9
+     - 11.3
+     - 8.25
+     - 1.552
+     - 0.521
+   * - tt_cm120
+     - 8
+     - 5.01
+     - -1.21
+     - 0.00
+     - -52.2
+     - 48.3
+     - 5.1
+     - 14.6
+     - 7.40
+     - 1.360
+     - 0.311
+   * - tt_cm130
+     - 8
+     - 5.08
+     - -1.28
+     - 0.00
+     - -52.4
+     - 48.0
+     - 5.3
+     - 14.8
+     - 7.41
+     - 1.356
+     - 0.307
+   * - tt_en0p5
+     - 8
+     - 5.05
+     - -1.25
+     - 0.00
+     - -52.3
+     - 48.1
+     - 5.2
+     - 14.7
+     - 7.55
+     - 1.358
+     - 0.309
+   * - tt_en2
+     - 8
+     - 5.05
+     - -1.25
+     - 0.00
+     - -52.3
+     - 48.1
+     - 5.2
+     - 14.7
+     - 7.34
+     - 1.358
+     - 0.309
+   * - slow_cold_cm120
+     - 10
+     - 5.02
+     - -1.81
+     - 0.01
+     - -50.4
+     - 49.8
+     - 6.2
+     - 13.2
+     - 8.40
+     - 1.220
+     - 0.115
+   * - slow_cold_cm130
+     - 10
+     - 5.08
+     - -1.88
+     - 0.06
+     - -50.4
+     - 49.6
+     - 6.4
+     - 13.4
+     - 8.42
+     - 1.217
+     - 0.112
+   * - slow_cold_en0p5
+     - 10
+     - 5.06
+     - -1.85
+     - 0.04
+     - -50.4
+     - 49.7
+     - 6.3
+     - 13.3
+     - 8.52
+     - 1.218
+     - 0.113
+   * - slow_cold_en2
+     - 10
+     - 5.06
+     - -1.85
+     - 0.04
+     - -50.4
+     - 49.7
+     - 6.3
+     - 13.3
+     - 8.36
+     - 1.218
+     - 0.113
+   * - slow_hot_cm120
+     - 10
+     - 4.58
+     - -1.64
+     - 0.00
+     - -52.3
+     - 52.3
+     - 5.8
+     - 12.2
+     - 8.07
+     - 1.145
+     - 0.157
+   * - slow_hot_cm130
+     - 10
+     - 4.64
+     - -1.72
+     - 0.00
+     - -52.2
+     - 52.1
+     - 6.1
+     - 12.3
+     - 8.09
+     - 1.141
+     - 0.153
+   * - slow_hot_en0p5
+     - 10
+     - 4.61
+     - -1.68
+     - 0.00
+     - -52.3
+     - 52.2
+     - 6.0
+     - 12.3
+     - 8.20
+     - 1.143
+     - 0.154
+   * - slow_hot_en2
+     - 10
+     - 4.61
+     - -1.68
+     - 0.00
+     - -52.3
+     - 52.2
+     - 6.0
+     - 12.3
+     - 8.02
+     - 1.143
+     - 0.154
+   * - fast_hot_cm120
+     - 4
+     - 4.68
+     - -0.71
+     - 0.00
+     - -54.2
+     - 48.2
+     - 3.2
+     - 15.9
+     - 6.57
+     - 1.475
+     - 0.501
+   * - fast_hot_cm130
+     - 4
+     - 4.77
+     - -0.79
+     - 0.00
+     - -54.3
+     - 48.0
+     - 3.5
+     - 16.1
+     - 6.60
+     - 1.470
+     - 0.496
+   * - fast_hot_en0p5
+     - 4
+     - 4.73
+     - -0.75
+     - 0.00
+     - -54.3
+     - 48.1
+     - 3.4
+     - 16.0
+     - 6.82
+     - 1.472
+     - 0.498
+   * - fast_hot_en2
+     - 4
+     - 4.73
+     - -0.75
+     - 0.00
+     - -54.3
+     - 48.1
+     - 3.4
+     - 16.0
+     - 6.50
+     - 1.472
+     - 0.498
+   * - ss_cold_low_cm120
+     - 2
+     - 5.11
+     - -1.24
+     - 0.00
+     - -50.1
+     - 46.6
+     - 3.0
+     - 19.2
+     - 6.65
+     - 1.186
+     - 0.043
+   * - ss_cold_low_cm130
+     - 2
+     - 5.19
+     - -1.33
+     - 0.00
+     - -49.5
+     - 46.3
+     - 3.5
+     - 19.5
+     - 6.67
+     - 1.181
+     - 0.038
    * - tt, 3sigma of 30 samples
      - --
      - --
@@ -398,9 +495,19 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - --
      - --
 
+Rows held at fewer corners
+--------------------------
+
+These rows are judged only where the specification sets them, so the crossings
+do not move them:
+
+- ``noise`` at slow_hot: 123.10
+- ``power`` at tt: 0.80
+- ``offset`` at tt, 3sigma of 30 samples: -4.82 and 4.81
+
 Misses
 ------
 
 The run printed these misses::
 
-    SIGNOFF FAIL crossings (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    fail model_cutoff: there is no [[bench]] named model yet

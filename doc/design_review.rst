@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 was then reviewed once more (cases V). Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures are from ``signoff run signoff/hydrofilter.toml`` on the schematic unless a row says otherwise.
+The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 was then reviewed once more (cases V). Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -65,25 +65,50 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - C1
      - The DC gain left its window where passives cross the transistors (+0.59 dB at ss, 1.62 V, 0 C with res and cap low, -3.09 dB at ff, 1.98 V, 0 C with them high). The first biquad's degeneration was not trimmed with the bias resistor, and the second biquad's feedback current was a difference of unlike mirror currents.
      - serious
-     - The trim moved to the capacitors (binary MIM groups switched to vdd by PMOS switches), and the bias resistor is fixed, so gm times every degeneration resistor no longer moves with the code. The second biquad's input pair, feedback pair and sink replica are whole PMOS units at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8. Over the crossings the DC gain reads -0.79 to -1.95 dB (schematic).
+     - The trim moved to the capacitors (binary MIM groups switched to vdd by PMOS switches), and the bias resistor is fixed, so gm times every degeneration resistor no longer moves with the code. The second biquad's input pair, feedback pair and sink replica are whole PMOS units at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8. Over the 38 corners of ``make crossings`` the DC gain reads -2.01 dB (fs, 1.98 V, 0 C, passives high) to -0.64 dB (sf, 1.98 V, 0 C, passives low), a spread of 1.37 dB, with biquad2 extracted.
      - Row ``dc_gain`` at every corner; every crossing in the crossings record.
    * - C2
      - HD3 read -39.9 dBc at 1.30 V of input common mode at ss, 1.62 V, 0 C with res and cap low.
      - serious
-     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. HD3 reads -49.0 dBc at that crossing and -49.0 to -56.5 dBc over the crossings (schematic).
+     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. With biquad2 extracted HD3 reads -49.5 dBc at that crossing and -48.7 to -54.9 dBc over the 38 corners of ``make crossings``.
      - Row ``hd3`` at every corner; crossings at 1.20 and 1.30 V in the crossings record.
    * - C3
      - The trim search ended at code 0 or 15 at several crossings.
      - minor
-     - The capacitor trim spans 27 to 12 units (2.25:1 before fixed capacitance) and the unit was sized so that tt lands on code 8. The search lands on codes 2 to 12 over the crossings on the schematic.
+     - The capacitor trim switches binary groups of 1, 2, 4 and 8 units against fixed parts cut to leave room for the wiring, and the bias resistor was set so that tt lands on code 8. With biquad2 extracted the search lands on codes 2 to 12 over the 38 corners of ``make crossings``.
      - Stretch row ``trim_code``; the crossings record.
    * - C4
      - The start-up node kick swung to -0.4 V at slow_cold as enx fell.
      - minor
-     - See the bias block's start-up in the design failures.
+     - The long pull-up stays on and a short switch on enx connects it to kick, and enx is decoupled to vdd (see the design failures). Every inner bias node stays within 0.048 V of the rails through start-up at the four corners and at the crossings run by the block's designer.
      - Figure ``bias_excursion_v`` printed by the startup bench, row ``bias_excursion``.
    * - C5
      - The buffer's block bench stood in for the second biquad's output with a diode of the first-cut size.
      - minor
      - The stand-in is now the second biquad's feedback pair (eight PMOS units) at its 48 uA, which sets 0.453 V at tt against 0.463 V in the whole filter.
      - Bench ``buffer_block`` (a design bench, no row).
+   * - V1
+     - With biquad2 simulated from its extraction, the hd3 and follower benches read transistors by their schematic names, which the extraction renames, so ngspice stopped and the hd3 row could not be measured.
+     - serious
+     - The whole-filter benches read only nets of biquad2. Saturation margins come from probe devices biased by voltage copies of the nets (``benches/probes.inc``), and the follower's n from its gain at 1 kHz.
+     - Rows ``hd3``, ``second_input_margin``, ``follower_n_first``, ``follower_n_second``, measured with biquad2 extracted.
+   * - V2
+     - The DC gain spread over the crossings was 1.44 dB (1.37 dB after the changes for V3), close to the 1.5 dB aim, nearly all from the first biquad. Its input pair is not at the bias core's current density, so gm times its degeneration follows R only in part, and its feedback current is still the tail less the x sources.
+     - minor
+     - Not changed. The window of -3 to 0 dB holds at every crossing with margin, and a degeneration of gm R of 3 or more would need about twice the tail current and break the power limit. The crossings now include sf and fs with the passives at both ends.
+     - Row ``dc_gain`` at every corner; the crossings record.
+   * - V3
+     - The first biquad carried 20 fF of estimated wiring per node and nothing under its switched plates, while the drawn biquad2 extracts 0.86 to 0.95 pF on x and out and 0.23 fF/um2 under each switched plate. With such wiring the trim search would run to code 15 at four crossings.
+     - minor
+     - The first biquad's wire loads now follow biquad2's extraction, both biquads' fixed capacitors were cut to leave room for the wiring, and the bias resistor was set so that tt trims to code 8. The search lands on codes 2 to 12 over the crossings.
+     - Stretch row ``trim_code``; the crossings record.
+   * - V4
+     - At ss, 1.62 V, 0 C with passives low the first biquad's output common mode is 0.19 V, and its follower sinks kept 31 mV of VDS - VDSAT at the HD3 signal's low peak with 1.30 V of input common mode (38 mV after the changes for V3).
+     - minor
+     - HD3 still holds there (-48.8 dBc). The hd3 bench now prints both biquads' sink margins over the cycle and rows of the project's own hold them at 20 mV or more. Widening the sinks at the same current needs a new reference density, which was not done.
+     - Rows ``first_output_margin`` and ``second_output_margin``; the crossings record.
+   * - V5
+     - The first biquad's tail keeps only 32 to 49 mV of VDS - VDSAT at 1.20 V of input common mode at the fast and slow corners with passives low.
+     - minor
+     - Not changed. The pair current falls 2.2 % per 50 mV of input common mode and the gain moves 0.13 dB, which the gain window absorbs.
+     - Crossings at 1.20 V in the crossings record.
