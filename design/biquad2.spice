@@ -3,7 +3,8 @@
 
 * PMOS unit w=5 l=3, the first biquad's feedback pair density
 * The input pair, the feedback pair and the sink replica are all whole units at one
-* density, so the gain is the unit ratio 6/8 at every corner.
+* density, so the gain is the unit ratio 6/8 at every corner. 90 and 120 um2 a side keep
+* the pairs' offset in budget.
 xm1p xp inp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 6 units
 xm1n xn inn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 6 units
 xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 units
@@ -12,7 +13,7 @@ xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80
 * sink replica, two units on the input common mode
 * The replica must not see the signal: on the inputs themselves its current carried a
 * 2 MHz term that modulated the sinks and gave -42 dBc of HD3. The common mode is averaged
-* by two 250 kohm resistors and filtered at 60 kHz by a MOS capacitor to vdd, so it still
+* by two 250 kohm resistors and filtered at about 130 kHz by a MOS capacitor to vdd, so it still
 * follows a supply step.
 xrcp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250 kohm, 1.5 % of the first biquad's output conductance
 xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=270
@@ -20,7 +21,9 @@ xmcm vdd cm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=2 ad=8.7 as=8.7 pd=60.5
 xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
-* x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=43.7
+* x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=32
+* Equal units and equal segments keep the ratio exact, and 56 um2 a side with 2.85 um wide
+* segments keeps the sinks' share of the offset under the budget's 1.2 mV.
 xmd nx nx sr vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units
 xrd1 sr sr1 vss sky130_fd_pr__res_high_po w=2.85 l=32 $ 7 segments in series
 xrd2 sr1 sr2 vss sky130_fd_pr__res_high_po w=2.85 l=32
