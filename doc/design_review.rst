@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 was then reviewed once more (cases V). Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise.
+The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 went to one fresh reviewer with the specification (cases V). The reviewer was given the change as first built and worked while it was still being tuned, so some cases name figures that later changes moved; each row says what holds now. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ The plan was reviewed before any design work, a second set of cases was raised l
      - minor
      - Not changed. The pair current falls 2.2 % per 50 mV of input common mode and the gain moves 0.13 dB, which the gain window absorbs.
      - Crossings at 1.20 V in the crossings record.
+   * - P1
+     - Found while fixing C4: with the enable current held on while vdd ramps up in 10 us, the start-up nodes sup, feed and enp of the bias block go 0.3 to 3.9 V below vss in simulation. The first build showed the same (sup at -2.4 V). It may be an artifact of the long devices' charge model, which was not shown.
+     - minor
+     - Open. No testbench ramps the supply.
+     - None yet.
