@@ -52,7 +52,7 @@ xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=129 $ 7.4 kohm, sets the 16.
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.
 * The long pull-up stays on and the short xmsw switches it, because switching the l=20 gates would pull
 * their channel charge out of kick and sup on enable and drive both below vss.
-xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA when running, beats the pull-up
+xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA when running, beats the pull-up
 xmsu1 feed vss sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=40 in two
 xmsu2 sup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=40 in two
 xmsw kick enx feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on when enabled, l=0.15 would leak nA at ff 70 C
