@@ -15,7 +15,7 @@ let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
 set bias_core = "$&bias_core_ua"
 let dc_gain = mag(v(outp) - v(outn))
 set dc_gain = "$&dc_gain"
-noise v(outp, outn) vinp dec 40 1e3 5e6 1000
+noise v(outp, outn) vinp lin 5000 1e3 5e6 10000
 let input_uvrms = 1e6 * onoise_total / $dc_gain
 echo "input_uvrms = $&input_uvrms"
 echo "bias_core_ua = $bias_core"

@@ -1,0 +1,306 @@
+"""Behavioural model of the filter: two mixed-integrator biquads, the buffer and the source.
+
+Every quantity is half-circuit and differential: a node voltage is half the differential
+voltage, a conductance or capacitance is that of one side with the other side in
+antiphase, and a transconductor curve is the differential current over two against half
+the differential drive.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import integrate, optimize
+
+from hydrofilter import measure
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Biquad:
+    """Source-follower integrator (gm3, n, C2) joined to a Gm-C integrator (gm1, gm2, C1).
+
+    At node x: (gx + s C1) vx = -(gm1 - s Cux) vin - (gm2 - s Cxy) vout
+    At the output: (n gm3 + go + s C2) vout = (gm3 + s Cyx) vx
+    C1 and C2 are taken with every other node held, so they hold the couplings too, and r1,
+    r2 are their series resistance (switches and plates), which only the ac response uses. Cux,
+    Cxy and Cyx are the transcapacitances between nodes, and Cxu is the input's own
+    coupling back from x. The curves give the terms of third order and up of each
+    transconductor: input pair, feedback pair, follower (on vx - vout), and the
+    conductances at x and at the output.
+    """
+
+    gm1: float
+    gm2: float
+    gm3: float
+    C1: float
+    C2: float
+    gx: float = 0.0
+    go: float = 0.0
+    n: float = 1.0
+    Cux: float = 0.0
+    Cxu: float = 0.0
+    Cxy: float = 0.0
+    Cyx: float = 0.0
+    r1: float = 0.0
+    r2: float = 0.0
+    curves: dict = field(default_factory=dict)
+
+    def transfer(self, s):
+        """vout / vin from an ideal source, nothing loading the output."""
+        admittance_xu = self.gm1 - s * self.Cux
+        admittance_xx = self.gx + s * self.C1 / (1 + s * self.C1 * self.r1)
+        admittance_xy = self.gm2 - s * self.Cxy
+        admittance_yx = -(self.gm3 + s * self.Cyx)
+        admittance_yy = self.n * self.gm3 + self.go + s * self.C2 / (1 + s * self.C2 * self.r2)
+        return admittance_xu * admittance_yx / (admittance_xx * admittance_yy - admittance_xy * admittance_yx)
+
+    def dc_gain(self):
+        return -self.gm1 * self.gm3 / (self.gm2 * self.gm3 + self.gx * (self.n * self.gm3 + self.go))
+
+    def denominator(self):
+        """Coefficients of s^2, s and 1 in Yxx Yyy - Yxy Yyx."""
+        output = self.n * self.gm3 + self.go
+        return (self.C1 * self.C2 - self.Cxy * self.Cyx,
+                self.C1 * output + self.gx * self.C2 + self.gm2 * self.Cyx - self.gm3 * self.Cxy,
+                self.gx * output + self.gm2 * self.gm3)
+
+    def f0(self):
+        """Natural frequency, in Hz."""
+        square, _, constant = self.denominator()
+        return np.sqrt(constant / square) / (2 * np.pi)
+
+    def q(self):
+        square, linear, constant = self.denominator()
+        return np.sqrt(constant * square) / linear
+
+
+@dataclass
+class Buffer:
+    """Source follower into the ADC: gain gm / (gm + g), pole (gm + g) / C."""
+
+    gm: float
+    g: float
+    C: float
+    Cgs: float = 0.0
+    Csg: float = 0.0
+    curves: dict = field(default_factory=dict)
+
+    def transfer(self, s):
+        return (self.gm + s * self.Cgs) / (self.gm + self.g + s * self.C)
+
+    def dc_gain(self):
+        return self.gm / (self.gm + self.g)
+
+    def pole(self):
+        return (self.gm + self.g) / self.C / (2 * np.pi)
+
+
+@dataclass
+class Filter:
+    """Source resistance, first biquad, second biquad and buffer on the nodes u1, x1, y1, x2, y2, out."""
+
+    first: Biquad
+    second: Biquad
+    buffer: Buffer
+    source_ohms: float = 500.0
+    Cin: float = 0.0
+    gin: float = 0.0
+    temperature: float = 27.0
+
+    NODES = ("u1", "x1", "y1", "x2", "y2", "out")
+
+    def matrices(self):
+        """G and C of the nodal equations G v + C dv/dt = i, the source as a Norton current into u1."""
+        conductance = np.zeros((6, 6))
+        capacitance = np.zeros((6, 6))
+        conductance[0, 0] = 1.0 / self.source_ohms + self.gin
+        capacitance[0, 0] = self.Cin
+        for biquad, (u, x, y) in ((self.first, (0, 1, 2)), (self.second, (2, 3, 4))):
+            conductance[x, u] += biquad.gm1
+            conductance[x, x] += biquad.gx
+            conductance[x, y] += biquad.gm2
+            conductance[y, x] -= biquad.gm3
+            conductance[y, y] += biquad.n * biquad.gm3 + biquad.go
+            capacitance[x, x] += biquad.C1
+            capacitance[y, y] += biquad.C2
+            capacitance[x, u] -= biquad.Cux
+            capacitance[u, x] -= biquad.Cxu
+            capacitance[x, y] -= biquad.Cxy
+            capacitance[y, x] -= biquad.Cyx
+        conductance[5, 4] -= self.buffer.gm
+        conductance[5, 5] += self.buffer.gm + self.buffer.g
+        capacitance[5, 5] += self.buffer.C
+        capacitance[5, 4] -= self.buffer.Cgs
+        capacitance[4, 5] -= self.buffer.Csg
+        return conductance, capacitance
+
+    def admittance(self, frequency):
+        """G + sC, with the integrating capacitors' series resistance."""
+        conductance, capacitance = self.matrices()
+        s = 2j * np.pi * frequency
+        matrix = conductance + s * capacitance
+        for biquad, (x, y) in ((self.first, (1, 2)), (self.second, (3, 4))):
+            matrix[x, x] += s * biquad.C1 / (1 + s * biquad.C1 * biquad.r1) - s * biquad.C1
+            matrix[y, y] += s * biquad.C2 / (1 + s * biquad.C2 * biquad.r2) - s * biquad.C2
+        return matrix
+
+    def node_responses(self, frequency, node):
+        """Voltage at every node for 1 A injected at one node, at each frequency."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        injection = np.zeros(6)
+        injection[self.NODES.index(node)] = 1.0
+        responses = np.empty((frequency.size, 6), complex)
+        for index, value in enumerate(frequency):
+            responses[index] = np.linalg.solve(self.admittance(value), injection)
+        return responses
+
+    def transfer(self, frequency):
+        """Output over source voltage."""
+        return self.node_responses(frequency, "u1")[:, 5] / self.source_ohms
+
+    def dc_gain_db(self):
+        return 20 * np.log10(abs(self.transfer(0.0)[0]))
+
+    def cutoff(self, low=1e4, high=1e8):
+        """-3 dB frequency, the first crossing above `low`, from the transfer function."""
+        reference = abs(self.transfer(0.0)[0])
+
+        def excess(log_frequency):
+            return 20 * np.log10(abs(self.transfer(10.0**log_frequency)[0]) / reference) + 3.0103
+
+        grid = np.linspace(np.log10(low), np.log10(high), 401)
+        values = np.array([excess(point) for point in grid])
+        below = np.nonzero(values < 0)[0]
+        if below.size == 0 or below[0] == 0:
+            raise ModelError("the response does not cross -3 dB inside the search range")
+        crossing = below[0]
+        return 10.0 ** optimize.brentq(excess, grid[crossing - 1], grid[crossing], xtol=1e-12)
+
+    # noise
+
+    def input_noise(self, densities, low=1e3, high=5e6, points=800):
+        """Input-referred rms noise: output noise over DC gain, from each node's current density.
+
+        densities maps a node to (frequency, A/rtHz of the differential current i_p - i_n),
+        measured with every node held. The source resistors are added here.
+        """
+        frequency = np.logspace(np.log10(low), np.log10(high), points)
+        output = self.output_noise_density(densities, frequency)
+        total = integrate.trapezoid(output**2, frequency)
+        return np.sqrt(total) / abs(self.transfer(0.0)[0])
+
+    def output_noise_density(self, densities, frequency):
+        kelvin = self.temperature + ZERO_CELSIUS
+        power = np.zeros(frequency.size)
+        source = 2 * 4 * BOLTZMANN * kelvin / self.source_ohms
+        power += np.abs(self.node_responses(frequency, "u1")[:, 5]) ** 2 * source
+        for node, (measured_frequency, density) in densities.items():
+            if node not in self.NODES:
+                raise ModelError(f"noise density for an unknown node {node}")
+            if measured_frequency[0] > frequency[0] * 1.0001 or measured_frequency[-1] < frequency[-1] * 0.9999:
+                raise ModelError(f"noise density of {node} does not span {frequency[0]:g} to {frequency[-1]:g} Hz")
+            logarithm = np.interp(np.log(frequency), np.log(measured_frequency), np.log(density))
+            power += np.abs(self.node_responses(frequency, node)[:, 5]) ** 2 * np.exp(logarithm) ** 2
+        return np.sqrt(power)
+
+    # distortion
+
+    def nonlinear_terms(self):
+        """(node, control vector, coefficients, sign) for every curve of the model."""
+        terms = []
+
+        def add(node, pairs, curve, sign=1.0):
+            if curve:
+                control = np.zeros(6)
+                for position, weight in pairs:
+                    control[position] += weight
+                terms.append((node, control, np.asarray(curve, dtype=float), sign))
+
+        for biquad, (u, x, y) in ((self.first, (0, 1, 2)), (self.second, (2, 3, 4))):
+            add(x, [(u, 1)], biquad.curves.get("input"))
+            add(x, [(y, 1)], biquad.curves.get("feedback"))
+            add(x, [(x, 1)], biquad.curves.get("x"))
+            add(y, [(x, 1), (y, -1)], biquad.curves.get("follower"), -1.0)
+            add(y, [(y, 1)], biquad.curves.get("output"))
+        add(5, [(4, 1), (5, -1)], self.buffer.curves.get("follower"), -1.0)
+        add(5, [(5, 1)], self.buffer.curves.get("output"))
+        return terms
+
+    def static_currents(self, voltage, conductance, terms):
+        """Current drawn at each node by the conductances and transconductors, and its Jacobian."""
+        current = conductance @ voltage
+        jacobian = conductance.copy()
+        for node, control, coefficients, sign in terms:
+            value = control @ voltage
+            orders = np.arange(3, 2 * coefficients.size + 3, 2)
+            current[node] += sign * np.sum(coefficients * value**orders)
+            jacobian[node] += sign * np.sum(orders * coefficients * value ** (orders - 1)) * control
+        return current, jacobian
+
+    def tone_response(self, amplitude_vpp, frequency=1e6, settle_periods=3, periods=4):
+        """Time and output (differential) for a differential sine of amplitude_vpp at the source."""
+        conductance, capacitance = self.matrices()
+        if np.linalg.cond(capacitance) > 1e12:
+            raise ModelError("a node has no capacitance, so the state equations have no derivative there")
+        inverse = np.linalg.inv(capacitance)
+        terms = self.nonlinear_terms()
+        half_amplitude = amplitude_vpp / 4.0
+        omega = 2 * np.pi * frequency
+        injection = np.zeros(6)
+
+        def derivative(time, voltage):
+            current, _ = self.static_currents(voltage, conductance, terms)
+            injection[0] = half_amplitude * np.sin(omega * time) / self.source_ohms
+            return inverse @ (injection - current)
+
+        def jacobian(time, voltage):
+            _, slope = self.static_currents(voltage, conductance, terms)
+            return -inverse @ slope
+
+        end = (settle_periods + periods) / frequency
+        solution = integrate.solve_ivp(derivative, (0.0, end), np.zeros(6), method="BDF", jac=jacobian,
+                                       rtol=1e-8, atol=1e-11, dense_output=True)
+        if not solution.success:
+            raise ModelError(f"state equations did not integrate: {solution.message}")
+        time = np.linspace(0.0, end, int((settle_periods + periods) * 512) + 1)
+        return time, 2 * solution.sol(time)[5]
+
+    def hd3_dbc(self, amplitude_vpp, frequency=1e6, settle_periods=3, periods=4):
+        time, output = self.tone_response(amplitude_vpp, frequency, settle_periods, periods)
+        return measure.hd3_dbc(time, output, frequency, settle_periods / frequency, periods)
+
+
+def swing_at_hd3(amplitudes, hd3, level=-40.0):
+    """Smallest amplitude where HD3 rises through `level`, interpolated in log amplitude."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    hd3 = np.asarray(hd3, dtype=float)
+    if amplitudes.shape != hd3.shape or amplitudes.size < 2:
+        raise ModelError("amplitudes and HD3 values must be equal arrays of two or more")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(hd3))) or np.any(amplitudes <= 0):
+        raise ModelError("amplitudes must be positive and every value finite")
+    order = np.argsort(amplitudes)
+    amplitudes, hd3 = amplitudes[order], hd3[order]
+    if np.any(np.diff(amplitudes) == 0):
+        raise ModelError("an amplitude is given twice")
+    if hd3[0] >= level:
+        raise ModelError(f"HD3 is already {hd3[0]:.1f} dB at the smallest amplitude")
+    for index in range(1, amplitudes.size):
+        if hd3[index] >= level:
+            fraction = (level - hd3[index - 1]) / (hd3[index] - hd3[index - 1])
+            logarithm = np.log(amplitudes[index - 1]) + fraction * np.log(amplitudes[index] / amplitudes[index - 1])
+            return float(np.exp(logarithm))
+    raise ModelError(f"HD3 stays under {level} dB up to {amplitudes[-1]:g}")
+
+
+def dynamic_range_db(amplitudes_vpp, hd3, noise_vrms, level=-40.0):
+    """Input swing (rms) at HD3 = level over the integrated input noise."""
+    if not (np.isfinite(noise_vrms) and noise_vrms > 0):
+        raise ModelError("input noise must be positive and finite")
+    swing_vpp = swing_at_hd3(amplitudes_vpp, hd3, level)
+    return 20 * np.log10(swing_vpp / (2 * np.sqrt(2)) / noise_vrms)

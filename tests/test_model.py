@@ -1,0 +1,261 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hydrofilter import characterise
+from hydrofilter import model
+
+CASES = Path(__file__).parent / "cases" / "model"
+GM = 100e-6
+C = GM / (2 * np.pi * 5e6)
+
+
+def ideal_buffer():
+    return model.Buffer(gm=10e-3, g=0.0, C=1e-15)
+
+
+def section(q, f0=5e6, gm=GM):
+    omega = 2 * np.pi * f0
+    return model.Biquad(gm1=gm, gm2=gm, gm3=gm, C1=gm / (omega * q), C2=gm * q / omega)
+
+
+def cascade(first, second, source_ohms=1.0):
+    return model.Filter(first=first, second=second, buffer=ideal_buffer(), source_ohms=source_ohms, Cin=1e-15)
+
+
+# linear sections
+
+def test_textbook_f0_and_q():
+    biquad = model.Biquad(gm1=GM, gm2=GM, gm3=GM, C1=C, C2=C)
+    assert biquad.f0() == pytest.approx(5e6, rel=1e-9)
+    assert biquad.q() == pytest.approx(1.0, rel=1e-9)
+    assert biquad.dc_gain() == pytest.approx(-1.0)
+
+    poles = np.roots([C * C, C * GM, GM * GM])
+    assert abs(poles[0]) / (2 * np.pi) == pytest.approx(5e6, rel=1e-9)
+    assert abs(biquad.transfer(2j * np.pi * 5e6)) == pytest.approx(biquad.q(), rel=1e-9)
+
+
+def test_factor_of_two_in_c1_and_c2():
+    reference = model.Biquad(gm1=GM, gm2=GM, gm3=GM, C1=C, C2=C)
+    larger_c1 = model.Biquad(gm1=GM, gm2=GM, gm3=GM, C1=2 * C, C2=C)
+    larger_c2 = model.Biquad(gm1=GM, gm2=GM, gm3=GM, C1=C, C2=2 * C)
+    assert larger_c1.f0() == pytest.approx(reference.f0() / np.sqrt(2), rel=1e-9)
+    assert larger_c1.q() == pytest.approx(reference.q() / np.sqrt(2), rel=1e-9)
+    assert larger_c2.f0() == pytest.approx(reference.f0() / np.sqrt(2), rel=1e-9)
+    assert larger_c2.q() == pytest.approx(reference.q() * np.sqrt(2), rel=1e-9)
+
+
+def test_swapped_gm1_and_gm2():
+    right = model.Biquad(gm1=2 * GM, gm2=GM, gm3=GM, C1=C, C2=C)
+    swapped = model.Biquad(gm1=GM, gm2=2 * GM, gm3=GM, C1=C, C2=C)
+    assert right.dc_gain() == pytest.approx(-2.0)
+    assert swapped.dc_gain() == pytest.approx(-0.5)
+    assert swapped.f0() == pytest.approx(right.f0() * np.sqrt(2), rel=1e-9)
+
+
+def test_output_conductance_lowers_gain_and_q():
+    ideal = model.Biquad(gm1=GM, gm2=GM, gm3=GM, C1=C, C2=C)
+    lossy = model.Biquad(gm1=GM, gm2=GM, gm3=GM, C1=C, C2=C, gx=0.1 * GM, go=0.1 * GM)
+    assert abs(lossy.dc_gain()) < abs(ideal.dc_gain())
+    assert lossy.q() < ideal.q()
+    assert lossy.dc_gain() == pytest.approx(-1 / (1 + 0.1 * 1.1), rel=1e-9)
+
+
+def test_butterworth_cascade_cuts_off_at_5_mhz():
+    butterworth = cascade(section(0.5412), section(1.3066))
+    assert butterworth.cutoff() == pytest.approx(5e6, rel=2e-4)
+    assert butterworth.dc_gain_db() == pytest.approx(0.0, abs=1e-6)
+
+    slower = cascade(section(0.5412, f0=2.5e6), section(1.3066, f0=2.5e6))
+    assert slower.cutoff() == pytest.approx(2.5e6, rel=2e-4)
+
+
+def test_filter_matches_its_sections():
+    first, second = section(0.5412), section(1.3066)
+    frequency = np.array([1e5, 3e6, 7e6])
+    expected = first.transfer(2j * np.pi * frequency) * second.transfer(2j * np.pi * frequency)
+    assert np.allclose(cascade(first, second).transfer(frequency), expected, rtol=1e-5)
+
+
+def test_source_resistance_loads_the_input():
+    loaded = model.Filter(first=section(0.5412), second=section(1.3066), buffer=ideal_buffer(),
+                          source_ohms=500.0, Cin=1e-12)
+    corner = 1 / (2 * np.pi * 500.0 * 1e-12)
+    ratio = loaded.transfer(corner)[0] / cascade(section(0.5412), section(1.3066)).transfer(corner)[0]
+    assert abs(ratio) == pytest.approx(1 / np.sqrt(2), rel=1e-6)
+
+
+# noise
+
+def test_source_noise_alone():
+    butterworth = model.Filter(first=section(0.5412), second=section(1.3066), buffer=ideal_buffer(),
+                               source_ohms=500.0, temperature=27.0)
+    density = np.sqrt(8 * model.BOLTZMANN * 300.15 * 500.0)
+    frequency = np.logspace(3, np.log10(5e6), 800)
+    gain = np.abs(butterworth.transfer(frequency))
+    expected = density * np.sqrt(np.trapezoid(gain**2, frequency))
+    assert butterworth.input_noise({}) == pytest.approx(expected, rel=1e-3)
+
+
+def test_node_noise_is_shaped_by_its_transimpedance():
+    butterworth = cascade(section(0.5412), section(1.3066))
+    frequency = np.logspace(2, 8, 61)
+    current = np.full(frequency.size, 1e-12)
+    output = butterworth.output_noise_density({"x2": (frequency, current)}, np.array([1e3]))
+    source = butterworth.output_noise_density({}, np.array([1e3]))
+    # at low frequency a current into x2 is taken by gm2 of the second section
+    assert np.sqrt(output**2 - source**2)[0] == pytest.approx(1e-12 / GM, rel=1e-3)
+
+
+def test_noise_density_must_span_the_band():
+    butterworth = cascade(section(0.5412), section(1.3066))
+    frequency = np.logspace(4, 8, 41)
+    with pytest.raises(model.ModelError):
+        butterworth.input_noise({"x1": (frequency, np.full(frequency.size, 1e-12))})
+
+
+# distortion
+
+def test_hd3_of_a_cubic_input_pair_matches_its_closed_form():
+    cubic = 0.016
+    first = section(0.5412)
+    first.curves = {"input": [cubic]}
+    butterworth = cascade(first, section(1.3066))
+    amplitude_vpp = 0.02
+    half = amplitude_vpp / 4
+    expected = 20 * np.log10(cubic * half**2 / (4 * GM))
+    assert butterworth.hd3_dbc(amplitude_vpp, frequency=2e4) == pytest.approx(expected, abs=0.1)
+    # the third harmonic grows 2 dB for each dB of signal
+    louder = butterworth.hd3_dbc(2 * amplitude_vpp, frequency=2e4)
+    assert louder - butterworth.hd3_dbc(amplitude_vpp, frequency=2e4) == pytest.approx(20 * np.log10(4), abs=0.2)
+
+
+def test_linear_filter_has_no_hd3():
+    assert cascade(section(0.5412), section(1.3066)).hd3_dbc(0.2) < -120
+
+
+# dynamic range
+
+AMPLITUDES = [0.05, 0.1, 0.2, 0.5, 1.0]
+HD3 = [-70.0, -55.0, -45.0, -35.0, -30.0]
+
+
+def test_swing_at_hd3_in_either_order():
+    expected = np.sqrt(0.2 * 0.5)
+    assert model.swing_at_hd3(AMPLITUDES, HD3) == pytest.approx(expected, rel=1e-9)
+    assert model.swing_at_hd3(AMPLITUDES[::-1], HD3[::-1]) == pytest.approx(expected, rel=1e-9)
+    order = [3, 0, 4, 2, 1]
+    assert model.swing_at_hd3([AMPLITUDES[k] for k in order], [HD3[k] for k in order]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_swing_at_hd3_takes_the_first_crossing():
+    amplitudes = [0.05, 0.1, 0.2, 0.5]
+    values = [-70.0, -30.0, -50.0, -20.0]
+    assert model.swing_at_hd3(amplitudes, values) == pytest.approx(0.05 * 2 ** 0.75, rel=1e-9)
+    assert model.swing_at_hd3(amplitudes[::-1], values[::-1]) == pytest.approx(0.05 * 2 ** 0.75, rel=1e-9)
+
+
+def test_swing_at_hd3_refuses_an_undecided_sweep():
+    with pytest.raises(model.ModelError):
+        model.swing_at_hd3(AMPLITUDES, [-90.0, -80.0, -70.0, -60.0, -50.0])
+    with pytest.raises(model.ModelError):
+        model.swing_at_hd3(AMPLITUDES, [-30.0, -25.0, -20.0, -15.0, -10.0])
+    with pytest.raises(model.ModelError):
+        model.swing_at_hd3(AMPLITUDES, [-70.0, float("nan"), -45.0, -35.0, -30.0])
+
+
+def test_dynamic_range():
+    swing_rms = np.sqrt(0.2 * 0.5) / (2 * np.sqrt(2))
+    assert model.dynamic_range_db(AMPLITUDES, HD3, 100e-6) == pytest.approx(20 * np.log10(swing_rms / 100e-6), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.dynamic_range_db(AMPLITUDES, HD3, 0.0)
+
+
+# characterisation read-back
+
+def synthetic_tables(filter_model, sweep_half=0.3, step=0.005):
+    """What blocks.sp would write for a circuit that is exactly this model."""
+    conductance, capacitance = filter_model.matrices()
+    conductance[0, 0] -= 1 / filter_model.source_ohms
+    admittance = []
+    for column in range(6):
+        for frequency in (1e3, characterise.CAPACITANCE_FREQUENCY):
+            currents = -(conductance[:, column] + 2j * np.pi * frequency * capacitance[:, column])
+            row = [frequency]
+            for value in currents:
+                row += [value.real, value.imag]
+            admittance.append(np.array([row]))
+    terms = filter_model.nonlinear_terms()
+    half = np.arange(-sweep_half, sweep_half + step / 2, step)
+    sweeps = []
+    for column in range(6):
+        table = np.zeros((half.size, 7))
+        table[:, 0] = 2 * half
+        for row, value in enumerate(half):
+            voltage = np.zeros(6)
+            voltage[column] = value
+            drawn, _ = filter_model.static_currents(voltage, conductance, terms)
+            table[row, 1:] = -2 * drawn
+        sweeps.append(table)
+    return admittance, sweeps
+
+
+def test_characterisation_recovers_the_symbols():
+    first = model.Biquad(gm1=200e-6, gm2=170e-6, gm3=290e-6, C1=10e-12, C2=5e-12, gx=1.6e-6, go=7.5e-6,
+                         Cux=0.33e-12, Cxu=0.014e-12, Cxy=0.30e-12, Cyx=0.16e-12,
+                         curves={"input": [-2e-4, 0.0, 0.0], "follower": [3e-3, 0.0, 0.0]})
+    second = model.Biquad(gm1=200e-6, gm2=270e-6, gm3=310e-6, C1=6e-12, C2=13e-12, gx=2.6e-6, go=4.5e-6,
+                          curves={"feedback": [-1e-4, 0.0, 0.0]})
+    buffer = model.Buffer(gm=480e-6, g=8.5e-6, C=1.3e-12, Cgs=0.22e-12, Csg=0.29e-12)
+    original = model.Filter(first=first, second=second, buffer=buffer, source_ohms=500.0, Cin=0.7e-12)
+    admittance, sweeps = synthetic_tables(original)
+
+    low, high = characterise.admittance_matrices(admittance)
+    rebuilt = characterise.build_filter(low, high, characterise.sweep_curves(sweeps), 27.0)
+    for name in ("gm1", "gm2", "gm3", "gx", "go", "C1", "C2", "Cux", "Cxu", "Cxy", "Cyx"):
+        assert getattr(rebuilt.first, name) == pytest.approx(getattr(first, name), rel=1e-6, abs=1e-18)
+        assert getattr(rebuilt.second, name) == pytest.approx(getattr(second, name), rel=1e-6, abs=1e-18)
+    assert rebuilt.buffer.gm == pytest.approx(480e-6, rel=1e-6)
+    assert rebuilt.buffer.g == pytest.approx(8.5e-6, rel=1e-6)
+    assert rebuilt.Cin == pytest.approx(0.7e-12, rel=1e-6)
+    assert rebuilt.first.curves["input"][0] == pytest.approx(-2e-4, rel=1e-6)
+    assert rebuilt.first.curves["follower"][0] == pytest.approx(3e-3, rel=1e-6)
+    assert rebuilt.first.curves["output"][0] == pytest.approx(0.0, abs=1e-9)
+    assert rebuilt.second.curves["feedback"][0] == pytest.approx(-1e-4, rel=1e-6)
+    assert rebuilt.cutoff() == pytest.approx(original.cutoff(), rel=1e-6)
+
+
+def test_garbled_block_table_fails():
+    with pytest.raises(characterise.CharacterisationError, match="does not parse"):
+        characterise.read_blocks("blocks", CASES / "admittance_garbled.txt", 13, 1, 2)
+
+
+def test_short_block_table_fails():
+    with pytest.raises(characterise.CharacterisationError, match="holds 2 tables, expected 12"):
+        characterise.read_blocks("blocks", CASES / "admittance_short.txt", 13, 1, 12)
+
+
+def test_missing_block_table_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="noise.txt was not written"):
+        characterise.read_blocks("blocks", tmp_path / "noise.txt", 2, None, 5)
+
+
+def test_missing_printed_figure_names_block_and_figure():
+    log = (CASES / "blocks_missing.log").read_text()
+    names = ["bias_core_ua"] + [f"hold_{node}_ua" for node in characterise.NODES]
+    with pytest.raises(characterise.CharacterisationError, match="blocks: figure hold_y2_ua was not printed"):
+        characterise.printed_values("blocks", log, names)
+
+
+def test_printed_figure_that_is_not_finite_fails():
+    log = (CASES / "blocks_nan.log").read_text()
+    with pytest.raises(characterise.CharacterisationError, match="bias_core_ua is not finite"):
+        characterise.printed_values("blocks", log, ["bias_core_ua"])
+
+
+def test_non_physical_symbol_fails():
+    broken = model.Filter(first=section(0.5412), second=section(1.3066, gm=-GM), buffer=ideal_buffer())
+    with pytest.raises(characterise.CharacterisationError, match="biquad2: gm1"):
+        characterise.check_model(broken)
