@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac hd3 noise startup function
 
-.PHONY: all setup filter test pytest signoff layout crossings clean
+.PHONY: all setup filter test pytest signoff layout crossings sweeps clean
 
 all: filter
 
@@ -39,6 +39,14 @@ crossings: setup layout
 	@mkdir -p build
 	$(SIGNOFF) run crossings/crossings.toml --only spec 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/table.py build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.rst
+
+# HD3 against amplitude, noise density and start-up at tt, transistors and model, outside CI
+SWEEP_BENCHES := hd3_sweep noise_density startup_wave model
+sweeps: setup layout
+	@for bench in $(SWEEP_BENCHES); do \
+		$(SIGNOFF) sim sweeps/sweeps.toml $$bench --corner tt --out build/sweeps/$$bench || exit 1; \
+	done
+	$(PYTHON) sweeps/records.py
 
 clean:
 	rm -rf build

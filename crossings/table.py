@@ -17,6 +17,8 @@ COLUMNS = [
     ("startup", "start us", "{:.2f}"),
     ("output_cm", "out cm V", "{:.3f}"),
     ("first_output_margin", "sink margin V", "{:.3f}"),
+    ("model_cutoff", "model err %", "{:.2f}"),
+    ("dynamic_range", "model DR dB", "{:.1f}"),
 ]
 SINGLE_CORNER = ["noise", "power", "offset"]
 

@@ -15,8 +15,11 @@ from hydrofilter import model
 ROOT = Path(__file__).resolve().parent.parent
 NODES = ["u1", "x1", "y1", "x2", "y2", "out"]
 NOISE_NODES = ["x1", "y1", "x2", "y2", "out"]
+COMMON_NODES = NODES + ["cm2"]
+SLOPE_HALF_V = 0.02
+FOLLOWERS = [("x1", "y1"), ("x2", "y2"), ("y2", "out")]
 CAPACITANCE_FREQUENCY = 5e6
-SWEEP_FIT_HALF_V = 0.25
+SPAN_V = 0.25
 SOURCE_OHMS = 500.0
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -124,7 +127,7 @@ def read_blocks(block, path, columns, rows_each, count):
 
 def run_filter(header, netlist, folder):
     log = run_ngspice("filter", compose_deck(ROOT / "benches/model/filter.sp", header, netlist, {}), folder)
-    names = ["trim_code", "bias_core_ua", "dc_gain_db", "f3db_mhz", "noise_uvrms"]
+    names = ["trim_code", "bias_core_ua", "dc_gain_db", "f3db_mhz", "noise_uvrms", "op_cm2"]
     names += [f"op_{node}{side}" for node in NODES for side in "pn"]
     figures = printed_values("filter", log, names)
     time, value = measure.read_wrdata(folder / "hd3_out.txt")
@@ -136,18 +139,26 @@ def run_filter(header, netlist, folder):
 
 def run_blocks(header, netlist, folder, operating_point, code):
     parameters = {f"trim_bit{bit}": (int(code) >> bit) & 1 for bit in range(4)}
-    parameters.update({f"op_{node}{side}": operating_point[f"op_{node}{side}"] for node in NODES for side in "pn"})
+    names = [f"op_{node}{side}" for node in NODES for side in "pn"] + ["op_cm2"]
+    parameters.update({name: operating_point[name] for name in names})
     log = run_ngspice("blocks", compose_deck(ROOT / "benches/model/blocks.sp", header, netlist, parameters), folder)
-    check = printed_values("blocks", log, ["bias_core_ua"] + [f"hold_{node}_ua" for node in NODES])
-    admittance = read_blocks("blocks", folder / "admittance.txt", 1 + 2 * len(NODES), 1, 2 * len(NODES))
-    noise = read_blocks("blocks", folder / "noise.txt", 2, None, len(NOISE_NODES))
-    sweeps = read_blocks("blocks", folder / "sweep.txt", 1 + len(NODES), None, len(NODES))
-    return check, admittance, noise, sweeps
+    checks = ["bias_core_ua"] + [f"hold_{node}_ua" for node in NODES]
+    checks += [f"common_{node}_ua" for node in COMMON_NODES]
+    pairs, commons = len(NODES), len(COMMON_NODES)
+    return {
+        "check": printed_values("blocks", log, checks),
+        "admittance": read_blocks("blocks", folder / "admittance.txt", 1 + 2 * pairs, 1, 2 * pairs),
+        "common_admittance": read_blocks("blocks", folder / "common_admittance.txt", 1 + 2 * commons, 1, 2 * commons),
+        "noise": read_blocks("blocks", folder / "noise.txt", 2, None, len(NOISE_NODES)),
+        "sweep": read_blocks("blocks", folder / "sweep.txt", 1 + pairs + commons, None, pairs),
+        "cosweep": read_blocks("blocks", folder / "cosweep.txt", 1 + pairs + commons, None, len(FOLLOWERS)),
+        "replica": read_blocks("blocks", folder / "replica_sweep.txt", 2, None, 1),
+    }
 
 
 def admittance_matrices(tables):
-    """Half-circuit Y of the held nodes at 1 kHz and at the capacitance frequency."""
-    size = len(NODES)
+    """Y of the held nodes at 1 kHz and at the capacitance frequency, one drive a column."""
+    size = len(tables) // 2
     low = np.zeros((size, size), complex)
     high = np.zeros((size, size), complex)
     for column in range(size):
@@ -159,22 +170,42 @@ def admittance_matrices(tables):
     return low, high
 
 
-def sweep_curves(tables, order=7, half_window=SWEEP_FIT_HALF_V):
-    """Odd fit of each drawn current against each half-circuit drive, as [g1, g3, g5, ...]."""
-    fits = {}
-    for drive, table in zip(NODES, tables):
+def side_curve(block, voltage, drawn):
+    """A model curve from one side's drawn current, less its slope at the operating point."""
+    near = np.abs(voltage) <= SLOPE_HALF_V + 1e-12
+    if np.count_nonzero(near) < 4 or voltage.min() > -SPAN_V or voltage.max() < SPAN_V:
+        raise CharacterisationError(f"{block}: the sweep does not span +-{SPAN_V} V about the operating point")
+    slope = np.polyfit(voltage[near], drawn[near], 3)[-2]
+    return model.Curve(voltage, drawn - slope * voltage)
+
+
+def sweep_curves(tables):
+    """Each side's drawn current against each drive, less its linear part.
+
+    A differential sweep moves the two sides of the driven pair by +v and -v. One side of a
+    transconductor then draws its differential current plus its common-mode current, so
+    both together give the curve of one side.
+    """
+    pairs = len(NODES)
+    curves = {}
+    for drive, table in zip(NODES, tables["sweep"]):
         half = table[:, 0] / 2
-        if half.min() > -half_window * 0.999 or half.max() < half_window * 0.999:
-            raise CharacterisationError(f"blocks: sweep of {drive} does not reach +-{half_window} V")
-        inside = np.abs(half) <= half_window + 1e-12
-        powers = np.vstack([half[inside] ** power for power in range(1, order + 1, 2)]).T
         for index, sense in enumerate(NODES):
-            drawn = -table[inside, 1 + index] / 2
-            fits[(sense, drive)] = np.linalg.lstsq(powers, drawn, rcond=None)[0]
-    return fits
+            drawn = -table[:, 1 + index] / 2 - table[:, 1 + pairs + index]
+            curves[(sense, drive)] = side_curve(f"blocks, {drive} into {sense}", half, drawn)
+
+    # each follower's source swept with its gate: what the source node draws besides the follower
+    for (gate, source), table in zip(FOLLOWERS, tables["cosweep"]):
+        index = NODES.index(source)
+        drawn = -table[:, 1 + index] / 2 - table[:, 1 + pairs + index]
+        curves[("beside", source)] = side_curve(f"blocks, {source} with {gate}", table[:, 0] / 2, drawn)
+
+    replica = tables["replica"][0]
+    curves[("x2", "cm2")] = side_curve("blocks, replica into x2", replica[:, 0], -replica[:, 1])
+    return curves
 
 
-def build_filter(low, high, fits, temperature):
+def build_filter(low, high, fits, temperature, common=None):
     """The model's symbols from the held-node admittances and the transconductor curves."""
     index = {node: position for position, node in enumerate(NODES)}
     conductance = low.real
@@ -186,8 +217,8 @@ def build_filter(low, high, fits, temperature):
     def c(sense, drive):
         return capacitance[index[sense], index[drive]]
 
-    def curve(sense, drive, sign=1.0):
-        return list(sign * fits[(sense, drive)][1:])
+    def curve(sense, drive):
+        return fits[(sense, drive)]
 
     def series_resistance(node):
         """Excess conductance at the capacitance frequency, as omega^2 C^2 r."""
@@ -196,22 +227,29 @@ def build_filter(low, high, fits, temperature):
 
     def biquad(u, x, y):
         gm3 = -g(y, x)
-        follower = curve(y, x, -1.0)
-        output = [drawn - follower_term for drawn, follower_term in zip(curve(y, y), follower)]
+        follower = curve(y, x)
         return model.Biquad(
             gm1=g(x, u), gm2=g(x, y), gm3=gm3, n=1.0, gx=g(x, x), go=g(y, y) - gm3,
             C1=c(x, x), C2=c(y, y), Cux=-c(x, u), Cxu=-c(u, x), Cxy=-c(x, y), Cyx=-c(y, x),
             r1=series_resistance(x), r2=series_resistance(y),
             curves={"input": curve(x, u), "feedback": curve(x, y), "x": curve(x, x),
-                    "follower": follower, "output": output})
+                    "follower": follower, "output": curve("beside", y)})
 
     gm = -g("out", "y2")
-    follower = curve("out", "y2", -1.0)
-    output = [drawn - follower_term for drawn, follower_term in zip(curve("out", "out"), follower)]
+    follower = curve("out", "y2")
     buffer = model.Buffer(gm=gm, g=g("out", "out") - gm, C=c("out", "out"), Cgs=-c("out", "y2"),
-                          Csg=-c("y2", "out"), curves={"follower": follower, "output": output})
+                          Csg=-c("y2", "out"), curves={"follower": follower,
+                                                       "output": curve("beside", "out")})
+    network = None
+    if common is not None:
+        common_low, common_high = common
+        network = model.CommonMode(
+            conductance=common_low.real, capacitance=common_high.imag / (2 * np.pi * CAPACITANCE_FREQUENCY),
+            curves={"replica": fits[("x2", "cm2")]})
+        network.conductance[0, 0] += 1.0 / SOURCE_OHMS
     return model.Filter(first=biquad("u1", "x1", "y1"), second=biquad("y1", "x2", "y2"), buffer=buffer,
-                        source_ohms=SOURCE_OHMS, Cin=c("u1", "u1"), gin=g("u1", "u1"), temperature=temperature)
+                        source_ohms=SOURCE_OHMS, Cin=c("u1", "u1"), gin=g("u1", "u1"), temperature=temperature,
+                        common=network)
 
 
 def noise_densities(tables):
@@ -225,14 +263,20 @@ def check_model(filter_model):
     for block, part in blocks.items():
         for name, value in vars(part).items():
             if name == "curves":
-                for curve, coefficients in value.items():
-                    if not np.all(np.isfinite(coefficients)):
-                        raise CharacterisationError(f"{block}: curve {curve} is not finite")
                 continue
             if not math.isfinite(value):
                 raise CharacterisationError(f"{block}: {name} is not finite")
             if name in positive and value <= 0:
                 raise CharacterisationError(f"{block}: {name} = {value:.4g} is not positive")
+
+
+def check_common(network):
+    if network is None:
+        return
+    if not (np.all(np.isfinite(network.conductance)) and np.all(np.isfinite(network.capacitance))):
+        raise CharacterisationError("common mode: an admittance is not finite")
+    if np.any(np.diag(network.capacitance) <= 0):
+        raise CharacterisationError("common mode: a node has no capacitance")
 
 
 def write_table(path, header, rows):
@@ -257,20 +301,22 @@ def main():
 
     try:
         transistors = run_filter(header, netlist, folder / "filter")
-        check, admittance, noise, sweeps = run_blocks(header, netlist, folder / "blocks", transistors,
-                                                      transistors["trim_code"])
+        blocks = run_blocks(header, netlist, folder / "blocks", transistors, transistors["trim_code"])
+        check = blocks["check"]
         if abs(check["bias_core_ua"] - transistors["bias_core_ua"]) > 0.01 * transistors["bias_core_ua"]:
             raise CharacterisationError(f"bias: core current {check['bias_core_ua']:.3f} uA with the blocks held, "
                                         f"{transistors['bias_core_ua']:.3f} uA in the whole filter")
-        for node in NODES:
-            if abs(check[f"hold_{node}_ua"]) > 0.01:
-                raise CharacterisationError(f"blocks: the hold at {node} carries {check[f'hold_{node}_ua']:.4f} uA, "
+        for name in [f"hold_{node}_ua" for node in NODES] + [f"common_{node}_ua" for node in COMMON_NODES]:
+            if abs(check[name]) > 0.01:
+                raise CharacterisationError(f"blocks: {name} is {check[name]:.4f} uA, "
                                             "so the blocks are not at the whole filter's operating point")
 
-        low, high = admittance_matrices(admittance)
-        filter_model = build_filter(low, high, sweep_curves(sweeps), temperature)
+        low, high = admittance_matrices(blocks["admittance"])
+        common = admittance_matrices(blocks["common_admittance"])
+        filter_model = build_filter(low, high, sweep_curves(blocks), temperature, common)
         check_model(filter_model)
-        densities = noise_densities(noise)
+        check_common(filter_model.common)
+        densities = noise_densities(blocks["noise"])
 
         cutoff_mhz = filter_model.cutoff() / 1e6
         noise_uvrms = 1e6 * filter_model.input_noise(densities)
@@ -306,6 +352,11 @@ def main():
             figures[f"{name}_{symbol}_us"] = 1e6 * getattr(part, symbol)
         for symbol in ("C1", "C2"):
             figures[f"{name}_{symbol.lower()}_pf"] = 1e12 * getattr(part, symbol)
+    source_only = filter_model.input_noise({})
+    figures["noise_source_uvrms"] = 1e6 * source_only
+    for node, name in zip(NOISE_NODES, ("first_x", "first_out", "second_x", "second_out", "buffer")):
+        alone = filter_model.input_noise({node: densities[node]})
+        figures[f"noise_{name}_uvrms"] = 1e6 * np.sqrt(max(alone**2 - source_only**2, 0.0))
     figures["buffer_gm_us"] = 1e6 * filter_model.buffer.gm
     figures["buffer_pole_mhz"] = filter_model.buffer.pole() / 1e6
     for name, value in figures.items():

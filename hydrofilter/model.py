@@ -9,7 +9,7 @@ the differential drive.
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import integrate, optimize
+from scipy import integrate, interpolate, optimize
 
 from hydrofilter import measure
 
@@ -19,6 +19,66 @@ ZERO_CELSIUS = 273.15
 
 class ModelError(Exception):
     pass
+
+
+class Curve:
+    """Drawn current of one side of a transconductor beyond its linear part, against the
+    change of its control voltage on that side, tabulated and interpolated.
+
+    The two sides of a pair each follow the curve, so with a control voltage of differential
+    half v_d and common mode v_c the pair draws (p(v_c + v_d) - p(v_c - v_d)) / 2
+    differentially and (p(v_c + v_d) + p(v_c - v_d)) / 2 in common mode. Even terms of p
+    therefore turn a differential signal into a common-mode one, and a common-mode signal
+    back into a third harmonic.
+    """
+
+    def __init__(self, voltage, current):
+        voltage = np.asarray(voltage, dtype=float)
+        current = np.asarray(current, dtype=float)
+        if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 4:
+            raise ModelError("a curve needs equal columns of four or more points")
+        if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+            raise ModelError("a curve holds values that are not finite")
+        if np.any(np.diff(voltage) <= 0):
+            raise ModelError("a curve's voltages must rise")
+        self.voltage = voltage
+        self.current = current
+        self.spline = interpolate.CubicSpline(voltage, current, extrapolate=False)
+        self.derivative = self.spline.derivative()
+        self.ends = (voltage[0], voltage[-1])
+        self.end_slopes = (float(self.derivative(voltage[0])), float(self.derivative(voltage[-1])))
+
+    @classmethod
+    def polynomial(cls, coefficients, span=1.0, points=401):
+        """Curve of sum(c_k v^k) for coefficients {order: c_k}."""
+        voltage = np.linspace(-span, span, points)
+        return cls(voltage, sum(value * voltage**order for order, value in coefficients.items()))
+
+    def __call__(self, voltage):
+        """Current and slope, continued straight past the ends of the table."""
+        low, high = self.ends
+        if voltage < low:
+            return float(self.spline(low)) + self.end_slopes[0] * (voltage - low), self.end_slopes[0]
+        if voltage > high:
+            return float(self.spline(high)) + self.end_slopes[1] * (voltage - high), self.end_slopes[1]
+        return float(self.spline(voltage)), float(self.derivative(voltage))
+
+    def third_order(self, half_window=0.1):
+        """Third-order coefficient of the curve's odd part near the operating point."""
+        voltage = np.linspace(-half_window, half_window, 41)
+        odd = (self.spline(voltage) - self.spline(-voltage)) / 2
+        powers = np.vstack([voltage, voltage**3, voltage**5]).T
+        return float(np.linalg.lstsq(powers, odd, rcond=None)[0][1])
+
+
+@dataclass
+class CommonMode:
+    """Common-mode network per side on u1, x1, y1, x2, y2, out, and the second biquad's replica
+    gate cm2 (its own whole current), with the replica's curve from cm2 into each side of x2."""
+
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    curves: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -112,6 +172,7 @@ class Filter:
     Cin: float = 0.0
     gin: float = 0.0
     temperature: float = 27.0
+    common: CommonMode = None
 
     NODES = ("u1", "x1", "y1", "x2", "y2", "out")
 
@@ -212,67 +273,94 @@ class Filter:
     # distortion
 
     def nonlinear_terms(self):
-        """(node, control vector, coefficients, sign) for every curve of the model."""
+        """(node, control vector, curve) of every transconductor, in drawn current."""
         terms = []
 
-        def add(node, pairs, curve, sign=1.0):
-            if curve:
-                control = np.zeros(6)
+        def add(node, pairs, curve):
+            if curve is not None:
+                control = np.zeros(7)
                 for position, weight in pairs:
                     control[position] += weight
-                terms.append((node, control, np.asarray(curve, dtype=float), sign))
+                terms.append((node, control, curve))
 
         for biquad, (u, x, y) in ((self.first, (0, 1, 2)), (self.second, (2, 3, 4))):
             add(x, [(u, 1)], biquad.curves.get("input"))
             add(x, [(y, 1)], biquad.curves.get("feedback"))
             add(x, [(x, 1)], biquad.curves.get("x"))
-            add(y, [(x, 1), (y, -1)], biquad.curves.get("follower"), -1.0)
+            add(y, [(x, 1), (y, -1)], biquad.curves.get("follower"))
             add(y, [(y, 1)], biquad.curves.get("output"))
-        add(5, [(4, 1), (5, -1)], self.buffer.curves.get("follower"), -1.0)
+        add(5, [(4, 1), (5, -1)], self.buffer.curves.get("follower"))
         add(5, [(5, 1)], self.buffer.curves.get("output"))
         return terms
 
-    def static_currents(self, voltage, conductance, terms):
-        """Current drawn at each node by the conductances and transconductors, and its Jacobian."""
-        current = conductance @ voltage
-        jacobian = conductance.copy()
-        for node, control, coefficients, sign in terms:
-            value = control @ voltage
-            orders = np.arange(3, 2 * coefficients.size + 3, 2)
-            current[node] += sign * np.sum(coefficients * value**orders)
-            jacobian[node] += sign * np.sum(orders * coefficients * value ** (orders - 1)) * control
+    def static_currents(self, state, conductance, terms):
+        """Current drawn at each node, differential then common mode, and its Jacobian."""
+        differential = state[:6]
+        current = np.zeros(state.size)
+        jacobian = np.zeros((state.size, state.size))
+        current[:6] = conductance @ differential
+        jacobian[:6, :6] = conductance
+        common = None
+        if self.common is not None:
+            common = state[6:]
+            current[6:] = self.common.conductance @ common
+            jacobian[6:, 6:] = self.common.conductance
+        for node, control, curve in terms:
+            drive = control[:6] @ differential
+            level = 0.0 if common is None else control @ common
+            plus, plus_slope = curve(level + drive)
+            minus, minus_slope = curve(level - drive)
+            current[node] += (plus - minus) / 2
+            jacobian[node, :6] += (plus_slope + minus_slope) / 2 * control[:6]
+            if common is None:
+                continue
+            jacobian[node, 6:] += (plus_slope - minus_slope) / 2 * control
+            current[6 + node] += (plus + minus) / 2
+            jacobian[6 + node, :6] += (plus_slope - minus_slope) / 2 * control[:6]
+            jacobian[6 + node, 6:] += (plus_slope + minus_slope) / 2 * control
+        if common is not None and self.common.curves.get("replica") is not None:
+            value, slope = self.common.curves["replica"](common[6])
+            current[6 + 3] += value
+            jacobian[6 + 3, 6 + 6] += slope
         return current, jacobian
 
-    def tone_response(self, amplitude_vpp, frequency=1e6, settle_periods=3, periods=4):
-        """Time and output (differential) for a differential sine of amplitude_vpp at the source."""
+    def tone_response(self, amplitude_vpp, frequency=1e6, settle_periods=2, periods=4, node="out"):
+        """Time and differential voltage at a node for a differential sine at the source."""
         conductance, capacitance = self.matrices()
-        if np.linalg.cond(capacitance) > 1e12:
+        if self.common is not None:
+            size = 6 + self.common.capacitance.shape[0]
+            mass = np.zeros((size, size))
+            mass[:6, :6] = capacitance
+            mass[6:, 6:] = self.common.capacitance
+        else:
+            mass = capacitance
+        if np.linalg.cond(mass) > 1e12:
             raise ModelError("a node has no capacitance, so the state equations have no derivative there")
-        inverse = np.linalg.inv(capacitance)
+        inverse = np.linalg.inv(mass)
         terms = self.nonlinear_terms()
         half_amplitude = amplitude_vpp / 4.0
         omega = 2 * np.pi * frequency
-        injection = np.zeros(6)
+        injection = np.zeros(mass.shape[0])
 
-        def derivative(time, voltage):
-            current, _ = self.static_currents(voltage, conductance, terms)
+        def derivative(time, state):
+            current, _ = self.static_currents(state, conductance, terms)
             injection[0] = half_amplitude * np.sin(omega * time) / self.source_ohms
             return inverse @ (injection - current)
 
-        def jacobian(time, voltage):
-            _, slope = self.static_currents(voltage, conductance, terms)
+        def jacobian(time, state):
+            _, slope = self.static_currents(state, conductance, terms)
             return -inverse @ slope
 
         end = (settle_periods + periods) / frequency
-        solution = integrate.solve_ivp(derivative, (0.0, end), np.zeros(6), method="BDF", jac=jacobian,
-                                       rtol=1e-8, atol=1e-11, dense_output=True)
+        solution = integrate.solve_ivp(derivative, (0.0, end), np.zeros(mass.shape[0]), method="BDF",
+                                       jac=jacobian, rtol=1e-8, atol=1e-11, dense_output=True)
         if not solution.success:
             raise ModelError(f"state equations did not integrate: {solution.message}")
         time = np.linspace(0.0, end, int((settle_periods + periods) * 512) + 1)
-        return time, 2 * solution.sol(time)[5]
+        return time, 2 * solution.sol(time)[self.NODES.index(node)]
 
-    def hd3_dbc(self, amplitude_vpp, frequency=1e6, settle_periods=3, periods=4):
-        time, output = self.tone_response(amplitude_vpp, frequency, settle_periods, periods)
+    def hd3_dbc(self, amplitude_vpp, frequency=1e6, settle_periods=2, periods=4, node="out"):
+        time, output = self.tone_response(amplitude_vpp, frequency, settle_periods, periods, node)
         return measure.hd3_dbc(time, output, frequency, settle_periods / frequency, periods)
 
 

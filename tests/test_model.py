@@ -121,7 +121,7 @@ def test_noise_density_must_span_the_band():
 def test_hd3_of_a_cubic_input_pair_matches_its_closed_form():
     cubic = 0.016
     first = section(0.5412)
-    first.curves = {"input": [cubic]}
+    first.curves = {"input": model.Curve.polynomial({3: cubic})}
     butterworth = cascade(first, section(1.3066))
     amplitude_vpp = 0.02
     half = amplitude_vpp / 4
@@ -175,8 +175,8 @@ def test_dynamic_range():
 
 # characterisation read-back
 
-def synthetic_tables(filter_model, sweep_half=0.3, step=0.005):
-    """What blocks.sp would write for a circuit that is exactly this model."""
+def synthetic_tables(filter_model, step=0.005):
+    """What blocks.sp would write for a circuit that is exactly this model, common mode at rest."""
     conductance, capacitance = filter_model.matrices()
     conductance[0, 0] -= 1 / filter_model.source_ohms
     admittance = []
@@ -187,44 +187,99 @@ def synthetic_tables(filter_model, sweep_half=0.3, step=0.005):
             for value in currents:
                 row += [value.real, value.imag]
             admittance.append(np.array([row]))
+
     terms = filter_model.nonlinear_terms()
-    half = np.arange(-sweep_half, sweep_half + step / 2, step)
-    sweeps = []
-    for column in range(6):
-        table = np.zeros((half.size, 7))
-        table[:, 0] = 2 * half
+    half = np.arange(-0.5, 0.5 + step / 2, step)
+
+    def drawn(voltage):
+        differential = conductance @ voltage
+        common = np.zeros(7)
+        for node, control, curve in terms:
+            drive = control[:6] @ voltage
+            plus, minus = curve(drive)[0], curve(-drive)[0]
+            differential[node] += (plus - minus) / 2
+            common[node] += (plus + minus) / 2
+        return differential, common
+
+    def table(columns):
+        rows = np.zeros((half.size, 14))
+        rows[:, 0] = 2 * half
         for row, value in enumerate(half):
             voltage = np.zeros(6)
-            voltage[column] = value
-            drawn, _ = filter_model.static_currents(voltage, conductance, terms)
-            table[row, 1:] = -2 * drawn
-        sweeps.append(table)
-    return admittance, sweeps
+            for column in columns:
+                voltage[column] = value
+            differential, common = drawn(voltage)
+            rows[row, 1:7] = -2 * differential
+            rows[row, 7:14] = -common
+        return rows
+
+    sweeps = [table([column]) for column in range(6)]
+    cosweeps = [table([1, 2]), table([3, 4]), table([4, 5])]
+    replica = np.column_stack([half, np.zeros(half.size)])
+    return {"admittance": admittance, "sweep": sweeps, "cosweep": cosweeps, "replica": [replica]}
 
 
 def test_characterisation_recovers_the_symbols():
     first = model.Biquad(gm1=200e-6, gm2=170e-6, gm3=290e-6, C1=10e-12, C2=5e-12, gx=1.6e-6, go=7.5e-6,
                          Cux=0.33e-12, Cxu=0.014e-12, Cxy=0.30e-12, Cyx=0.16e-12,
-                         curves={"input": [-2e-4, 0.0, 0.0], "follower": [3e-3, 0.0, 0.0]})
+                         curves={"input": model.Curve.polynomial({3: -2e-4}),
+                                 "follower": model.Curve.polynomial({2: -1.7e-3, 3: 3e-3})})
     second = model.Biquad(gm1=200e-6, gm2=270e-6, gm3=310e-6, C1=6e-12, C2=13e-12, gx=2.6e-6, go=4.5e-6,
-                          curves={"feedback": [-1e-4, 0.0, 0.0]})
+                          curves={"feedback": model.Curve.polynomial({2: -4e-4, 3: -1e-4})})
     buffer = model.Buffer(gm=480e-6, g=8.5e-6, C=1.3e-12, Cgs=0.22e-12, Csg=0.29e-12)
     original = model.Filter(first=first, second=second, buffer=buffer, source_ohms=500.0, Cin=0.7e-12)
-    admittance, sweeps = synthetic_tables(original)
+    tables = synthetic_tables(original)
 
-    low, high = characterise.admittance_matrices(admittance)
-    rebuilt = characterise.build_filter(low, high, characterise.sweep_curves(sweeps), 27.0)
+    low, high = characterise.admittance_matrices(tables["admittance"])
+    rebuilt = characterise.build_filter(low, high, characterise.sweep_curves(tables), 27.0)
     for name in ("gm1", "gm2", "gm3", "gx", "go", "C1", "C2", "Cux", "Cxu", "Cxy", "Cyx"):
         assert getattr(rebuilt.first, name) == pytest.approx(getattr(first, name), rel=1e-6, abs=1e-18)
         assert getattr(rebuilt.second, name) == pytest.approx(getattr(second, name), rel=1e-6, abs=1e-18)
     assert rebuilt.buffer.gm == pytest.approx(480e-6, rel=1e-6)
     assert rebuilt.buffer.g == pytest.approx(8.5e-6, rel=1e-6)
     assert rebuilt.Cin == pytest.approx(0.7e-12, rel=1e-6)
-    assert rebuilt.first.curves["input"][0] == pytest.approx(-2e-4, rel=1e-6)
-    assert rebuilt.first.curves["follower"][0] == pytest.approx(3e-3, rel=1e-6)
-    assert rebuilt.first.curves["output"][0] == pytest.approx(0.0, abs=1e-9)
-    assert rebuilt.second.curves["feedback"][0] == pytest.approx(-1e-4, rel=1e-6)
+
+    probe = np.array([-0.2, -0.05, 0.1, 0.3])
+    for curve, expected in ((rebuilt.first.curves["input"], -2e-4 * probe**3),
+                            (rebuilt.first.curves["follower"], -1.7e-3 * probe**2 + 3e-3 * probe**3),
+                            (rebuilt.second.curves["feedback"], -4e-4 * probe**2 - 1e-4 * probe**3)):
+        assert [curve(value)[0] for value in probe] == pytest.approx(list(expected), abs=1e-9)
+    assert rebuilt.first.curves["input"].third_order() == pytest.approx(-2e-4, rel=1e-3)
+    # the output curve of a follower is taken with its gate moved along, so it holds nothing here
+    assert max(abs(rebuilt.first.curves["output"](value)[0]) for value in probe) < 1e-9
     assert rebuilt.cutoff() == pytest.approx(original.cutoff(), rel=1e-6)
+
+
+def test_even_terms_make_hd3_through_the_common_mode():
+    """A pseudo-differential feedback pair with a square term, alone and with a common-mode loop.
+
+    Its square term turns the signal into a common-mode second harmonic, and the same term
+    mixes that back into the difference, so the third harmonic goes as the square of it.
+    """
+
+    def filter_with(square, with_common):
+        first, second = section(0.5412), section(1.3066)
+        second.curves = {"feedback": model.Curve.polynomial({2: square})}
+        common = None
+        if with_common:
+            conductance, capacitance = cascade(first, second).matrices()
+            common = model.CommonMode(conductance=np.pad(conductance, (0, 1)) + np.diag([0] * 6 + [1e-3]),
+                                      capacitance=np.pad(capacitance, (0, 1)) + np.diag([0] * 6 + [1e-12]))
+        return model.Filter(first=first, second=second, buffer=ideal_buffer(), source_ohms=1.0, Cin=1e-15,
+                            common=common)
+
+    assert filter_with(-2e-5, False).hd3_dbc(0.2) < -120
+    weak = filter_with(-1e-5, True).hd3_dbc(0.2)
+    strong = filter_with(-2e-5, True).hd3_dbc(0.2)
+    assert weak < -50
+    assert strong - weak == pytest.approx(20 * np.log10(4), abs=0.5)
+
+
+def test_curve_refuses_bad_tables():
+    with pytest.raises(model.ModelError):
+        model.Curve([0.0, 0.1, 0.1, 0.2], [0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(model.ModelError):
+        model.Curve([0.0, 0.1, 0.2, 0.3], [0.0, float("nan"), 0.0, 0.0])
 
 
 def test_garbled_block_table_fails():

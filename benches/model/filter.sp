@@ -23,7 +23,8 @@ let op_y2p = v(xdut.pre_p)
 let op_y2n = v(xdut.pre_n)
 let op_outp = v(outp)
 let op_outn = v(outn)
-print bias_core_ua op_u1p op_u1n op_x1p op_x1n op_y1p op_y1n op_x2p op_x2n op_y2p op_y2n op_outp op_outn
+let op_cm2 = v(xdut.xbq2.cm)
+print bias_core_ua op_u1p op_u1n op_x1p op_x1n op_y1p op_y1n op_x2p op_x2n op_y2p op_y2n op_outp op_outn op_cm2
 
 * response
 ac dec 100 1e3 1e8
