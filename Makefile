@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := ac hd3 noise startup function
+MAIN_BENCHES := ac hd3 noise startup function model
 
 .PHONY: all setup filter test pytest signoff layout crossings sweeps clean
 

@@ -9,7 +9,7 @@ simulated: bias.schematic.spice (bias), biquad1.schematic.spice (biquad1), biqua
 Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then
 measured at its own supply and temperature.
 
-Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults``
+Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults``
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - start us
      - out cm V
      - sink margin V
+     - model err %
+     - model DR dB
    * - tt
      - 8
      - 5.05
@@ -38,6 +40,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.40
      - 1.358
      - 0.309
+     - 0.16
+     - 61.2
    * - slow_cold
      - 10
      - 5.06
@@ -50,6 +54,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.41
      - 1.218
      - 0.113
+     - 0.14
+     - 60.2
    * - slow_hot
      - 10
      - 4.61
@@ -62,6 +68,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.08
      - 1.143
      - 0.154
+     - 0.16
+     - 60.2
    * - fast_hot
      - 4
      - 4.73
@@ -74,6 +82,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.59
      - 1.472
      - 0.498
+     - 0.20
+     - 62.4
    * - ss_cold_low
      - 2
      - 5.15
@@ -86,6 +96,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.66
      - 1.183
      - 0.040
+     - 0.16
+     - 61.7
    * - ff_hot_lv_low
      - 4
      - 4.69
@@ -98,6 +110,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.59
      - 1.117
      - 0.143
+     - 0.17
+     - 61.7
    * - ff_hot_lv_high
      - 12
      - 4.74
@@ -110,6 +124,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.30
      - 1.152
      - 0.221
+     - 0.15
+     - 59.2
    * - ff_cold_high
      - 12
      - 5.22
@@ -122,6 +138,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.30
      - 1.584
      - 0.533
+     - 0.16
+     - 59.9
    * - sf_hot_lv
      - 9
      - 4.71
@@ -134,6 +152,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.28
      - 1.160
      - 0.134
+     - 0.16
+     - 60.2
    * - sf_cold_hv
      - 9
      - 5.17
@@ -146,6 +166,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.29
      - 1.595
      - 0.453
+     - 0.17
+     - 60.8
    * - fs_hot_lv
      - 6
      - 4.58
@@ -158,6 +180,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.47
      - 1.105
      - 0.173
+     - 0.16
+     - 61.4
    * - fs_cold_hv
      - 6
      - 5.15
@@ -170,6 +194,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.42
      - 1.537
      - 0.491
+     - 0.16
+     - 62.2
    * - sf_hot_lv_low
      - 5
      - 4.81
@@ -182,6 +208,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.42
      - 1.138
      - 0.087
+     - 0.18
+     - 61.5
    * - sf_hot_lv_high
      - 12
      - 4.67
@@ -194,6 +222,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.07
      - 1.175
      - 0.168
+     - 0.15
+     - 59.1
    * - sf_cold_hv_low
      - 5
      - 5.29
@@ -206,6 +236,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.41
      - 1.576
      - 0.413
+     - 0.18
+     - 62.2
    * - sf_cold_hv_high
      - 12
      - 5.12
@@ -218,6 +250,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.09
      - 1.608
      - 0.482
+     - 0.15
+     - 59.7
    * - fs_hot_lv_low
      - 2
      - 4.74
@@ -230,6 +264,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.55
      - 1.084
      - 0.126
+     - 0.19
+     - 63.0
    * - fs_hot_lv_high
      - 10
      - 4.67
@@ -242,6 +278,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.29
      - 1.121
      - 0.208
+     - 0.19
+     - 60.3
    * - fs_cold_hv_low
      - 2
      - 5.35
@@ -254,6 +292,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.50
      - 1.518
      - 0.450
+     - 0.17
+     - 63.9
    * - fs_cold_hv_high
      - 10
      - 5.26
@@ -266,6 +306,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.25
      - 1.552
      - 0.521
+     - 0.15
+     - 61.1
    * - tt_cm120
      - 8
      - 5.01
@@ -278,6 +320,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.40
      - 1.360
      - 0.311
+     - 0.15
+     - 61.1
    * - tt_cm130
      - 8
      - 5.08
@@ -290,6 +334,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.41
      - 1.356
      - 0.307
+     - 0.17
+     - 61.2
    * - tt_en0p5
      - 8
      - 5.05
@@ -302,6 +348,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.55
      - 1.358
      - 0.309
+     - 0.16
+     - 61.2
    * - tt_en2
      - 8
      - 5.05
@@ -314,6 +362,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 7.34
      - 1.358
      - 0.309
+     - 0.16
+     - 61.2
    * - slow_cold_cm120
      - 10
      - 5.02
@@ -326,6 +376,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.40
      - 1.220
      - 0.115
+     - 0.13
+     - 60.2
    * - slow_cold_cm130
      - 10
      - 5.08
@@ -338,6 +390,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.42
      - 1.217
      - 0.112
+     - 0.14
+     - 60.3
    * - slow_cold_en0p5
      - 10
      - 5.06
@@ -350,6 +404,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.52
      - 1.218
      - 0.113
+     - 0.14
+     - 60.2
    * - slow_cold_en2
      - 10
      - 5.06
@@ -362,6 +418,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.36
      - 1.218
      - 0.113
+     - 0.14
+     - 60.2
    * - slow_hot_cm120
      - 10
      - 4.58
@@ -374,6 +432,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.07
      - 1.145
      - 0.157
+     - 0.14
+     - 60.1
    * - slow_hot_cm130
      - 10
      - 4.64
@@ -386,6 +446,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.09
      - 1.141
      - 0.153
+     - 0.15
+     - 60.2
    * - slow_hot_en0p5
      - 10
      - 4.61
@@ -398,6 +460,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.20
      - 1.143
      - 0.154
+     - 0.15
+     - 60.2
    * - slow_hot_en2
      - 10
      - 4.61
@@ -410,6 +474,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 8.02
      - 1.143
      - 0.154
+     - 0.15
+     - 60.2
    * - fast_hot_cm120
      - 4
      - 4.68
@@ -422,6 +488,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.57
      - 1.475
      - 0.501
+     - 0.19
+     - 62.3
    * - fast_hot_cm130
      - 4
      - 4.77
@@ -434,6 +502,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.60
      - 1.470
      - 0.496
+     - 0.19
+     - 62.5
    * - fast_hot_en0p5
      - 4
      - 4.73
@@ -446,6 +516,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.82
      - 1.472
      - 0.498
+     - 0.21
+     - 62.4
    * - fast_hot_en2
      - 4
      - 4.73
@@ -458,6 +530,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.50
      - 1.472
      - 0.498
+     - 0.22
+     - 62.4
    * - ss_cold_low_cm120
      - 2
      - 5.11
@@ -470,6 +544,8 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.65
      - 1.186
      - 0.043
+     - 0.15
+     - 61.8
    * - ss_cold_low_cm130
      - 2
      - 5.19
@@ -482,7 +558,11 @@ Verdict of the run: ``SIGNOFF FAIL crossings (not signed off): 0 passed; failed:
      - 6.67
      - 1.181
      - 0.038
+     - 0.16
+     - 61.6
    * - tt, 3sigma of 30 samples
+     - --
+     - --
      - --
      - --
      - --
@@ -501,7 +581,7 @@ Rows held at fewer corners
 These rows are judged only where the specification sets them, so the crossings
 do not move them:
 
-- ``noise`` at slow_hot: 123.10
+- ``noise`` at slow_hot: 127.30
 - ``power`` at tt: 0.80
 - ``offset`` at tt, 3sigma of 30 samples: -4.82 and 4.81
 
@@ -510,4 +590,4 @@ Misses
 
 The run printed these misses::
 
-    fail model_cutoff: there is no [[bench]] named model yet
+    note: stretch row dynamic_range, missed on the schematic: 59.1253 dB (at least 60) at sf_hot_lv_high; 38 values from 59.125 to 63.88, 4 outside

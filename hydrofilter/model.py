@@ -1,9 +1,7 @@
 """Behavioural model of the filter: two mixed-integrator biquads, the buffer and the source.
 
-Every quantity is half-circuit and differential: a node voltage is half the differential
-voltage, a conductance or capacitance is that of one side with the other side in
-antiphase, and a transconductor curve is the differential current over two against half
-the differential drive.
+Node voltages and currents are those of one side: half the differential value, and in the
+common-mode network the value of each side.
 """
 
 from dataclasses import dataclass, field
@@ -90,9 +88,9 @@ class Biquad:
     C1 and C2 are taken with every other node held, so they hold the couplings too, and r1,
     r2 are their series resistance (switches and plates), which only the ac response uses. Cux,
     Cxy and Cyx are the transcapacitances between nodes, and Cxu is the input's own
-    coupling back from x. The curves give the terms of third order and up of each
-    transconductor: input pair, feedback pair, follower (on vx - vout), and the
-    conductances at x and at the output.
+    coupling back from x. The curves give what each transconductor draws beyond its linear
+    part: input pair, feedback pair, follower (on vx - vout), and what is left at x and at
+    the output.
     """
 
     gm1: float

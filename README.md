@@ -17,7 +17,7 @@ The second biquad's input pair, feedback pair and sink replica are all one PMOS 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hydrofilter.toml`, the whole filter with biquad2 drawn and simulated from its capacitance extraction and the other three blocks from their schematics, at the four locked corners and with the trim code that each bench finds (8 at tt). signoff's own table labels this mixed netlist "schematic"; the netlist it simulates is `build/signoff/hydrofilter/netlists/biquad2.spice`, written by Magic. The noise figure at tt comes from `signoff sim signoff/hydrofilter.toml noise --corner tt` on the same netlists. The limits are the specification's.
+The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run signoff/hydrofilter.toml`: the whole filter with biquad2 drawn and simulated from its capacitance extraction and the other three blocks from their schematics, at the four locked corners, with the trim code that each bench finds (8 at tt). signoff's own table labels this mixed netlist "schematic"; the netlist it simulates is `build/signoff/hydrofilter/netlists/biquad2.spice`, written by Magic. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's.
 
 | figure | tt | over the four corners | limit |
 |---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from `signoff run signoff/hydrofilter.toml`, the whole 
 | passband peaking | 0.00 dB | 0.04 dB (slow_cold) | at most 1 dB |
 | Q of biquad1, biquad2 | 0.539, 1.342 | 0.517 to 0.556, 1.276 to 1.401 | shown |
 | HD3, 200 mVpp differential at 1 MHz | -52.3 dBc | -50.4 dBc (slow_cold) | at most -40 dBc |
-| input-referred noise, 1 kHz to 5 MHz | 103.1 uV | 123.1 uV (slow_hot, the row's corner) | at most 150 uV |
+| input-referred noise, 1 kHz to 5 MHz | 107.3 uV | 127.3 uV (slow_hot, the row's corner) | at most 150 uV |
 | output offset, 3 sigma of 30 samples | -4.8 to +4.8 mV | tt only | within 10 mV |
 | power | 0.797 mW | tt only | at most 1.0 mW |
 | 20 MHz rejection against 1 MHz | 48.1 dB | 48.1 dB (fast_hot) | at least 40 dB |
@@ -34,27 +34,40 @@ Every figure below comes from `signoff run signoff/hydrofilter.toml`, the whole 
 | start-up from the enable current | 7.40 us | 8.41 us (slow_cold) | at most 20 us |
 | output common mode | 1.358 V | 1.143 to 1.472 V | shown |
 | trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown |
+| model cutoff against the transistors | 0.16 % | 0.20 % (fast_hot) | at most 3 % |
+| model dynamic range, HD3 of -40 dB over the input noise | 61.2 dB | 60.2 dB (slow_hot) | at least 60 dB (stretch) |
+| model HD3 at 200 mVpp, beside the transistors' | -52.4 dBc | -50.6 dBc (slow_cold) | shown |
+| model input noise, beside the transistors' | 107.3 uV | 127.3 uV (slow_hot) | shown |
 
-The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` and recorded in `doc/crossings.rst`. biquad2 alone is signed off by `signoff run signoff/biquad2.toml` (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and the Q of the block on its extraction). The model's cutoff row is open, because the behavioural model is not built yet. `signoff/pending` lists every open item, and CI prints it.
+The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` and recorded in `doc/crossings.rst`. biquad2 alone is signed off by `signoff run signoff/biquad2.toml` (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and the Q of the block on its extraction). `signoff/pending` lists every open item, and CI prints it.
 
 ![Differential response at the four corners](doc/response.png)
 
 The plot is drawn by `doc/plot_response.py` from the ac runs of the same `signoff run` (biquad2 extracted).
 
+![HD3 against input amplitude at tt](doc/hd3_sweep.png)
+
+HD3 at 1 MHz against the differential input amplitude at tt, on transistors at five amplitudes and on the model at seven, recorded by `make sweeps`.
+
 ![biquad2 as drawn](doc/biquad2_layout.png)
 
 biquad2 as drawn by `layout/biquad2.py` (288 by 334 um), rendered by `layout/plot_layout.py`: the MIM array of 12.5 um units with its ring of dummies on top, the PMOS row with the interdigitated pairs, the NMOS sinks and their interleaved degeneration segments, and the two followers in their deep n-well islands.
 
+## The behavioural model
+
+`hydrofilter/model.py` writes each biquad as the mixed integrator's two node equations in gm1, gm2, gm3, n, gx, go, C1 and C2, the buffer as its gain and pole into the 1 pF load, and the 500 ohm source as part of the input. The cutoff comes from the transfer function with scipy's root finder. The noise is each block's noise current, from `.noise` with every node held, shaped by the model's transfer functions and integrated from 1 kHz to 5 MHz. The HD3 comes from integrating the nonlinear state equations over whole periods of a 1 MHz tone, with each transconductor's curve from a DC sweep of it at its operating point and with the common-mode network, since the pseudo-differential pairs and followers turn the signal's second harmonic into common mode and back. `hydrofilter/characterise.py` is signoff's `model` bench: at each corner it finds the trim code and simulates the whole filter on transistors (`benches/model/filter.sp`), then holds every node of the blocks at that operating point and takes the admittances, curves and noise currents from them (`benches/model/blocks.sp`).
+
 ## Running it
 
-The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends with `SIGNOFF OPEN`, which means every failing item is on the pending list.
+The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
-| `make filter` | installs the Python packages, then simulates the whole filter at tt (ac, hd3, noise, startup, function) and prints its figures |
+| `make filter` | installs the Python packages, then simulates the whole filter at tt (ac, hd3, noise, startup, function) and builds the behavioural model beside it, and prints their figures |
 | `make test` | installs the Python packages, runs the unit tests, draws biquad2, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws biquad2 into `build/layout/biquad2.gds` |
-| `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 8 minutes on 8 cores) and writes `doc/crossings.rst` |
+| `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 12 minutes on 8 cores) and writes `doc/crossings.rst` |
+| `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model (outside CI, about 3 minutes), into `doc/records/` and the plots in `doc/` |
 
 `signoff sim signoff/hydrofilter.toml BENCH --corner CORNER` runs one bench at one corner while designing. The runs and their logs are left under `build/`.
 
@@ -76,10 +89,11 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | `layout/` | the klayout.db script that draws biquad2 and the script that renders its picture |
 | `crossings/` | the crossings configuration, kept out of `signoff/` so that CI does not run it, and the script that writes its record |
 | `benches/` | ngspice testbenches, the shared harness (`harness.inc`) and the trim search (`trim.inc`) |
-| `hydrofilter/` | Python measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
+| `hydrofilter/` | the behavioural model, its characterisation bench, and the measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
+| `sweeps/` | the records too long for CI and the script that writes their tables and plots |
 | `tests/` | pytest tests of that code, and in `tests/cases/faults/` the patches of the planted faults |
 | `signoff/` | the sign-off configurations (the whole filter, and biquad2 drawn), the locked limits copy and the pending list |
-| `doc/` | design review record, design failures, plots and their generators |
+| `doc/` | datasheet, design review record, design failures, crossings record, plots, the records' tables and their generators |
 
 ## How the benches work
 
