@@ -186,7 +186,7 @@ The published filter is a cascade of two of these cells on 0.18 um CMOS. The tab
      - 5 MHz trimmed, -1.25 dB at tt
    * - follower factor n
      - 1
-     - 1.014 to 1.030 (gs/gm3)
+     - 1, body on source (gs/gm3 of 1.014 to 1.030 with the output conductance)
    * - HD3
      - -40 dB at 140 mVpp, 3 MHz
      - -52.3 dBc at 200 mVpp, 1 MHz, at tt
