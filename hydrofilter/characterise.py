@@ -21,6 +21,7 @@ FOLLOWERS = [("x1", "y1"), ("x2", "y2"), ("y2", "out")]
 CAPACITANCE_FREQUENCY = 5e6
 SPAN_V = 0.25
 SOURCE_OHMS = 500.0
+SWEEP_AMPLITUDES_VPP = (0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0)
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -205,7 +206,7 @@ def sweep_curves(tables):
     return curves
 
 
-def build_filter(low, high, fits, temperature, common=None):
+def build_filter(low, high, measured, temperature, common=None):
     """The model's symbols from the held-node admittances and the transconductor curves."""
     index = {node: position for position, node in enumerate(NODES)}
     conductance = low.real
@@ -217,9 +218,6 @@ def build_filter(low, high, fits, temperature, common=None):
     def c(sense, drive):
         return capacitance[index[sense], index[drive]]
 
-    def curve(sense, drive):
-        return fits[(sense, drive)]
-
     def series_resistance(node):
         """Excess conductance at the capacitance frequency, as omega^2 C^2 r."""
         omega_c = 2 * np.pi * CAPACITANCE_FREQUENCY * c(node, node)
@@ -227,25 +225,25 @@ def build_filter(low, high, fits, temperature, common=None):
 
     def biquad(u, x, y):
         gm3 = -g(y, x)
-        follower = curve(y, x)
+        follower = measured[(y, x)]
         return model.Biquad(
             gm1=g(x, u), gm2=g(x, y), gm3=gm3, n=1.0, gx=g(x, x), go=g(y, y) - gm3,
             C1=c(x, x), C2=c(y, y), Cux=-c(x, u), Cxu=-c(u, x), Cxy=-c(x, y), Cyx=-c(y, x),
             r1=series_resistance(x), r2=series_resistance(y),
-            curves={"input": curve(x, u), "feedback": curve(x, y), "x": curve(x, x),
-                    "follower": follower, "output": curve("beside", y)})
+            curves={"input": measured[(x, u)], "feedback": measured[(x, y)], "x": measured[(x, x)],
+                    "follower": follower, "output": measured[("beside", y)]})
 
     gm = -g("out", "y2")
-    follower = curve("out", "y2")
+    follower = measured[("out", "y2")]
     buffer = model.Buffer(gm=gm, g=g("out", "out") - gm, C=c("out", "out"), Cgs=-c("out", "y2"),
                           Csg=-c("y2", "out"), curves={"follower": follower,
-                                                       "output": curve("beside", "out")})
+                                                       "output": measured[("beside", "out")]})
     network = None
     if common is not None:
         common_low, common_high = common
         network = model.CommonMode(
-            conductance=common_low.real, capacitance=common_high.imag / (2 * np.pi * CAPACITANCE_FREQUENCY),
-            curves={"replica": fits[("x2", "cm2")]})
+            conductance=common_low.real.copy(), capacitance=common_high.imag / (2 * np.pi * CAPACITANCE_FREQUENCY),
+            curves={"replica": measured[("x2", "cm2")]})
         network.conductance[0, 0] += 1.0 / SOURCE_OHMS
     return model.Filter(first=biquad("u1", "x1", "y1"), second=biquad("y1", "x2", "y2"), buffer=buffer,
                         source_ohms=SOURCE_OHMS, Cin=c("u1", "u1"), gin=g("u1", "u1"), temperature=temperature,
@@ -284,9 +282,6 @@ def write_table(path, header, rows):
         handle.write(header + "\n")
         for row in rows:
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
-
-
-SWEEP_AMPLITUDES_VPP = (0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0)
 
 
 def main():
