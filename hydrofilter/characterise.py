@@ -117,6 +117,8 @@ def read_blocks(block, path, columns, rows_each, count):
         raise CharacterisationError(f"{block}: {Path(path).name} holds {len(tables)} tables, expected {count}")
     arrays = [np.array(table) for table in tables]
     for array in arrays:
+        if rows_each is None and array.shape[0] < 4:
+            raise CharacterisationError(f"{block}: {Path(path).name} has a table of {array.shape[0]} rows, expected a sweep")
         if rows_each is not None and array.shape[0] != rows_each:
             raise CharacterisationError(f"{block}: {Path(path).name} has a table of {array.shape[0]} rows, expected {rows_each}")
         if not np.all(np.isfinite(array)):
@@ -316,7 +318,8 @@ def main():
         cutoff_mhz = filter_model.cutoff() / 1e6
         noise_uvrms = 1e6 * filter_model.input_noise(densities)
         hd3 = [filter_model.hd3_dbc(amplitude) for amplitude in SWEEP_AMPLITUDES_VPP]
-        dynamic_range = model.dynamic_range_db(SWEEP_AMPLITUDES_VPP, hd3, noise_uvrms * 1e-6)
+        swing = filter_model.swing_at_hd3(SWEEP_AMPLITUDES_VPP, hd3)
+        dynamic_range = model.dynamic_range_db(swing, noise_uvrms * 1e-6)
     except (CharacterisationError, model.ModelError, measure.MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -331,6 +334,7 @@ def main():
         "trim_code": transistors["trim_code"],
         "cutoff_error_pct": 100 * abs(cutoff_mhz / transistors["f3db_mhz"] - 1),
         "dynamic_range_db": dynamic_range,
+        "swing_at_hd3_mvpp": 1e3 * swing,
         "f3db_mhz": cutoff_mhz,
         "transistor_f3db_mhz": transistors["f3db_mhz"],
         "dc_gain_db": filter_model.dc_gain_db(),

@@ -361,6 +361,21 @@ class Filter:
         time, output = self.tone_response(amplitude_vpp, frequency, settle_periods, periods, node)
         return measure.hd3_dbc(time, output, frequency, settle_periods / frequency, periods)
 
+    def swing_at_hd3(self, amplitudes_vpp, hd3, level=-40.0, tolerance=0.002, frequency=1e6):
+        """Amplitude where HD3 first rises through `level`, bracketed on the sweep and then solved.
+
+        The sweep's own points only bracket it, since HD3 bends between them.
+        """
+        estimate = swing_at_hd3(amplitudes_vpp, hd3, level)
+        amplitudes = np.sort(np.asarray(amplitudes_vpp, dtype=float))
+        upper = amplitudes[np.searchsorted(amplitudes, estimate)]
+        lower = amplitudes[np.searchsorted(amplitudes, estimate) - 1]
+
+        def excess(logarithm):
+            return self.hd3_dbc(np.exp(logarithm), frequency) - level
+
+        return float(np.exp(optimize.brentq(excess, np.log(lower), np.log(upper), xtol=tolerance)))
+
 
 def swing_at_hd3(amplitudes, hd3, level=-40.0):
     """Smallest amplitude where HD3 rises through `level`, interpolated in log amplitude."""
@@ -384,9 +399,10 @@ def swing_at_hd3(amplitudes, hd3, level=-40.0):
     raise ModelError(f"HD3 stays under {level} dB up to {amplitudes[-1]:g}")
 
 
-def dynamic_range_db(amplitudes_vpp, hd3, noise_vrms, level=-40.0):
-    """Input swing (rms) at HD3 = level over the integrated input noise."""
+def dynamic_range_db(swing_vpp, noise_vrms):
+    """Input swing, as rms of a differential sine of swing_vpp, over the integrated input noise."""
     if not (np.isfinite(noise_vrms) and noise_vrms > 0):
         raise ModelError("input noise must be positive and finite")
-    swing_vpp = swing_at_hd3(amplitudes_vpp, hd3, level)
+    if not (np.isfinite(swing_vpp) and swing_vpp > 0):
+        raise ModelError("swing must be positive and finite")
     return 20 * np.log10(swing_vpp / (2 * np.sqrt(2)) / noise_vrms)

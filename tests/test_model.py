@@ -168,9 +168,26 @@ def test_swing_at_hd3_refuses_an_undecided_sweep():
 
 def test_dynamic_range():
     swing_rms = np.sqrt(0.2 * 0.5) / (2 * np.sqrt(2))
-    assert model.dynamic_range_db(AMPLITUDES, HD3, 100e-6) == pytest.approx(20 * np.log10(swing_rms / 100e-6), rel=1e-9)
+    assert model.dynamic_range_db(np.sqrt(0.2 * 0.5), 100e-6) == pytest.approx(20 * np.log10(swing_rms / 100e-6), rel=1e-9)
     with pytest.raises(model.ModelError):
-        model.dynamic_range_db(AMPLITUDES, HD3, 0.0)
+        model.dynamic_range_db(0.3, 0.0)
+    with pytest.raises(model.ModelError):
+        model.dynamic_range_db(float("nan"), 100e-6)
+
+
+def test_swing_is_solved_between_the_sweep_points():
+    cubic = 0.016
+    first = section(0.5412)
+    first.curves = {"input": model.Curve.polynomial({3: cubic})}
+    butterworth = cascade(first, section(1.3066))
+    # HD3 of a cubic ahead of a linear stage: (g3 A^2 / 4) / (gm1 + 3 g3 A^2 / 4) at the half amplitude A
+    half = np.sqrt(0.04 * GM / (0.97 * cubic))
+    amplitudes = [0.01, 0.3, 1.0]
+    hd3 = [butterworth.hd3_dbc(amplitude, frequency=2e4) for amplitude in amplitudes]
+    swing = butterworth.swing_at_hd3(amplitudes, hd3, frequency=2e4)
+    assert swing == pytest.approx(4 * half, rel=0.01)
+    # the sweep's straight line between its points would land elsewhere
+    assert abs(model.swing_at_hd3(amplitudes, hd3) / swing - 1) > 0.01
 
 
 # characterisation read-back
@@ -280,6 +297,87 @@ def test_curve_refuses_bad_tables():
         model.Curve([0.0, 0.1, 0.1, 0.2], [0.0, 0.0, 0.0, 0.0])
     with pytest.raises(model.ModelError):
         model.Curve([0.0, 0.1, 0.2, 0.3], [0.0, float("nan"), 0.0, 0.0])
+
+
+def test_common_mode_terms_of_a_square_law_pair():
+    """One side's curve a2 v^2: 2 a2 vc vd in the difference and a2 (vc^2 + vd^2) in common mode."""
+    square = -4e-4
+    first, second = section(0.5412), section(1.3066)
+    second.curves = {"feedback": model.Curve.polynomial({2: square})}
+    plain = cascade(first, second)
+    conductance, capacitance = plain.matrices()
+    common = model.CommonMode(conductance=np.diag(np.arange(1.0, 8.0)) * 1e-4, capacitance=np.eye(7) * 1e-12)
+    mixed = model.Filter(first=first, second=second, buffer=ideal_buffer(), source_ohms=1.0, Cin=1e-15, common=common)
+    state = np.zeros(13)
+    state[4], state[6 + 4] = 0.1, 0.03
+    current, jacobian = mixed.static_currents(state, conductance, mixed.nonlinear_terms())
+    assert current[3] == pytest.approx(conductance[3] @ state[:6] + 2 * square * 0.03 * 0.1, rel=1e-9)
+    assert current[6 + 3] == pytest.approx(common.conductance[3] @ state[6:] + square * (0.03**2 + 0.1**2), rel=1e-9)
+    assert current[6 + 4] == pytest.approx(5e-4 * 0.03, rel=1e-9)
+    assert jacobian[3, 4] == pytest.approx(conductance[3, 4] + 2 * square * 0.03, rel=1e-9)
+    assert jacobian[6 + 3, 6 + 4] == pytest.approx(2 * square * 0.03, rel=1e-9)
+    assert jacobian[6 + 3, 4] == pytest.approx(2 * square * 0.1, rel=1e-9)
+
+
+def test_common_mode_network_reads_back():
+    conductance = np.diag(np.arange(1.0, 8.0)) * 1e-4
+    conductance[3, 2], conductance[3, 6] = 2e-4, -4.6e-4
+    capacitance = np.diag(np.arange(1.0, 8.0)) * 1e-12
+    capacitance[3, 6] = 5.7e-12
+    tables = []
+    for column in range(7):
+        for frequency in (1e3, characterise.CAPACITANCE_FREQUENCY):
+            currents = -(conductance[:, column] + 2j * np.pi * frequency * capacitance[:, column])
+            row = [frequency]
+            for value in currents:
+                row += [value.real, value.imag]
+            tables.append(np.array([row]))
+    common = characterise.admittance_matrices(tables)
+    tables = synthetic_tables(cascade(section(0.5412), section(1.3066)))
+    low, high = characterise.admittance_matrices(tables["admittance"])
+    rebuilt = characterise.build_filter(low, high, characterise.sweep_curves(tables), 27.0, common)
+    expected = conductance.copy()
+    expected[0, 0] += 1 / characterise.SOURCE_OHMS
+    assert np.allclose(rebuilt.common.conductance, expected, rtol=1e-9, atol=1e-15)
+    assert np.allclose(rebuilt.common.capacitance, capacitance, rtol=1e-9, atol=1e-21)
+    assert common[0][0, 0].real == pytest.approx(1e-4)
+
+
+def test_noise_tables_keep_their_nodes():
+    frequency = np.logspace(3, 8, 6)
+    tables = [np.column_stack([frequency, np.full(6, 1e-12 * (index + 1))])
+              for index in range(len(characterise.NOISE_NODES))]
+    densities = characterise.noise_densities(tables)
+    for index, node in enumerate(characterise.NOISE_NODES):
+        assert densities[node][1][0] == pytest.approx(1e-12 * (index + 1))
+    assert characterise.NOISE_NODES == ["x1", "y1", "x2", "y2", "out"]
+
+
+def test_series_resistance_reads_back_and_loads_the_nodes():
+    original = cascade(section(0.5412), section(1.3066))
+    tables = synthetic_tables(original)
+    omega = 2 * np.pi * characterise.CAPACITANCE_FREQUENCY
+    resistance = {1: 20.0, 4: 10.0}
+    conductance, capacitance = original.matrices()
+    for node, ohms in resistance.items():
+        table = tables["admittance"][2 * node + 1]
+        # a larger share of current in phase at 5 MHz, as a series resistance gives
+        table[0, 1 + 2 * node] -= (omega * capacitance[node, node]) ** 2 * ohms
+    low, high = characterise.admittance_matrices(tables["admittance"])
+    rebuilt = characterise.build_filter(low, high, characterise.sweep_curves(tables), 27.0)
+    assert rebuilt.first.r1 == pytest.approx(20.0, rel=1e-3)
+    assert rebuilt.second.r2 == pytest.approx(10.0, rel=1e-3)
+    assert rebuilt.first.r2 == pytest.approx(0.0, abs=1e-6)
+    loaded = rebuilt.admittance(characterise.CAPACITANCE_FREQUENCY)
+    assert loaded[1, 1].real == pytest.approx(high[1, 1].real, rel=1e-3)
+    assert loaded[4, 4].real == pytest.approx(high[4, 4].real, rel=1e-3)
+
+
+def test_empty_sweep_table_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep          v(sense_u1)\n")
+    with pytest.raises(characterise.CharacterisationError, match="expected a sweep"):
+        characterise.read_blocks("blocks", path, 2, None, 1)
 
 
 def test_garbled_block_table_fails():
