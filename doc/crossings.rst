@@ -41,7 +41,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.358
      - 0.309
      - 0.16
-     - 61.2
+     - 61.5
    * - slow_cold
      - 10
      - 5.06
@@ -55,7 +55,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.218
      - 0.113
      - 0.14
-     - 60.2
+     - 60.4
    * - slow_hot
      - 10
      - 4.61
@@ -69,7 +69,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.143
      - 0.154
      - 0.16
-     - 60.2
+     - 60.4
    * - fast_hot
      - 4
      - 4.73
@@ -83,7 +83,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.472
      - 0.498
      - 0.20
-     - 62.4
+     - 62.7
    * - ss_cold_low
      - 2
      - 5.15
@@ -97,7 +97,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.183
      - 0.040
      - 0.16
-     - 61.7
+     - 61.8
    * - ff_hot_lv_low
      - 4
      - 4.69
@@ -111,7 +111,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.117
      - 0.143
      - 0.17
-     - 61.7
+     - 62.0
    * - ff_hot_lv_high
      - 12
      - 4.74
@@ -125,7 +125,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.152
      - 0.221
      - 0.15
-     - 59.2
+     - 59.4
    * - ff_cold_high
      - 12
      - 5.22
@@ -153,7 +153,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.160
      - 0.134
      - 0.16
-     - 60.2
+     - 60.5
    * - sf_cold_hv
      - 9
      - 5.17
@@ -167,7 +167,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.595
      - 0.453
      - 0.17
-     - 60.8
+     - 60.9
    * - fs_hot_lv
      - 6
      - 4.58
@@ -181,7 +181,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.105
      - 0.173
      - 0.16
-     - 61.4
+     - 61.6
    * - fs_cold_hv
      - 6
      - 5.15
@@ -195,7 +195,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.537
      - 0.491
      - 0.16
-     - 62.2
+     - 62.5
    * - sf_hot_lv_low
      - 5
      - 4.81
@@ -209,7 +209,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.138
      - 0.087
      - 0.18
-     - 61.5
+     - 61.8
    * - sf_hot_lv_high
      - 12
      - 4.67
@@ -223,7 +223,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.175
      - 0.168
      - 0.15
-     - 59.1
+     - 59.3
    * - sf_cold_hv_low
      - 5
      - 5.29
@@ -237,7 +237,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.576
      - 0.413
      - 0.18
-     - 62.2
+     - 62.5
    * - sf_cold_hv_high
      - 12
      - 5.12
@@ -265,7 +265,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.084
      - 0.126
      - 0.19
-     - 63.0
+     - 63.1
    * - fs_hot_lv_high
      - 10
      - 4.67
@@ -279,7 +279,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.121
      - 0.208
      - 0.19
-     - 60.3
+     - 60.5
    * - fs_cold_hv_low
      - 2
      - 5.35
@@ -293,7 +293,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.518
      - 0.450
      - 0.17
-     - 63.9
+     - 64.2
    * - fs_cold_hv_high
      - 10
      - 5.26
@@ -307,7 +307,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.552
      - 0.521
      - 0.15
-     - 61.1
+     - 61.4
    * - tt_cm120
      - 8
      - 5.01
@@ -321,7 +321,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.360
      - 0.311
      - 0.15
-     - 61.1
+     - 61.4
    * - tt_cm130
      - 8
      - 5.08
@@ -335,7 +335,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.356
      - 0.307
      - 0.17
-     - 61.2
+     - 61.6
    * - tt_en0p5
      - 8
      - 5.05
@@ -349,7 +349,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.358
      - 0.309
      - 0.16
-     - 61.2
+     - 61.5
    * - tt_en2
      - 8
      - 5.05
@@ -363,7 +363,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.358
      - 0.309
      - 0.16
-     - 61.2
+     - 61.5
    * - slow_cold_cm120
      - 10
      - 5.02
@@ -377,7 +377,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.220
      - 0.115
      - 0.13
-     - 60.2
+     - 60.4
    * - slow_cold_cm130
      - 10
      - 5.08
@@ -391,7 +391,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.217
      - 0.112
      - 0.14
-     - 60.3
+     - 60.5
    * - slow_cold_en0p5
      - 10
      - 5.06
@@ -405,7 +405,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.218
      - 0.113
      - 0.14
-     - 60.2
+     - 60.4
    * - slow_cold_en2
      - 10
      - 5.06
@@ -419,7 +419,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.218
      - 0.113
      - 0.14
-     - 60.2
+     - 60.4
    * - slow_hot_cm120
      - 10
      - 4.58
@@ -433,7 +433,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.145
      - 0.157
      - 0.14
-     - 60.1
+     - 60.3
    * - slow_hot_cm130
      - 10
      - 4.64
@@ -447,7 +447,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.141
      - 0.153
      - 0.15
-     - 60.2
+     - 60.4
    * - slow_hot_en0p5
      - 10
      - 4.61
@@ -461,7 +461,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.143
      - 0.154
      - 0.15
-     - 60.2
+     - 60.4
    * - slow_hot_en2
      - 10
      - 4.61
@@ -475,7 +475,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.143
      - 0.154
      - 0.15
-     - 60.2
+     - 60.4
    * - fast_hot_cm120
      - 4
      - 4.68
@@ -489,7 +489,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.475
      - 0.501
      - 0.19
-     - 62.3
+     - 62.6
    * - fast_hot_cm130
      - 4
      - 4.77
@@ -503,7 +503,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.470
      - 0.496
      - 0.19
-     - 62.5
+     - 62.8
    * - fast_hot_en0p5
      - 4
      - 4.73
@@ -517,7 +517,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.472
      - 0.498
      - 0.21
-     - 62.4
+     - 62.7
    * - fast_hot_en2
      - 4
      - 4.73
@@ -531,7 +531,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.472
      - 0.498
      - 0.22
-     - 62.4
+     - 62.7
    * - ss_cold_low_cm120
      - 2
      - 5.11
@@ -545,7 +545,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.186
      - 0.043
      - 0.15
-     - 61.8
+     - 61.9
    * - ss_cold_low_cm130
      - 2
      - 5.19
@@ -559,7 +559,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.181
      - 0.038
      - 0.16
-     - 61.6
+     - 61.7
    * - tt, 3sigma of 30 samples
      - --
      - --
@@ -590,4 +590,4 @@ Misses
 
 The run printed these misses::
 
-    note: stretch row dynamic_range, missed on the schematic: 59.1253 dB (at least 60) at sf_hot_lv_high; 38 values from 59.125 to 63.88, 4 outside
+    note: stretch row dynamic_range, missed on the schematic: 59.2848 dB (at least 60) at sf_hot_lv_high; 38 values from 59.285 to 64.157, 4 outside

@@ -201,7 +201,7 @@ The published filter is a cascade of two of these cells on 0.18 um CMOS. The tab
      - 0.797 mW at tt
    * - dynamic range at -40 dB HD3
      - 68.5 dB
-     - 61.2 dB at tt, 60.2 dB at worst over the four corners (model, see below)
+     - 61.5 dB at tt, 60.4 dB at worst over the four corners (model, see below)
    * - bias and cutoff setting
      - not described
      - constant-gm bias on one res_high_po resistor, 4-bit capacitor trim
@@ -438,9 +438,9 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - uVrms
      - transistors (model bench)
    * - dynamic range, -40 dB HD3 over the input noise
-     - 60.2
-     - 61.2
-     - 62.4
+     - 60.4
+     - 61.5
+     - 62.7
      - dB
      - model
    * - differential output offset, 3 sigma of 30 samples, untrimmed
@@ -514,7 +514,7 @@ The table compares the model with the transistors in the same bench run, at each
      - -52.3 dBc
      - 107.3 uV
      - 107.3 uV
-     - 61.2 dB
+     - 61.5 dB
    * - slow_cold
      - 5.062 MHz
      - 5.055 MHz
@@ -524,7 +524,7 @@ The table compares the model with the transistors in the same bench run, at each
      - -50.4 dBc
      - 112.3 uV
      - 112.3 uV
-     - 60.2 dB
+     - 60.4 dB
    * - slow_hot
      - 4.617 MHz
      - 4.609 MHz
@@ -534,7 +534,7 @@ The table compares the model with the transistors in the same bench run, at each
      - -52.3 dBc
      - 127.3 uV
      - 127.3 uV
-     - 60.2 dB
+     - 60.4 dB
    * - fast_hot
      - 4.738 MHz
      - 4.729 MHz
@@ -544,9 +544,9 @@ The table compares the model with the transistors in the same bench run, at each
      - -54.3 dBc
      - 106.0 uV
      - 106.0 uV
-     - 62.4 dB
+     - 62.7 dB
 
-The model's cutoff is within 0.2 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB on a sweep of 50 mVpp to 1 Vpp, interpolated in log amplitude, over the model's integrated input noise. It meets the 60 dB stretch goal by 0.2 dB at the slow corners. On transistors at tt the HD3 sweep crosses -40 dB at about 330 mVpp (see below), which gives 60.7 dB with the transistors' own noise, so the model agrees there too.
+The model's cutoff is within 0.2 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (362 mVpp at tt), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.4 dB at the slow ones. The transistor record of HD3 over amplitude (below) agrees with the model within 0.4 dB at its five amplitudes, but it has no point between 200 and 500 mVpp, so it does not pin the transistors' own crossing.
 
 The bias block is not part of the model's network: nbias and pbias stay where the operating point left them, so the model says nothing about supply or bias disturbances. The model's HD3 is compared with the transistors at 1 MHz, the specification's frequency, at every corner and over amplitude at tt.
 
@@ -578,6 +578,6 @@ Curves
 Crossings and open items
 ------------------------
 
-``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, 640 s on 8 cores). Every binding row holds at all 38. The cutoff reads 4.58 to 5.35 MHz, the DC gain -2.01 to -0.64 dB and the HD3 -48.7 dBc at worst, with trim codes 2 to 12. The model's cutoff stays within 0.22 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.1 to 63.9 dB, and it misses the 60 dB stretch goal at four crossings with the passives high: sf at 70 C and 1.62 V (59.1 dB), ff at 70 C and 1.62 V (59.2 dB), sf at 0 C and 1.98 V (59.7 dB) and ff at 0 C and 1.98 V (59.9 dB). The stretch goal gates nothing.
+``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, 904 s on 8 cores). Every binding row holds at all 38. The cutoff reads 4.58 to 5.35 MHz, the DC gain -2.01 to -0.64 dB and the HD3 -48.7 dBc at worst, with trim codes 2 to 12. The model's cutoff stays within 0.22 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.3 to 64.2 dB, and it misses the 60 dB stretch goal at four crossings with the passives high: sf at 70 C and 1.62 V (59.3 dB), ff at 70 C and 1.62 V (59.4 dB), sf at 0 C and 1.98 V (59.7 dB) and ff at 0 C and 1.98 V (59.9 dB). The stretch goal gates nothing.
 
 ``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on both configurations in ``signoff/``. The design review record keeps four cases open without a change, each with its reason: the DC gain spread of 1.37 dB over the crossings (V2), the first biquad's sink margin of 38 mV at ss, 1.62 V, 0 C with the passives low (V4), its tail margin at 1.20 V of input common mode (V5), and a supply ramp with the enable held on, which drives start-up nodes of the bias below vss in simulation and has no testbench (P1).

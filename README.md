@@ -35,7 +35,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run
 | output common mode | 1.358 V | 1.143 to 1.472 V | shown |
 | trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown |
 | model cutoff against the transistors | 0.16 % | 0.20 % (fast_hot) | at most 3 % |
-| model dynamic range, HD3 of -40 dB over the input noise | 61.2 dB | 60.2 dB (slow_hot) | at least 60 dB (stretch) |
+| model dynamic range, HD3 of -40 dB over the input noise | 61.5 dB | 60.4 dB (slow_hot) | at least 60 dB (stretch) |
 | model HD3 at 200 mVpp, beside the transistors' | -52.4 dBc | -50.6 dBc (slow_cold) | shown |
 | model input noise, beside the transistors' | 107.3 uV | 127.3 uV (slow_hot) | shown |
 
@@ -66,7 +66,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | `make filter` | installs the Python packages, then simulates the whole filter at tt (ac, hd3, noise, startup, function) and builds the behavioural model beside it, and prints their figures |
 | `make test` | installs the Python packages, runs the unit tests, draws biquad2, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws biquad2 into `build/layout/biquad2.gds` |
-| `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 12 minutes on 8 cores) and writes `doc/crossings.rst` |
+| `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 15 minutes on 8 cores) and writes `doc/crossings.rst` |
 | `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model (outside CI, about 3 minutes), into `doc/records/` and the plots in `doc/` |
 
 `signoff sim signoff/hydrofilter.toml BENCH --corner CORNER` runs one bench at one corner while designing. The runs and their logs are left under `build/`.
