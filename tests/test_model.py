@@ -192,18 +192,24 @@ def test_swing_is_solved_between_the_sweep_points():
 
 # characterisation read-back
 
-def synthetic_tables(filter_model, step=0.005):
-    """What blocks.sp would write for a circuit that is exactly this model, common mode at rest."""
-    conductance, capacitance = filter_model.matrices()
-    conductance[0, 0] -= 1 / filter_model.source_ohms
-    admittance = []
-    for column in range(6):
+def admittance_tables(conductance, capacitance):
+    """The ac tables of blocks.sp, one drive a column at 1 kHz and at the capacitance frequency."""
+    tables = []
+    for column in range(conductance.shape[1]):
         for frequency in (1e3, characterise.CAPACITANCE_FREQUENCY):
             currents = -(conductance[:, column] + 2j * np.pi * frequency * capacitance[:, column])
             row = [frequency]
             for value in currents:
                 row += [value.real, value.imag]
-            admittance.append(np.array([row]))
+            tables.append(np.array([row]))
+    return tables
+
+
+def synthetic_tables(filter_model, step=0.005):
+    """What blocks.sp would write for a circuit that is exactly this model, common mode at rest."""
+    conductance, capacitance = filter_model.matrices()
+    conductance[0, 0] -= 1 / filter_model.source_ohms
+    admittance = admittance_tables(conductance, capacitance)
 
     terms = filter_model.nonlinear_terms()
     half = np.arange(-0.5, 0.5 + step / 2, step)
@@ -324,15 +330,7 @@ def test_common_mode_network_reads_back():
     conductance[3, 2], conductance[3, 6] = 2e-4, -4.6e-4
     capacitance = np.diag(np.arange(1.0, 8.0)) * 1e-12
     capacitance[3, 6] = 5.7e-12
-    tables = []
-    for column in range(7):
-        for frequency in (1e3, characterise.CAPACITANCE_FREQUENCY):
-            currents = -(conductance[:, column] + 2j * np.pi * frequency * capacitance[:, column])
-            row = [frequency]
-            for value in currents:
-                row += [value.real, value.imag]
-            tables.append(np.array([row]))
-    common = characterise.admittance_matrices(tables)
+    common = characterise.admittance_matrices(admittance_tables(conductance, capacitance))
     tables = synthetic_tables(cascade(section(0.5412), section(1.3066)))
     low, high = characterise.admittance_matrices(tables["admittance"])
     rebuilt = characterise.build_filter(low, high, characterise.sweep_curves(tables), 27.0, common)
