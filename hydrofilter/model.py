@@ -199,9 +199,9 @@ class Filter:
         capacitance[4, 5] -= self.buffer.Csg
         return conductance, capacitance
 
-    def admittance(self, frequency):
+    def admittance(self, frequency, matrices=None):
         """G + sC, with the integrating capacitors' series resistance."""
-        conductance, capacitance = self.matrices()
+        conductance, capacitance = matrices if matrices is not None else self.matrices()
         s = 2j * np.pi * frequency
         matrix = conductance + s * capacitance
         for biquad, (x, y) in ((self.first, (1, 2)), (self.second, (3, 4))):
@@ -214,9 +214,22 @@ class Filter:
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         injection = np.zeros(6)
         injection[self.NODES.index(node)] = 1.0
+        matrices = self.matrices()
         responses = np.empty((frequency.size, 6), complex)
         for index, value in enumerate(frequency):
-            responses[index] = np.linalg.solve(self.admittance(value), injection)
+            responses[index] = np.linalg.solve(self.admittance(value, matrices), injection)
+        return responses
+
+    def output_responses(self, frequency):
+        """Output voltage for 1 A injected at each node in turn, at each frequency."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        output = np.zeros(6)
+        output[5] = 1.0
+        matrices = self.matrices()
+        responses = np.empty((frequency.size, 6), complex)
+        for index, value in enumerate(frequency):
+            # row of the inverse, so one solve of the transpose serves every node
+            responses[index] = np.linalg.solve(self.admittance(value, matrices).T, output)
         return responses
 
     def transfer(self, frequency):
@@ -257,15 +270,16 @@ class Filter:
     def output_noise_density(self, densities, frequency):
         kelvin = self.temperature + ZERO_CELSIUS
         power = np.zeros(frequency.size)
+        transimpedance = self.output_responses(frequency)
         source = 2 * 4 * BOLTZMANN * kelvin / self.source_ohms
-        power += np.abs(self.node_responses(frequency, "u1")[:, 5]) ** 2 * source
+        power += np.abs(transimpedance[:, 0]) ** 2 * source
         for node, (measured_frequency, density) in densities.items():
             if node not in self.NODES:
                 raise ModelError(f"noise density for an unknown node {node}")
             if measured_frequency[0] > frequency[0] * 1.0001 or measured_frequency[-1] < frequency[-1] * 0.9999:
                 raise ModelError(f"noise density of {node} does not span {frequency[0]:g} to {frequency[-1]:g} Hz")
             logarithm = np.interp(np.log(frequency), np.log(measured_frequency), np.log(density))
-            power += np.abs(self.node_responses(frequency, node)[:, 5]) ** 2 * np.exp(logarithm) ** 2
+            power += np.abs(transimpedance[:, self.NODES.index(node)]) ** 2 * np.exp(logarithm) ** 2
         return np.sqrt(power)
 
     # distortion
