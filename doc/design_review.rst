@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 went to one fresh reviewer with the specification (cases V). The reviewer was given the change as first built and worked while it was still being tuned, so some cases name figures that later changes moved; each row says what holds now. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise.
+The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 went to one fresh reviewer with the specification (cases V). The reviewer was given the change as first built and worked while it was still being tuned, so some cases name figures that later changes moved; each row says what holds now. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise. The behavioural model and its bench went to another fresh reviewer once they were built (cases M), and the figures in those rows come from that reviewer's model-bench runs at tt on the model as it then stood.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan was reviewed before any design work, a second set of cases was raised l
      - minor
      - Open. No testbench ramps the supply.
      - None yet.
+   * - M1
+     - The behavioural model and its bench went to one fresh reviewer after they were built. No test reached the common-mode path or the order of the noise tables: halving or flipping the common-mode current moved the model's HD3 at tt from -52.4 to -46.0 or -59.8 dBc, and swapping two noise nodes moved its noise from 107.3 to 168.2 uV, with every test passing.
+     - serious
+     - Tests now check the square-law terms in both the difference and the common mode against their closed form, read a common-mode network back from block tables, and check that each noise table keeps its node.
+     - ``tests/test_model.py``: common-mode terms, network read-back, noise tables.
+   * - M2
+     - The capacitors' series resistance, worth 0.8 % of the model's cutoff at tt, could change sign or double with every test passing.
+     - minor
+     - A read-back test recovers r1 and r2 from the 5 MHz tables and checks the loaded admittance.
+     - ``tests/test_model.py``: series resistance.
+   * - M3
+     - The dynamic range was read off a straight line between the sweep's 300 and 500 mVpp points, where HD3 bends, which put it 0.3 dB low at tt.
+     - minor
+     - The sweep now only brackets the swing and the model is solved for it (362 mVpp at tt, 61.5 dB).
+     - ``tests/test_model.py``: swing solved between the sweep points; the model bench at every corner.
+   * - M4
+     - A sweep table with a header and no rows stopped the bench with a Python traceback that named no block.
+     - minor
+     - Every sweep table must hold rows, or the bench fails naming the file.
+     - ``tests/test_model.py``: empty sweep table.
