@@ -9,7 +9,7 @@ vstep supply_step 0 0
 
 .control
 * every inner node of the bias block
-set bias_nodes = ( enx enp enb pcore rtop kick sup feed )
+set bias_nodes = ( enx enb pcore rtop kick kp )
 save outp outn vdd vsup#branch @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
 foreach node $bias_nodes
   save xdut.xbias.$node

@@ -2,13 +2,13 @@
 .subckt bias vdd vss ien nbias pbias
 
 * enable detect
-* ien is mirrored 1:2 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
+* ien is mirrored 1:3 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
 * The mirror's channel charge lifts enx above vdd while ien rises, so xmenc loads enx to keep that small.
 xmen1 ien ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ien, long for a low current
-xmen2a enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 2 with xmen2b
-xmen2b enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 2 with xmen2a
-xmenu1 enx vss enp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=32 in two
-xmenu2 enp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=32 in two
+xmen2a enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 3
+xmen2b enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 3
+xmen2c enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 3
+xmenu enx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, one piece at the models' longest l
 xmeni1 enb enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmeni2 enb enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmenc vdd enx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enx decoupling to vdd
@@ -50,12 +50,16 @@ xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=129 $ 7.4 kohm, sets the 16.
 
 * start-up
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.
-* The long pull-up stays on and the short xmsw switches it, because switching the l=20 gates would pull
-* their channel charge out of kick and sup on enable and drive both below vss.
+* The pull-up is about a sixteenth of the enable current, so it exists only while ien is present and needs no switch.
+* Every start-up node has a driven path to a rail: a node held only by long devices in weak inversion
+* was pulled volts below vss by their channel charge while the supply ramped.
 xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA when running, beats the pull-up
-xmsu1 feed vss sup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=40 in two
-xmsu2 sup vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, l=40 in two
-xmsw kick enx feed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on when enabled, l=0.15 would leak nA at ff 70 C
+xmsn kp ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of ien
+xmspa kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
+xmspb kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
+xmspc kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
+xmspd kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
+xmsu kick kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, about ien / 16
 xmsk kick enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xmsi pcore kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off with kick low
 cwkick kick vss 5f

@@ -1,12 +1,11 @@
-# Draws build/layout/biquad2.gds into doc/biquad2_layout.png, run from the project root after make layout
+# Draws build/layout/NAME.gds into doc/NAME_layout.png for each block named, run from the project root after make layout
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/biquad2.gds"
-PNG = "doc/biquad2_layout.png"
+BLOCKS = os.environ.get("BLOCKS", "bias biquad1 biquad2 buffer").split()
 
 # drawn layers, lowest first, with a fill colour each
 SHOWN = [
@@ -17,15 +16,16 @@ SHOWN = [
 ]
 
 
-def main():
-    if not os.path.isfile(GDS):
-        print(f"error: {GDS} is missing; run make layout first", file=sys.stderr)
+def draw(name):
+    gds, png = f"build/layout/{name}.gds", f"doc/{name}_layout.png"
+    if not os.path.isfile(gds):
+        print(f"error: {gds} is missing; run make layout first", file=sys.stderr)
         return 1
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(GDS, True)
+    index = view.load_layout(gds, True)
     view.clear_layers()
     for (layer, datatype), colour in SHOWN:
         properties = lay.LayerPropertiesNode()
@@ -37,8 +37,14 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 900, 1040)
+    # 900 pixels across, the height from the cell's own aspect
+    bounds = view.cellview(index).cell.dbbox()
+    view.save_image(png, 900, max(200, round(900 * bounds.height() / bounds.width())))
     return 0
+
+
+def main():
+    return max(draw(name) for name in BLOCKS)
 
 
 if __name__ == "__main__":
