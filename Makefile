@@ -30,9 +30,13 @@ signoff: layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# biquad2 drawn from its klayout.db script
+# every drawn block from its own klayout.db script
+LAYOUT_SCRIPTS := $(filter-out layout/sky130.py layout/plot_layout.py,$(wildcard layout/*.py))
 layout:
-	klayout -zz -r layout/biquad2.py
+	@for script in $(LAYOUT_SCRIPTS); do \
+		echo "klayout -zz -r $$script"; \
+		klayout -zz -r $$script || exit 1; \
+	done
 
 # every row at the crossings of the specification's ranges, outside CI
 crossings: setup layout
