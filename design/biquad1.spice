@@ -6,14 +6,18 @@ xm1p xp inp tailp vss sky130_fd_pr__nfet_01v8 w=44 l=5 ad=12.76 as=12.76 pd=88.5
 xm1n xn inn tailn vss sky130_fd_pr__nfet_01v8 w=44 l=5 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * tail, 20 units
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* The pair runs at twice the gm it needs and the source resistors take it back to half,
+* The pair runs at about twice the gm it needs and the source resistors take it back,
 * which buys HD3 at the same current. One shared tail keeps its noise common mode.
-xrdegp tailp tail vss sky130_fd_pr__res_high_po w=2.85 l=19
-xrdegn tailn tail vss sky130_fd_pr__res_high_po w=2.85 l=19
+* l=15.6 sets K = gm1 / gm2 for the six-unit feedback pair below.
+xrdegp tailp tail vss sky130_fd_pr__res_high_po w=2.85 l=15.6
+xrdegn tailn tail vss sky130_fd_pr__res_high_po w=2.85 l=15.6
 
-* feedback pair, 5 units of the second biquad's PMOS unit, 25 uA at 0.27 V overdrive for HD3
-xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* feedback pair, 6 units of the second biquad's PMOS unit at 25 uA
+* Six units rather than five lower its VSG, which lifts the output common mode by about
+* 25 mV for the follower sinks' headroom at ss, 1.62 V, 0 C with the passives low. The second
+* biquad copies this density, so its currents are 5/6 of what five units gave.
+xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * x sources reference, one unit
 * Wide and lightly degenerated, so the unit sink under it stays saturated at 1.62 V with
@@ -47,34 +51,41 @@ xrsn5 vdd sn vss sky130_fd_pr__res_high_po w=1.41 l=129
 * followers, body on source in deep n-well, about 300 uS at 17 uA
 xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* follower sinks, 3.4 units
-xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
-xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 ad=3.94 as=3.94 pd=27.78 ps=27.78
+* follower sinks, 3.4 units of current at a quarter of the unit density
+* The low density leaves them saturated 40 mV lower at the signal's low peak. Their gate nf is
+* a diode of four NMOS units fed one unit of current by a copy of the x-source unit, and its
+* noise reaches both sides alike.
+xmfs nf px sf vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ x-source unit copy
+xrfs vdd sf vss sky130_fd_pr__res_high_po w=1.41 l=129
+xmfd nf nf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 units
+xmfp outp nf vss vss sky130_fd_pr__nfet_01v8 w=54.4 l=1 nf=4 ad=15.78 as=15.78 pd=109.38 ps=109.38 $ 13.6 units
+xmfn outn nf vss vss sky130_fd_pr__nfet_01v8 w=54.4 l=1 nf=4 ad=15.78 as=15.78 pd=109.38 ps=109.38 $ 13.6 units
 
 * integrating capacitors, returned to vdd
-* Each has 1, 2, 4, 8 switched units: C1 on a 16 x 17.36 unit (0.56 pF) with 9 fixed, C2 on
-* a 10 x 10.85 unit (0.22 pF) with 7 fixed, the same code law as the second biquad. The fixed
-* parts leave room for the wiring below, so tt trims to code 8.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=156.24
-xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.36
-xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=34.72
-xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=69.44
-xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=138.88
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=156.24
-xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.36
-xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=34.72
-xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=69.44
-xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=138.88
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=75.95
-xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.85
-xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.7
-xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.4
-xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=86.8
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=75.95
-xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.85
-xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.7
-xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=43.4
-xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=86.8
+* Each has 1, 2, 4, 8 switched units: C1 on a 16 x 18.7 unit (0.61 pF) with 9 fixed, C2 on
+* a 10 x 10.07 unit (0.21 pF) with 7 fixed, the same code law as the second biquad. The fixed
+* parts leave room for the wiring below, so tt trims to code 8. The C1 to C2 ratio holds Q at
+* 0.55 with the six-unit feedback pair.
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=168.3
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=18.7
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=37.4
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=74.8
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=149.6
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=168.3
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=18.7
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=37.4
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=74.8
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=149.6
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=70.49
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.07
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20.14
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40.28
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80.56
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=70.49
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.07
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20.14
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40.28
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80.56
 
 * trim switches, PMOS from each switched bottom plate to vdd
 xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
