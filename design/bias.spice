@@ -1,5 +1,6 @@
 * hydrofilter constant-gm bias
 .subckt bias vdd vss ien nbias pbias
+* No wire loads: the block is drawn, and its extraction gives them.
 
 * enable detect
 * ien is mirrored 1:3 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
@@ -12,8 +13,6 @@ xmenu enx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 xmeni1 enb enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmeni2 enb enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmenc vdd enx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enx decoupling to vdd
-cwenx enx vss 5f
-cwenb enb vss 5f
 
 * pmos mirror
 * 1:2 mirror, so the diode side runs at 8.75 uA and the nbias side at 17.5 uA
@@ -23,7 +22,6 @@ xmp4a nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.5
 xmp4b nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
 xmp4c nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
 xmp4d nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of xmp3, twice the count
-cwpcore pcore vss 5f
 
 * nmos core
 * xmn1 runs at the unit sink density (1.25 uA/um at l=1), so nbias is its gate. xmn2 has twice the width at half the current.
@@ -41,28 +39,32 @@ xmn2d pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xmn2e pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
 xmn2f pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
 xmn2g pcore nbias rtop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter density, 28 um2 in seven
-cwrtop rtop vss 10f
 
 * core resistor
 * The cutoff is trimmed on the capacitors, so R is fixed and gm times every degeneration
 * resistor in the filter stays the same at every code.
-xrf rtop vss vss sky130_fd_pr__res_high_po w=5.73 l=129 $ 7.4 kohm, sets the 16.9 uA core and code 8 at tt
+* It is drawn as four equal segments. Each extra segment adds a head of about 73 ohm, so the
+* segments are 3.86 um shorter in all than the single l=129 and the total stays at 7.4 kohm.
+xrfa rtop rf1 vss sky130_fd_pr__res_high_po w=5.73 l=31.29 $ 7.4 kohm in four, sets the 16.9 uA core and code 8 at tt
+xrfb rf1 rf2 vss sky130_fd_pr__res_high_po w=5.73 l=31.29 $ 7.4 kohm in four
+xrfc rf2 rf3 vss sky130_fd_pr__res_high_po w=5.73 l=31.29 $ 7.4 kohm in four
+xrfd rf3 vss vss sky130_fd_pr__res_high_po w=5.73 l=31.29 $ 7.4 kohm in four
 
 * start-up
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.
 * The pull-up is about a sixteenth of the enable current, so it exists only while ien is present and needs no switch.
 * Every start-up node has a driven path to a rail: a node held only by long devices in weak inversion
 * was pulled volts below vss by their channel charge while the supply ramped.
-xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA when running, beats the pull-up
+xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, beats the pull-up even with the core half started
 xmsn kp ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of ien
 xmspa kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
 xmspb kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
 xmspc kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
 xmspd kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
 xmsu kick kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, about ien / 16
+xmsc vss kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kick capacitor, about 35 fF against the edges of kp and enx
 xmsk kick enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xmsi pcore kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off with kick low
-cwkick kick vss 5f
 
 * pbias reference
 xmnpa pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink copy

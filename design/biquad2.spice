@@ -21,6 +21,22 @@ xmcm vdd cm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=2 ad=8.7 as=8.7 pd=60.5
 xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
 
+* wake-up pre-charge of the replica filter
+* From the off state cm would settle over about six of its 1.25 us time constants. While the
+* timer node tmr is high, wake is at vdd and two switches hold cm on the inputs, so it follows
+* the first biquad's common mode as that settles. A unit-density sink runs tmr down once nbias
+* is up, and about 1 us later wake falls and the switches open, leaving cm where the resistors
+* hold it. In operation wake is at vss and the switches are off.
+xmtp tmr nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ resets tmr while nbias is off
+xmtn tmr nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ runs tmr down
+xmtc vss tmr vss vss sky130_fd_pr__nfet_01v8 w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ timing capacitor, about 1.2 pF
+xmi1n tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi1p tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi2n wake tmrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi2p wake tmrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmwsp inp wake cm vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pre-charge switch
+xmwsn inn wake cm vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pre-charge switch
+
 * x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=32
 * Equal units and equal segments keep the ratio exact, and 56 um2 a side with 2.85 um wide
 * segments keeps the sinks' share of the offset under the budget's 1.2 mV.
