@@ -1,6 +1,7 @@
 hydrofilter ac response
 .include design/hydrofilter.spice
 .include benches/harness.inc
+.include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180
 ienable vdd ien dc {enable_current}
@@ -35,7 +36,7 @@ echo "q1 = $&q1"
 echo "q2 = $&q2"
 
 * bias core at this operating point, seven diode fingers
-let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 echo "bias_core_ua = $&bias_core_ua"
 
 * untrimmed cutoff, mid code at the corner

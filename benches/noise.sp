@@ -1,6 +1,7 @@
 hydrofilter input-referred noise, 1 kHz to 5 MHz
 .include design/hydrofilter.spice
 .include benches/harness.inc
+.include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180
 ienable vdd ien dc {enable_current}
@@ -11,7 +12,7 @@ vstep supply_step 0 0
 ac lin 1 1e3 1e3
 
 * seven core diode fingers, at the operating point of the corner that the ac run just solved
-let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 set bias_core = "$&bias_core_ua"
 let dc_gain = mag(v(outp) - v(outn))
 set dc_gain = "$&dc_gain"

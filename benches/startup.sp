@@ -1,6 +1,7 @@
 hydrofilter start-up from the enable current
 .include design/hydrofilter.spice
 .include benches/harness.inc
+.include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180
 ienable vdd ien dc {enable_current} pwl(0 0 1u 0 1.1u {enable_current})
@@ -10,13 +11,13 @@ vstep supply_step 0 0
 .control
 * every inner node of the bias block
 set bias_nodes = ( enx enb pcore rtop kick kp )
-save outp outn vdd vsup#branch @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+save outp outn vdd vsup#branch @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 foreach node $bias_nodes
   save xdut.xbias.$node
 end
 tran 10n 25u
 let common = (v(outp) + v(outn)) / 2
-let core = @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let core = @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 let supply = -v(vdd) * i(vsup)
 meas tran output_cm_v avg common from=23u to=25u
 meas tran core_final avg core from=23u to=25u

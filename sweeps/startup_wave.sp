@@ -1,6 +1,7 @@
 hydrofilter start-up from the enable current, with its waveform
 .include design/hydrofilter.spice
 .include benches/harness.inc
+.include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180
 ienable vdd ien dc {enable_current} pwl(0 0 1u 0 1.1u {enable_current})
@@ -8,10 +9,10 @@ vstep supply_step 0 0
 .include benches/trim.inc
 
 .control
-save outp outn @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+save outp outn @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 tran 10n 25u
 let common = (v(outp) + v(outn)) / 2
-let core = @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let core = @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 meas tran output_cm_v avg common from=23u to=25u
 meas tran core_final avg core from=23u to=25u
 

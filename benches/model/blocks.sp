@@ -8,6 +8,7 @@ vtrim2 trim2 0 {vdd * trim_bit2}
 vtrim3 trim3 0 {vdd * trim_bit3}
 ienable vdd ien dc {enable_current}
 xdut vdd 0 inp inn outp outn ien trim0 trim1 trim2 trim3 hydrofilter
+.include benches/core_probe.inc
 csamplep outp 0 1p
 csamplen outn 0 1p
 
@@ -121,7 +122,7 @@ set appendwrite
 
 * operating point against the whole filter's
 op
-let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 let hold_u1_ua = 1e6 * v(sense_u1)
 let hold_x1_ua = 1e6 * v(sense_x1)
 let hold_y1_ua = 1e6 * v(sense_y1)

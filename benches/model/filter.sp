@@ -1,6 +1,7 @@
 hydrofilter on transistors beside the behavioural model: response, operating point, noise, HD3
 .include design/hydrofilter.spice
 .include benches/harness.inc
+.include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5 sin({input_cm} 0.05 1e6)
 vinn source_n 0 dc {input_cm} ac 0.5 180 sin({input_cm} -0.05 1e6)
 ienable vdd ien dc {enable_current}
@@ -10,7 +11,7 @@ vstep supply_step 0 0
 .control
 * operating point at the corner and code, for the block holds
 op
-let bias_core_ua = 7e6 * @m.xdut.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]
+let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 let op_u1p = v(inp)
 let op_u1n = v(inn)
 let op_x1p = v(xdut.xbq1.xp)
