@@ -64,8 +64,8 @@ xmfn outn nf vss vss sky130_fd_pr__nfet_01v8 w=54.4 l=1 nf=4 ad=15.78 as=15.78 p
 * integrating capacitors, returned to vdd
 * Each has 1, 2, 4, 8 switched units: C1 on a 16 x 18.7 unit (0.61 pF) with 9 fixed, C2 on
 * a 10 x 10.07 unit (0.21 pF) with 7 fixed, the same code law as the second biquad. The fixed
-* parts leave room for the wiring below, so tt trims to code 8. The C1 to C2 ratio holds Q at
-* 0.55 with the six-unit feedback pair.
+* parts leave room for the wiring that the extraction adds, so tt trims to code 8. The C1 to
+* C2 ratio holds Q at 0.55 with the six-unit feedback pair.
 xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=168.3
 xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=18.7
 xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=37.4
@@ -105,35 +105,4 @@ xs2n1 c2n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire loads
-* x and out as the drawn second biquad extracts them, and 0.23 fF/um2 under each switched
-* bottom plate, which is what an open group keeps.
-cwxp xp vss 360f
-cwxn xn vss 360f
-cwxx xp xn 110f
-cwxop xp outp 140f
-cwxon xn outn 140f
-cwop outp vss 490f
-cwon outn vss 490f
-cwoo outp outn 40f
-cwtp tailp vss 10f
-cwtn tailn vss 10f
-cwt tail vss 10f
-cwpx px vss 10f
-cwb1p0 c1p0 vss 64f
-cwb1p1 c1p1 vss 128f
-cwb1p2 c1p2 vss 256f
-cwb1p3 c1p3 vss 512f
-cwb1n0 c1n0 vss 64f
-cwb1n1 c1n1 vss 128f
-cwb1n2 c1n2 vss 256f
-cwb1n3 c1n3 vss 512f
-cwb2p0 c2p0 vss 25f
-cwb2p1 c2p1 vss 50f
-cwb2p2 c2p2 vss 100f
-cwb2p3 c2p3 vss 200f
-cwb2n0 c2n0 vss 25f
-cwb2n1 c2n1 vss 50f
-cwb2n2 c2n2 vss 100f
-cwb2n3 c2n3 vss 200f
 .ends biquad1

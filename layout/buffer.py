@@ -5,22 +5,27 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sky130 import SD, Bus, box, begin, centred, connect, finish, guard_ring, label, mos_row, via  # noqa: E402
 
-# followers: 50/0.35 fingers, ABBA ABBA over five n-well islands, each island on its own output
+# followers: 50/0.35 fingers ABBA BAAB in six n-well islands, each on its own output
+# The row is its own mirror image with p and n swapped, so both outputs carry the same well
+# and junction capacitance, and each side has two fingers of either orientation.
 FINGER_W, FINGER_L = 50.0, 0.35
 WELLS = [
     ("outp", ["tie", "outp", "vss"], ["tie", "inp"]),
     ("outn", ["outn", "vss", "outn"], ["inn", "inn"]),
+    ("outp", ["vss", "outp"], ["inp"]),
+    ("outn", ["outn", "vss"], ["inn"]),
     ("outp", ["outp", "vss", "outp"], ["inp", "inp"]),
-    ("outn", ["outn", "vss", "outn"], ["inn", "inn"]),
-    ("outp", ["vss", "outp", "tie"], ["inp", "tie"]),
+    ("outn", ["vss", "outn", "tie"], ["inn", "tie"]),
 ]
 # well edge to tap 0.18, tap 0.5, tap to diffusion 0.27
 TAP_INSET, TAP_W, TAP_GAP = 0.18, 0.5, 0.27
-WELL_SPACE = 1.4
+WELL_SPACE, RING_TO_WELL = 1.4, 1.2
 
-# sources: 8/1 units between vdd strips, drains outn outp ... outn, so both sides share one centroid
+# sources: 8/1 units in pairs on one drain, p and n alternating
+# Three pairs a side cannot share one centroid in a single row, so the pairs alternate and
+# mirror like the followers, and the two centroids sit one pair (3 um) apart.
 UNIT_W, UNIT_L = 8.0, 1.0
-DRAINS = ["outn", "outp", "outn", "outp", "outn", "outp", "outn"]
+DRAINS = ["outp", "outn"] * 3
 
 
 def substrate_strip(x0, y0, x1, y1):
@@ -48,16 +53,19 @@ def main():
     begin("buffer")
 
     # follower row, gate heads below; p+ ring with a strip between every two islands
-    diffusion = len(WELLS[0][1]) * SD + len(WELLS[0][2]) * FINGER_L
-    well_width = 2 * (TAP_INSET + TAP_W + TAP_GAP) + diffusion
-    ring_left, ring_right = 0.0, 2 * 1.2 + len(WELLS) * well_width + (len(WELLS) - 1) * WELL_SPACE
+    # The gates are contacted at the bottom only. Each finger's 7 kohm of poly adds about
+    # 10 uV of noise over 5 MHz differentially, which the capacitance extraction does not show.
+    widths = [2 * (TAP_INSET + TAP_W + TAP_GAP) + len(sd) * SD + len(gates) * FINGER_L for _, sd, gates in WELLS]
+    ring_left, ring_right = 0.0, 2 * RING_TO_WELL + sum(widths) + (len(WELLS) - 1) * WELL_SPACE
     ring_bottom = -1.5
     gate_buses = {net: Bus("met2", ring_bottom - 1.0 - 1.0 * k, 0.5) for k, net in enumerate(["inp", "inn"])}
     lower = {net: Bus("met2", FINGER_W + 1.2 + 1.0 * k, 0.5) for k, net in enumerate(["vss", "outp", "outn"])}
     ring_top = lower["outn"].y + 1.1
     guard_ring(ring_left, ring_bottom, ring_right, ring_top, "p")
+    x = ring_left + RING_TO_WELL
     for k, (net, sd_nets, gate_nets) in enumerate(WELLS):
-        x = ring_left + 1.2 + k * (well_width + WELL_SPACE)
+        well_width = widths[k]
+        diffusion = well_width - 2 * (TAP_INSET + TAP_W + TAP_GAP)
         box("nwell", x, -0.18, x + well_width, FINGER_W + 0.18)
         left_tap, right_tap = x + TAP_INSET, x + well_width - TAP_INSET - TAP_W
         start = left_tap + TAP_W + TAP_GAP
@@ -71,14 +79,16 @@ def main():
         if k:
             middle = x - WELL_SPACE / 2
             substrate_strip(middle - 0.25, ring_bottom, middle + 0.25, ring_top)
+        x += well_width + WELL_SPACE
     for x in (ring_left + 0.25, ring_right - 0.25):
         via("via1", x, lower["vss"].y)
         lower["vss"].reach(x)
 
     # source row in its own n-well and n+ ring to vdd, gate heads above
-    sd_nets = ["tie"]
-    for k, drain in enumerate(DRAINS):
-        sd_nets += [drain, "vdd"] if k < len(DRAINS) - 1 else [drain, "tie"]
+    sd_nets = ["vdd", "vdd"]
+    for drain in DRAINS:
+        sd_nets += [drain, "vdd"]
+    sd_nets.append("vdd")
     gate_nets = ["tie"] + ["pbias"] * (len(sd_nets) - 3) + ["tie"]
     row_length = len(sd_nets) * SD + len(gate_nets) * UNIT_L
     row_x = (ring_left + ring_right - row_length) / 2
@@ -96,13 +106,14 @@ def main():
         via("via1", x, upper["vdd"].y)
         upper["vdd"].reach(x)
 
-    # outputs: the follower and source buses joined on third metal at both ends
-    for net, inner in (("outp", 1.6), ("outn", 2.6)):
-        for x in (ring_left + inner, ring_right - inner):
-            for bus in (lower[net], upper[net]):
-                via("via2", x, bus.y)
-                bus.reach(x)
-            box("met3", x - 0.25, lower[net].y, x + 0.25, upper[net].y)
+    # outputs: each row has its own output buses, since straps from the two rows would cross on
+    # a shared one, and the pairs are joined on third metal at both ends
+    jumpers = [("outp", ring_left + 1.6), ("outn", ring_left + 2.6), ("outn", ring_right - 1.6), ("outp", ring_right - 2.6)]
+    for net, x in jumpers:
+        for bus in (lower[net], upper[net]):
+            via("via2", x, bus.y)
+            bus.reach(x)
+        box("met3", x - 0.25, lower[net].y, x + 0.25, upper[net].y)
 
     # ports
     for net, bus in (("inp", gate_buses["inp"]), ("inn", gate_buses["inn"]), ("vss", lower["vss"]),
