@@ -5,12 +5,12 @@
 xm1p xp inp tailp vss sky130_fd_pr__nfet_01v8 w=44 l=5 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xm1n xn inn tailn vss sky130_fd_pr__nfet_01v8 w=44 l=5 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * tail, 20 units
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * The pair runs at about twice the gm it needs and the source resistors take it back,
 * which buys HD3 at the same current. One shared tail keeps its noise common mode.
-* l=15.6 sets K = gm1 / gm2 for the six-unit feedback pair below.
-xrdegp tailp tail vss sky130_fd_pr__res_high_po w=2.85 l=15.6
-xrdegn tailn tail vss sky130_fd_pr__res_high_po w=2.85 l=15.6
+* l=17.8 sets K = gm1 / gm2 for the six-unit feedback pair below.
+xrdegp tailp tail vss sky130_fd_pr__res_high_po w=2.85 l=17.8
+xrdegn tailn tail vss sky130_fd_pr__res_high_po w=2.85 l=17.8
 
 * feedback pair, 6 units of the second biquad's PMOS unit at 25 uA
 * Six units rather than five lower its VSG, which lifts the output common mode by about
@@ -62,30 +62,30 @@ xmfp outp nf vss vss sky130_fd_pr__nfet_01v8 w=54.4 l=1 nf=4 ad=15.78 as=15.78 p
 xmfn outn nf vss vss sky130_fd_pr__nfet_01v8 w=54.4 l=1 nf=4 ad=15.78 as=15.78 pd=109.38 ps=109.38 $ 13.6 units
 
 * integrating capacitors, returned to vdd
-* Each has 1, 2, 4, 8 switched units: C1 on a 16 x 18.7 unit (0.61 pF) with 9 fixed, C2 on
-* a 10 x 10.07 unit (0.21 pF) with 7 fixed, the same code law as the second biquad. The fixed
+* Each has 1, 2, 4, 8 switched units: C1 on a 16 x 17.85 unit (0.58 pF) with 9 fixed, C2 on
+* a 10 x 10.55 unit (0.22 pF) with 7 fixed, the same code law as the second biquad. The fixed
 * parts leave room for the wiring that the extraction adds, so tt trims to code 8. The C1 to
 * C2 ratio holds Q at 0.55 with the six-unit feedback pair.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=168.3
-xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=18.7
-xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=37.4
-xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=74.8
-xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=149.6
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=168.3
-xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=18.7
-xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=37.4
-xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=74.8
-xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=149.6
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=70.49
-xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.07
-xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20.14
-xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40.28
-xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80.56
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=70.49
-xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.07
-xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=20.14
-xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=40.28
-xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=80.56
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=160.65
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.85
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=16 l=35.7
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=16 l=71.4
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=16 l=142.8
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=160.65
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=16 l=17.85
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=16 l=35.7
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=16 l=71.4
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=16 l=142.8
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=73.85
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.55
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.1
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=42.2
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=84.4
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=73.85
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.55
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=21.1
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=42.2
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=84.4
 
 * trim switches, PMOS from each switched bottom plate to vdd
 xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -7,15 +7,15 @@ import klayout.db as db  # noqa: E402
 import sky130  # noqa: E402
 from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, snap, stack, via)  # noqa: E402
 
-# MIM arrays: C1 on 16 x 18.7 units, C2 on 10 x 10.07
+# MIM arrays: C1 on 16 x 17.85 units, C2 on 10 x 10.55
 C1 = {
-    "x": 0.0, "unit": (16.0, 18.7), "pitch": (18.0, 23.2), "size": (10, 8),
+    "x": 0.0, "unit": (16.0, 17.85), "pitch": (18.0, 23.2), "size": (10, 8),
     "tracks": {"xp": 4.0, "vdd": 8.0, "xn": 12.0},
     "groups": [[("xp", "vdd", 9), ("xn", "vdd", 9)]]
               + [[("xp", f"c1p{b}", 2 ** b), ("xn", f"c1n{b}", 2 ** b)] for b in range(4)],
 }
 C2 = {
-    "x": 198.0, "unit": (10.0, 10.07), "pitch": (12.0, 14.57), "size": (8, 10),
+    "x": 198.0, "unit": (10.0, 10.55), "pitch": (12.0, 14.57), "size": (8, 10),
     "tracks": {"outp": 2.0, "vdd": 5.0, "outn": 8.0},
     "groups": [[("outp", "vdd", 7), ("outn", "vdd", 7)]]
               + [[("outp", f"c2p{b}", 2 ** b), ("outn", f"c2n{b}", 2 ** b)] for b in range(4)],
@@ -275,8 +275,8 @@ def main():
     names = ["x", "p", "n", "x"]
     res_x = DROPS["vdd"] - (4.0 * 3 + 2.85) / 2
     res_top = sink_top
-    res_y = res_top - (15.6 + 2 * HEAD)
-    heads = [resistor(res_x + 4.0 * k, res_y, 2.85, 15.6) for k in range(len(names))]
+    res_y = res_top - (17.8 + 2 * HEAD)
+    heads = [resistor(res_x + 4.0 * k, res_y, 2.85, 17.8) for k in range(len(names))]
     implants(res_x, res_y, res_x + 4.0 * 3 + 2.85, res_top)
     bottom_vss = Bus("met2", res_y - 2.0, 0.5)
     for name, (bottom, top_head) in zip(names, heads):

@@ -315,6 +315,64 @@ def main():
     via("via3", line_x["vdd"], bottom_buses["vdd"].y)
     bottom_buses["vdd"].reach(line_x["vdd"])
 
+    # wake-up pre-charge, right of the NMOS block
+    wake_left, wake_right = nring_right + 2.7, nring_right + 31.8
+    device_x = wake_left + 2.1
+    pmos_top = nring_top
+    pmos_y = pmos_top - 3.4
+    timer = {net: Bus("met2", pmos_y - 3.5 - 1.0 * k, 0.5) for k, net in enumerate(["nbias", "tmr", "tmrb", "wake"])}
+    nmos_top = pmos_y - 7.5
+    row_top = nmos_top - 5.0
+    nmos_bottom = row_top - 17.5
+
+    # PMOS group, gate heads down
+    pmos_buses = dict(timer, vdd=Bus("met2", pmos_top - 1.5, 0.5))
+    for w, l, x, island in [(0.42, 20.0, device_x, (["tmr", "vdd"], ["nbias"])),
+                            (0.84, 0.5, device_x + 22.5, (["tmrb", "vdd", "wake"], ["tmr", "tmrb"]))]:
+        for terminal in mos_row(x, pmos_y, w, l, [island], "p", flip=True):
+            connect(terminal, pmos_buses[terminal[2]])
+    guard_ring(wake_left, pmos_y - 2.0, wake_right, pmos_top, "n")
+    box("nwell", wake_left - 0.2, pmos_y - 2.2, wake_right + 0.2, pmos_top + 0.2)
+
+    # NMOS group, tops in line
+    switch_buses = {net: Bus("met2", nmos_top - 1.7 - 1.0 * k, 0.5) for k, net in enumerate(["inp", "cm", "inn"])}
+    nmos_buses = dict(timer, vss=Bus("met2", nmos_bottom + 2.0, 0.5), **switch_buses)
+    rows = [(3.0, 0.5, device_x, (["inp", "cm", "inn"], ["wake", "wake"])),
+            (0.42, 0.5, device_x + 4.0, (["tmrb", "vss", "wake"], ["tmr", "tmrb"])),
+            (2.0, 4.0, device_x + 8.0, (["tmr", "vss"], ["nbias"])),
+            (14.0, 10.0, device_x + 14.5, (["vss", "vss"], ["tmr"]))]
+    for w, l, x, island in rows:
+        for terminal in mos_row(x, row_top - w, w, l, [island], "n"):
+            connect(terminal, nmos_buses[terminal[2]])
+    guard_ring(wake_left, nmos_bottom, wake_right, nmos_top, "p")
+    for bus in (pmos_buses["vdd"], nmos_buses["vss"]):
+        bus.reach(wake_left + 0.25, wake_right - 0.25)
+        via("via1", wake_left + 0.25, bus.y)
+        via("via1", wake_right - 0.25, bus.y)
+
+    # vdd, vss and nbias
+    vdd_x = wake_left + 1.5
+    via("via2", vdd_x, upper["vdd"].y)
+    box("met3", vdd_x - 0.25, pmos_buses["vdd"].y, vdd_x + 0.25, upper["vdd"].y)
+    via("via2", vdd_x, pmos_buses["vdd"].y)
+    pmos_buses["vdd"].reach(vdd_x)
+    sources["vss"].reach(wake_left + 0.25)
+    via("via1", wake_left + 0.25, sources["vss"].y)
+    nbias_x = wake_left - 1.0
+    for bus in (lower["nbias"], timer["nbias"]):
+        via("via1", nbias_x, bus.y)
+        bus.reach(nbias_x)
+    box("met1", nbias_x - 0.2, timer["nbias"].y, nbias_x + 0.2, lower["nbias"].y)
+
+    # inp, cm and inn leave the averaging risers on met4 between the sources bus and the resistor
+    # heads, so that they cross no wire of x or out.
+    for net, bus in switch_buses.items():
+        riser_x = averaging[net][0]
+        via("via3", riser_x, bus.y)
+        box("met4", riser_x - 0.25, bus.y - 0.25, wake_left + 1.3, bus.y + 0.25)
+        stack(wake_left + 1.3, bus.y, "met2", "met4")
+        bus.reach(wake_left + 1.3)
+
     # ports
     for net, bus in list(trim_buses.items()) + [("inp", gate_buses["inp"]), ("inn", gate_buses["inn"]),
                                                 ("nbias", lower["nbias"]), ("vss", sources["vss"])]:
