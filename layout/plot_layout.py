@@ -1,4 +1,5 @@
-# Draws build/layout/NAME.gds into doc/NAME_layout.png for each block named, run from the project root after make layout
+# Draws build/layout/NAME.gds into doc/NAME_layout.png for each block named, and all of them side by side
+# at one scale into doc/blocks_layout.png, run from the project root after make layout
 import os
 import sys
 
@@ -18,9 +19,6 @@ SHOWN = [
 
 def draw(name):
     gds, png = f"build/layout/{name}.gds", f"doc/{name}_layout.png"
-    if not os.path.isfile(gds):
-        print(f"error: {gds} is missing; run make layout first", file=sys.stderr)
-        return 1
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -43,8 +41,33 @@ def draw(name):
     return 0
 
 
+def side_by_side():
+    """Places every block's top cell in one row, 20 um apart, in build/layout/blocks.gds."""
+    row = db.Layout()
+    row.dbu = 0.001
+    top = row.create_cell("blocks")
+    x = 0
+    for name in BLOCKS:
+        block = db.Layout()
+        block.read(f"build/layout/{name}.gds")
+        cell = row.create_cell(name)
+        cell.copy_tree(block.top_cell())
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + 20000
+    row.write("build/layout/blocks.gds")
+
+
 def main():
-    return max(draw(name) for name in BLOCKS)
+    missing = [name for name in BLOCKS if not os.path.isfile(f"build/layout/{name}.gds")]
+    if missing:
+        print(f"error: no GDS for {' '.join(missing)}; run make layout first", file=sys.stderr)
+        return 1
+    for name in BLOCKS:
+        draw(name)
+    side_by_side()
+    draw("blocks")
+    return 0
 
 
 if __name__ == "__main__":
