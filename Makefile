@@ -11,7 +11,7 @@ all: filter
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# whole filter at the typical corner, biquad2 from its extraction
+# whole filter at the typical corner, every block from its extraction
 filter: setup layout
 	@for bench in $(MAIN_BENCHES); do \
 		$(SIGNOFF) sim signoff/hydrofilter.toml $$bench --corner tt || exit 1; \

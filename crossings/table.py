@@ -15,6 +15,7 @@ COLUMNS = [
     ("cm_stability", "cm step %", "{:.1f}"),
     ("cm_loop_second", "cm kick %", "{:.1f}"),
     ("startup", "start us", "{:.2f}"),
+    ("ramp_excursion", "ramp V", "{:.3f}"),
     ("output_cm", "out cm V", "{:.3f}"),
     ("first_output_margin", "sink margin V", "{:.3f}"),
     ("model_cutoff", "model err %", "{:.2f}"),

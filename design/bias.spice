@@ -3,13 +3,13 @@
 * No wire loads: the block is drawn, and its extraction gives them.
 
 * enable detect
-* ien is mirrored 1:3 against a weak pull-up, so the block turns on between 0.08 and 0.3 uA of ien over the corners
+* ien is mirrored 1:3 against a weak pull-up, so the block turns on between 0.12 and 0.32 uA of ien over the corners
 * The mirror's channel charge lifts enx above vdd while ien rises, so xmenc loads enx to keep that small.
 xmen1 ien ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for ien, long for a low current
 xmen2a enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 3
 xmen2b enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 3
 xmen2c enx ien vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror, ratio 3
-xmenu enx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, one piece at the models' longest l
+xmenu enx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up, one piece at the models' longest l; at w=0.42 the ss model has a negative Pclm
 xmeni1 enb enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmeni2 enb enx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, static logic
 xmenc vdd enx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enx decoupling to vdd

@@ -1,14 +1,15 @@
 * second biquad, Q 1.307: PMOS input pair copying the first biquad's feedback pair
 .subckt biquad2 vdd vss inp inn outp outn nbias trim0 trim1 trim2 trim3
 
-* PMOS unit w=5 l=3, the first biquad's feedback pair density
+* PMOS unit w=6 l=3 at the first biquad's feedback pair density
 * The input pair, the feedback pair and the sink replica are all whole units at one
-* density, so the gain is the unit ratio 6/8 at every corner. 90 and 120 um2 a side keep
-* the pairs' offset in budget.
-xm1p xp inp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 6 units
-xm1n xn inn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 6 units
-xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 units
-xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 units
+* density, so the gain is the unit ratio 6/8 at every corner. The first biquad's six units
+* of w=5 for its 25 uA lowered that density, and w=6 gives these units their 5 uA again.
+* 108 and 144 um2 a side keep the pairs' offset in budget.
+xm1p xp inp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=3 nf=6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 6 units
+xm1n xn inn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=3 nf=6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 6 units
+xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8 units
+xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8 units
 
 * sink replica, two units on the input common mode
 * The replica must not see the signal: on the inputs themselves its current carried a
@@ -18,8 +19,8 @@ xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=3 nf=8 ad=11.6 as=11.6 pd=80
 xrcp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250 kohm, 1.5 % of the first biquad's output conductance
 xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=270
 xmcm vdd cm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 pF gate capacitor
-xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
-xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 unit
+xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit
+xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit
 
 * wake-up pre-charge of the replica filter
 * From the off state cm would settle over about six of its 1.25 us time constants. While the
@@ -27,15 +28,15 @@ xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=1
 * the first biquad's common mode as that settles. A unit-density sink runs tmr down once nbias
 * is up, and about 1 us later wake falls and the switches open, leaving cm where the resistors
 * hold it. In operation wake is at vss and the switches are off.
-xmtp tmr nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ resets tmr while nbias is off
+xmtp tmr nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets tmr while nbias is off; w=0.5 since at w=0.42 and l=20 the ss model has a negative Pclm
 xmtn tmr nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ runs tmr down
 xmtc vss tmr vss vss sky130_fd_pr__nfet_01v8 w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ timing capacitor, about 1.2 pF
 xmi1n tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi1p tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmi2n wake tmrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi2p wake tmrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmwsp inp wake cm vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pre-charge switch
-xmwsn inn wake cm vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pre-charge switch
+xmwsp inp wake cm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pre-charge switch, small: its channel charge lands on cm when wake falls
+xmwsn inn wake cm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pre-charge switch, small: its channel charge lands on cm when wake falls
 
 * x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=32
 * Equal units and equal segments keep the ratio exact, and 56 um2 a side with 2.85 um wide
@@ -53,17 +54,20 @@ xrsp sp vss vss sky130_fd_pr__res_high_po w=2.85 l=32 $ one segment
 xmsn xn nx sn vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 14 units
 xrsn sn vss vss sky130_fd_pr__res_high_po w=2.85 l=32 $ one segment
 
-* followers, body on source in deep n-well, about 300 uS at 17 uA
+* followers, body on source in deep n-well, at about 25 uA
 xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* follower sinks, 4 bias units, so Q stays at 1.31 with C2 twice C1
-xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* follower sinks, 6 bias units: each follower also carries C2's signal current, about 7.5 uA
+* peak at 1 MHz; with 4 units its curve was the one whose removal gained the model most HD3.
+* C2 is sized with them to hold Q at 1.31.
+xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * integrating capacitors, MIM unit 12.5 x 12.5 (0.31 pF), returned to vdd
-* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 18 fixed and twice the switched ones.
+* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 22 fixed and twice the switched ones.
 * The fixed parts leave room for the 0.9 pF of wiring that the extraction adds to x and out
-* and for what an open group keeps, so tt trims to code 8. A trim bit at vdd opens its
+* and for what an open group keeps, so tt trims to code 8. C2 is the larger for the six
+* follower sinks; C1 stays small, which the HD3 favours (design failures). A trim bit at vdd opens its
 * switch and takes its units out, so a higher code gives a higher cutoff.
 xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 1 unit
@@ -75,12 +79,12 @@ xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=225 $ 18 units
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275 $ 22 units
 xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=225
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275
 xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100

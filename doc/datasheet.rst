@@ -1,9 +1,9 @@
 hydrofilter datasheet
 =====================
 
-hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), and it is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their output common mode without a CMFB loop. A constant-gm bias on one res_high_po resistor sets every transconductance, a 4-bit trim of the integrating capacitors sets the cutoff, and a PMOS source follower drives the ADC. Each biquad inverts and the buffer follows, so the filter as a whole does not invert. It draws 0.80 mW from 1.8 V.
+hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), and it is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their output common mode without a CMFB loop. A constant-gm bias on one res_high_po resistor sets every transconductance, a 4-bit trim of the integrating capacitors sets the cutoff, and a PMOS source follower drives the ADC. Each biquad inverts and the buffer follows, so the filter as a whole does not invert. It draws 0.78 mW from 1.8 V. All four blocks are drawn, each by its own script, and signed off alone from its extraction; the top level is not drawn yet.
 
-Every figure in this datasheet names the run that made it and what was simulated. "Transistors" means the whole filter with biquad2 simulated from its capacitance extraction (Magic) and the bias, biquad1 and buffer from their schematics with estimated wire loads. signoff's own tables label this mix "schematic". "Model" means the behavioural model of ``hydrofilter/model.py``, built at each corner from block simulations on the same netlists. The corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors at the kit's high corner) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The limits are the specification's.
+Every figure in this datasheet names the run that made it and what was simulated. "Transistors" means the whole filter with all four blocks simulated from their capacitance extractions (Magic), as ``signoff/hydrofilter.toml`` gives them, and only the top level's wires between the blocks estimated (30 fF on each signal net between blocks, 60 fF on nbias and pbias). signoff's own tables label these netlists "configured". "Schematic" means the blocks' hand-written netlists, and a figure from them says so. "Model" means the behavioural model of ``hydrofilter/model.py``, built at each corner from block simulations on the same netlists. The corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors at the kit's high corner) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The limits are the specification's.
 
 
 Block diagram
@@ -26,16 +26,16 @@ Block diagram
               +---------------------------------------------------+
 
 bias
-    A beta multiplier whose only resistor is one res_high_po (``xrf``), with its own start-up and an enable driven by the current into ien. It delivers nbias to both biquads and pbias to the buffer. Both lines are decoupled by a MIM capacitor of about 1.3 pF, and pbias returns to vdd.
+    A beta multiplier whose only resistor is one res_high_po, drawn as four equal segments (``xrfa`` to ``xrfd``), with its own start-up and an enable driven by the current into ien. It delivers nbias to both biquads and pbias to the buffer. Both lines are decoupled by a MIM capacitor of about 1.3 pF, and pbias returns to vdd. Drawn: 10 705 um2.
 
 biquad1
-    The low-Q section. Its input is an NMOS differential pair (44/5 a side) on one 100 uA tail, with a res_high_po resistor from each source to the tail. The pair runs at twice the gm it needs and the resistors take it back to half, which buys HD3 at the same current. Because the pair has a tail, the preamplifier's common mode sets no current. Its feedback pair is five PMOS units (25 uA a side) and its x nodes are fed by degenerated PMOS sources.
+    The low-Q section. Its input is an NMOS differential pair (44/5 a side) on one 100 uA tail, with a res_high_po resistor from each source to the tail. The pair runs at twice the gm it needs and the resistors take it back to half, which buys HD3 at the same current. Because the pair has a tail, the preamplifier's common mode sets no current. Its feedback pair is six PMOS units (25 uA a side), its x nodes are fed by degenerated PMOS sources, and its follower sinks run at a quarter of the unit density for headroom at the signal's low peak. Drawn: 99 902 um2.
 
 biquad2
-    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (5/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd (125 kohm times 10 pF is 1.25 us, about 130 kHz), so the sinks carry no signal but still follow a supply step. This is the drawn block (288 by 334 um), with common-centroid capacitor arrays and interdigitated pairs.
+    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd (125 kohm times 10 pF is 1.25 us, about 130 kHz), so the sinks carry no signal but still follow a supply step. For wake-up, two small switches hold the filtered node on the inputs while a timer runs, about 1 us after nbias is up. Its follower sinks are six bias units. Drawn: 96 639 um2.
 
 buffer
-    One PMOS source follower per side (four 50/0.35 fingers, body on its source in its own n-well), fed by six 5 uA PMOS units from pbias. It runs in weak inversion, and its output sits about 0.44 V below vdd at tt.
+    One PMOS source follower per side (four 50/0.35 fingers, body on its source in its own n-well), fed by six 5 uA PMOS units from pbias. It runs in weak inversion, and its output sits about 0.40 V below vdd at tt. Drawn: 2 409 um2.
 
 
 The mixed-integrator biquad
@@ -58,7 +58,7 @@ With gx and go taken as zero this gives
   w0^2  =  gm2 gm3 / (C1 C2)
   Q     =  sqrt( gm2 C2 / (gm3 C1) ) / n
 
-The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in deep n-well with the body on the source, so n is 1 here too, and the model takes it so. The follower bench measures gs/gm3, the follower's gain from x to out at 1 kHz inverted, which lumps n and go/gm3 together. With n near 1 the Q is set by C2/C1 and gm2/gm3, which is why biquad1 has C1 larger than C2 and biquad2 the other way round. The table gives each biquad's Q and f0 from the tt ac run, and Q and gs/gm3 over the four corners.
+The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in deep n-well with the body on the source, so n is 1 here too, and the model takes it so. The follower bench measures gs/gm3, the follower's gain from x to out at 1 kHz inverted, which lumps n and go/gm3 together. With n near 1 the Q is set by C2/C1 and gm2/gm3, which is why biquad1 has C1 larger than C2 and biquad2 the other way round. The table gives each biquad's Q and f0 from the tt ac run, and Q and gs/gm3 over the four corners, all on transistors. biquad2's Q in the filter sits 5 % under its Butterworth value at tt; alone from its extraction, driven through biquad1's output resistance into the buffer, it reads 1.352 to 1.394 at code 8 (``signoff run signoff/biquad2.toml``). The trim holds the cutoff, and the passband does not peak at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -71,31 +71,31 @@ The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in 
      - gs/gm3, four corners
    * - biquad1
      - 0.541
-     - 0.539
-     - 0.517 to 0.556
-     - 4.82 MHz
-     - 1.025 to 1.030
+     - 0.544
+     - 0.520 to 0.571
+     - 4.84 MHz
+     - 1.027 to 1.029
    * - biquad2
      - 1.307
-     - 1.342
-     - 1.276 to 1.401
-     - 5.21 MHz
-     - 1.014 to 1.019
+     - 1.247
+     - 1.199 to 1.293
+     - 5.69 MHz
+     - 1.015 to 1.018
 
-The DC gains of the two sections in the same run are 1.19 for biquad1 (its gain at f0, 0.642, over its Q) and 0.74 for biquad2 (0.993 over 1.342), close to its unit ratio of 6/8.
+The DC gains of the two sections in the same run are 1.20 for biquad1 (its gain at f0, 0.653, over its Q) and 0.74 for biquad2 (0.919 over 1.247), close to its unit ratio of 6/8.
 
 Common mode without CMFB
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 M2 is pseudo-differential, two separate PMOS devices with their sources on vdd, so it has the same gm for a common-mode move of out as for a differential one. The loop from x through the follower to out and back through M2 to x therefore acts on the output common mode just as it acts on the signal, and no separate CMFB loop is needed. At DC, x is a high-impedance node, and the loop settles where M2 carries the current that the other devices on x leave for it. That current and the size of M2 fix its VSG, and the output common mode is vdd minus that VSG.
 
-In biquad1, each M1 drain takes half the tail, the x sources supply part of it and M2 supplies the remaining 25 uA a side. In biquad2, each x sink takes 14 unit currents, M1 supplies six at its input common mode and M2 supplies the other eight. Because M2 has eight units, it runs at the density of M1, and the output common mode of biquad2 follows its input common mode.
+In biquad1, each M1 drain takes half the tail, the x sources supply part of it and M2 supplies the remaining 25 uA a side. In biquad2, each x sink takes 14 unit currents, M1 supplies six at its input common mode and M2 supplies the other eight. Because M2 has eight units, it runs at the density of M1, and the output common mode of biquad2 follows its input common mode. biquad2's units sit at the density of biquad1's M2, since M1's gates are biquad1's outputs, so six units in biquad1's M2 instead of five (case W3 of the design review record) lowered that density by 5/6. biquad2's unit is therefore w=6, where it was w=5, which gives each unit its 5 uA again.
 
-The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.025 % at most for biquad1 and 12.3 to 16.0 % for biquad2 over the four corners, as expected for Qs of 0.54 and 1.34, against 40 % that we hold as the project's own limit.
+The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.011 % at most for biquad1 and 10.5 to 14.0 % for biquad2 over the four corners, as expected for Qs of 0.54 and 1.25, against 40 % that we hold as the project's own limit.
 
-The same pseudo-differential devices set the filter's distortion. A square term in one side of M2 or of a follower turns the differential signal into a common-mode second harmonic, and the loop carries it to the output common mode (17 mV at 2 MHz on biquad1's outputs for 500 mVpp in, on transistors at tt). The square term then mixes it back into the difference as a third harmonic. Without this path the behavioural model read -55.3 dBc at 200 mVpp and tt, where the transistors read -52.3 dBc, so the model carries the common mode too.
+The same pseudo-differential devices set the filter's distortion. A square term in one side of M2 or of a follower turns the differential signal into a common-mode second harmonic, and the loop carries it to the output common mode (17 mV at 2 MHz on biquad1's outputs for 500 mVpp in, on the transistors of the first build at tt). The square term then mixes it back into the difference as a third harmonic. Without this path the first behavioural model read -55.3 dBc at 200 mVpp and tt, where the transistors of that build read -52.3 dBc, so the model carries the common mode too.
 
-C1, C2 and pbias all return to vdd. A supply step then moves x, out and the PMOS gates together instead of through the loops. A 50 mV supply step with a 10 ns edge overshoots the output common mode by 3.4 to 6.3 % over the four corners (cmstep bench).
+C1, C2 and pbias all return to vdd. A supply step then moves x, out and the PMOS gates together instead of through the loops. A 50 mV supply step with a 10 ns edge overshoots the output common mode by 4.7 to 5.9 % over the four corners (cmstep bench).
 
 
 Bias and cutoff trim
@@ -104,16 +104,20 @@ Bias and cutoff trim
 Constant-gm bias
 ~~~~~~~~~~~~~~~~
 
-The core is a beta multiplier. A diode ``xmn1`` (seven 2/1 fingers) sits on nbias, and ``xmn2`` (seven 4/1 fingers) has its source on the resistor ``xrf`` to vss. A 1:2 PMOS mirror feeds the diode twice the current of the resistor branch, so ``xmn2`` runs at a quarter of the diode's current density. The only running state then gives the diode a gm of about 1/R. Because ``xmn2`` sits on R with its body on vss, it comes out nearer 0.8/R, so R was sized from the simulated operating point of the block (design review record, case R7). ``xrf`` is one res_high_po resistor 5.73 um wide and 129 um long, about 7.4 kohm, and it sets a core current of 16.9 uA (16.93 uA at the operating point of the tt ac run).
+The core is a beta multiplier. A diode ``xmn1`` (seven 2/1 fingers) sits on nbias, and ``xmn2`` (seven 4/1 fingers) has its source on the resistor ``xrf`` to vss. A 1:2 PMOS mirror feeds the diode twice the current of the resistor branch, so ``xmn2`` runs at a quarter of the diode's current density. The only running state then gives the diode a gm of about 1/R. Because ``xmn2`` sits on R with its body on vss, it comes out nearer 0.8/R, so R was sized from the simulated operating point of the block (design review record, case R7). The resistor is res_high_po 5.73 um wide, about 7.4 kohm, drawn as four equal segments of 31.29 um in a row with a dummy at each end; each extra segment adds a head of about 73 ohm, so the four are 3.86 um shorter in all than the single 129 um resistor that they replaced. It sets a core current of 16.9 uA (16.93 uA at the operating point of the tt ac run).
 
-``xmn1`` runs at the density of the NMOS unit (4/1 at about 5 uA) that the biquads use for their tails and sinks, and nbias drives those units directly. Two unit copies feed a PMOS diode onto pbias, which sets the PMOS unit (8/1) of the buffer's sources. Every gm in the filter is therefore set against the one resistor, and since w0 goes as gm/C, the cutoff follows 1/(RC) to first order. The kit's resistor and MIM corners move independently, so RC still spreads with process. At the middle code (8), without trimming, the cutoff reads 4.15 to 5.64 MHz over the four corners, close to both edges of the specification's window, and the trim takes that spread out.
+``xmn1`` runs at the density of the NMOS unit (4/1 at about 5 uA) that the biquads use for their tails and sinks, and nbias drives those units directly. Two unit copies feed a PMOS diode onto pbias, which sets the PMOS unit (8/1) of the buffer's sources. Every gm in the filter is therefore set against the one resistor, and since w0 goes as gm/C, the cutoff follows 1/(RC) to first order. The kit's resistor and MIM corners move independently, so RC still spreads with process. At the middle code (8), without trimming, the cutoff reads 4.02 (slow_hot) to 5.76 MHz (fast_hot) over the four corners, at the lower edge of the specification's window at slow_hot, so the part must be trimmed; the trim takes that spread out.
 
 Enable and start-up
 ~~~~~~~~~~~~~~~~~~~
 
-The current sourced into ien flows into an NMOS diode. It is mirrored 1:2 against a weak PMOS pull-up, and the schematic is sized so the detector switches between 0.08 and 0.3 uA over the corners. While the part is disabled, nbias is held at vss and pbias and the mirror gate at vdd, so the whole filter draws no bias current.
+The current sourced into ien flows into an NMOS diode. It is mirrored 1:3 against one weak PMOS pull-up (w=0.5, l=20), so the enable turns on between 0.12 and 0.32 uA of ien over the corners (one-off DC sweeps of the bias schematic alone, not kept as a bench). While the part is disabled, nbias is held at vss and pbias and the mirror gate at vdd, so the whole filter draws no bias current.
 
-A beta multiplier also has a zero-current state, so the bias has a start-up circuit. When the enable is asserted, a long PMOS pull-up is connected to the node ``kick`` through a short switch. While nbias carries no current, ``kick`` rises and the injector ``xmsi`` pulls current from the mirror gate into nbias. Once the core runs, ``xmsd`` on nbias pulls ``kick`` low and the injector turns off. The pull-up stays on and only the short switch moves, because switching the gates of the long devices pulled their channel charge out of ``kick`` and drove it below vss. The settling time after the enable is set mostly by biquad2's 1.25 us common-mode filter.
+A beta multiplier also has a zero-current state, so the bias has a start-up circuit. A copy of the enable current (``xmsn``) feeds a PMOS diode of four units (``xmspa`` to ``xmspd``), and ``xmsu`` copies about a sixteenth of it onto the node ``kick``. While nbias carries no current, ``kick`` rises and the injector ``xmsi`` pulls current from the mirror gate into nbias. Once the core runs, ``xmsd``, one bias unit on nbias, pulls ``kick`` low and the injector turns off. The pull-up exists only while ien does, so it needs no switch, and every start-up node has a driven path to a rail: nodes held only by long devices in weak inversion were pulled volts below vss by their channel charge while the supply ramped (design review record, case W1). A 35 fF MOS capacitor (``xmsc``) keeps ``kick`` within 0.06 V of vss against the edges of the enable.
+
+With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.005 V of the rails over the four corners, and the output common mode and the core current end within 0.11 mV and 0.0003 % of a normal start-up.
+
+After the enable, the bias settles in about 1.2 us (bias block alone, extracted). biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) would then take about six time constants more from its off state, so biquad2 pre-charges it: a timer node, reset to vdd while nbias is off and run down by a unit-density sink once nbias is up, holds two small NMOS switches on for about 1 us more, and they tie the filtered node to the inputs while the first biquad's common mode settles. In operation the switches are off and the replica sees no signal. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads 1.99 to 2.28 us over the four corners.
 
 Capacitor trim
 ~~~~~~~~~~~~~~
@@ -129,27 +133,27 @@ C1 and C2 of both biquads are each a fixed MIM part and four binary groups. The 
      - switched units (trim0 to trim3)
      - at code 8
    * - biquad1 C1
-     - 16 x 17.36 um
+     - 16 x 17.85 um
      - 9
      - 1, 2, 4, 8
-     - 16 units, 9.00 pF
+     - 16 units, 9.24 pF
    * - biquad1 C2
-     - 10 x 10.85 um
+     - 10 x 10.55 um
      - 7
      - 1, 2, 4, 8
-     - 14 units, 3.10 pF
+     - 14 units, 3.01 pF
    * - biquad2 C1
      - 12.5 x 12.5 um
      - 8
      - 1, 2, 4, 8
-     - 15 units, 4.77 pF
+     - 15 units, 4.75 pF
    * - biquad2 C2
      - 12.5 x 12.5 um
-     - 18
+     - 22
      - 2, 4, 8, 16
-     - 32 units, 10.15 pF
+     - 36 units, 11.39 pF
 
-The values are per side and count the MIM only, at the kit's typical MIM density (see the capacitor sizes below). On the extracted biquad2 the wiring adds 0.86 to 0.87 pF on x and 0.94 to 0.95 pF on out. The fixed parts of both biquads were cut to leave room for that wiring, so that tt lands on code 8.
+The values are per side and count the MIM only, at the kit's typical MIM density (see the capacitor sizes below). The extraction adds the wiring and what an open group still couples. The model bench at tt, which takes each node's capacitance from the whole filter's extraction held at its operating point, reads 10.20 and 4.74 pF for biquad1's C1 and C2 and 6.22 and 14.30 pF for biquad2's at code 8. The fixed parts of both biquads were cut to leave room for the wiring, and the extracted filter trims to code 8 at tt.
 
 Trimming at test
 ~~~~~~~~~~~~~~~~
@@ -159,9 +163,9 @@ The code is found once per part at 1.8 V and 27 C, from the -3 dB point of the d
 1. A successive approximation over the bits 8, 4, 2 and 1 keeps a bit when the cutoff with it is still under 5 MHz. This gives the highest code under 5 MHz.
 2. That code and the next one (at most 15) are measured again, and the one closer to 5 MHz is kept.
 
-In the tt run, for example, code 8 gives 5.05 MHz and is dropped, 4 gives 4.22 MHz, 6 gives 4.59 MHz and 7 gives 4.81 MHz. The search then compares 7 with 8 and keeps 8, whose 5.05 MHz is closer. The codes found are 8 at tt, 10 at both slow corners and 4 at fast_hot, and 2 to 12 over the 38 corners of the crossings record. hydrofilter stores no code, so the integrator must hold it on trim0 to trim3 from a register or fuses.
+In the tt run, for example, code 8 gives 4.98 MHz and is kept, 12 gives 6.37 MHz, 10 gives 5.58 MHz and 9 gives 5.25 MHz, and each of those is dropped. The search then compares 8 with 9 and keeps 8, whose 4.98 MHz is closer. The codes found are 8 at tt, 11 at both slow corners and 4 at fast_hot, and {XC_CODES} over the 38 corners of the crossings record. hydrofilter stores no code, so the integrator must hold it on trim0 to trim3 from a register or fuses.
 
-The trim is done at 27 C, and the cutoff still moves with temperature afterwards. Over the crossings it reads 5.02 to 5.35 MHz at 0 C and 4.58 to 4.81 MHz at 70 C.
+The trim is done at 27 C, and the cutoff still moves with temperature afterwards. Over the crossings it reads {XC_COLD} at 0 C and {XC_HOT} at 70 C.
 
 
 Changes from the published cell
@@ -183,25 +187,25 @@ The published filter is a cascade of two of these cells on 0.18 um CMOS. The tab
      - 1.62 to 1.98 V
    * - cutoff and DC gain
      - 10 MHz, 7.5 dB
-     - 5 MHz trimmed, -1.25 dB at tt
+     - 5 MHz trimmed, -1.22 dB at tt
    * - follower factor n
      - 1
-     - 1, body on source (gs/gm3 of 1.014 to 1.030 with the output conductance)
+     - 1, body on source (gs/gm3 of 1.015 to 1.029 with the output conductance)
    * - HD3
      - -40 dB at 140 mVpp, 3 MHz
-     - -52.3 dBc at 200 mVpp, 1 MHz, at tt
+     - -51.8 dBc at 200 mVpp, 1 MHz, at tt
    * - input-referred noise
      - 37.1 uVrms
-     - 107.3 uV at tt, 127.3 uV at slow_hot, 1 kHz to 5 MHz
+     - 100.8 uV at tt, 117.8 uV at slow_hot, 1 kHz to 5 MHz
    * - integrating capacitance
      - 6 pF in all
-     - 81.8 pF of MIM with every trim group in
+     - 84.6 pF of MIM with every trim group in
    * - power
      - 201 uW
-     - 0.797 mW at tt
+     - 0.781 mW at tt
    * - dynamic range at -40 dB HD3
      - 68.5 dB
-     - 61.5 dB at tt, 60.4 dB at worst over the four corners (model, see below)
+     - 61.1 dB at tt, 60.0 dB at worst over the four corners (model, see below)
    * - bias and cutoff setting
      - not described
      - constant-gm bias on one res_high_po resistor, 4-bit capacitor trim
@@ -211,9 +215,9 @@ Supply and devices
 
 The paper sizes its stack for a 1.5 V minimum supply from three saturation voltages, a threshold of 0.5 V and the swing (section 3.3, Minimum supply voltage). Our supply goes down to 1.62 V, but pfet_01v8 needs far more gate-source voltage than nfet_01v8 at the same current density, and a stack of PMOS gate-source drops does not fit. We therefore mix polarities. biquad1 has an NMOS input pair under a PMOS feedback pair. biquad2 has PMOS input and feedback pairs over NMOS sinks. Both use NMOS followers.
 
-With the follower body on vss, gmb/gm3 of 0.21 to 0.33 lowered both Qs (biquad1 to 0.41 to 0.45 and biquad2 to 0.98 to 1.09) and left the slow corners out of the trim's reach (design review record, case R1). The followers therefore sit in a p-well in deep n-well with the body on the source, and gs/gm3 is now 1.014 to 1.030.
+With the follower body on vss, gmb/gm3 of 0.21 to 0.33 lowered both Qs (biquad1 to 0.41 to 0.45 and biquad2 to 0.98 to 1.09) and left the slow corners out of the trim's reach (design review record, case R1). The followers therefore sit in a p-well in deep n-well with the body on the source, and gs/gm3 is now 1.015 to 1.029.
 
-The resistors in the signal path are there for linearity and noise. The first cut gave -42.9 dBc of HD3 at tt, with the curves of both of biquad1's pairs adding (design failures, "HD3 of -42.9 dBc at tt on the first cut"). biquad1's input pair now runs at twice the gm it needs with res_high_po source degeneration, and its feedback pair runs at 0.27 V of overdrive. The x sources of biquad1 and the x sinks of biquad2 are degenerated with res_high_po to lower their noise (design review record, case R4).
+The resistors in the signal path are there for linearity and noise. The first cut gave -42.9 dBc of HD3 at tt, with the curves of both of biquad1's pairs adding (design failures, "HD3 of -42.9 dBc at tt on the first cut"). biquad1's input pair now runs at twice the gm it needs with res_high_po source degeneration. Its feedback pair first ran five PMOS units at 0.27 V of overdrive; six units, for the follower sinks' headroom (case W3), lowered that density and, with it, biquad2's currents, and HD3 at tt fell to -46.9 dBc with the blocks extracted. biquad2's wider unit and its six follower sinks won it back (design failures, "HD3 and the dynamic range lost with the first biquad's sink margin and the drawing"). The x sources of biquad1 and the x sinks of biquad2 are degenerated with res_high_po to lower their noise (design review record, case R4).
 
 Capacitor sizes
 ~~~~~~~~~~~~~~~
@@ -238,22 +242,22 @@ The capacitors actually used are counted from the netlists at the kit's typical 
    * - section
      - sqrt(C1 C2) at code 8
      - over the minimum
-     - codes 2 to 12
+     - {XC_CODES_HEAD}
      - equation (10) at code 8, 70 C
    * - biquad1
-     - 5.28 pF
+     - 5.27 pF
      - 1.66 times
-     - 7.40 to 3.87 pF
-     - 82.2 uV
+     - {XC_B1}
+     - 82.4 uV
    * - biquad2
-     - 6.95 pF
-     - 2.19 times
-     - 9.64 to 5.16 pF
-     - 71.7 uV
+     - 7.36 pF
+     - 2.31 times
+     - {XC_B2}
+     - 69.7 uV
 
-At the typical density both biquads are above the minimum at the codes the search lands on, and biquad1 comes closest at the top one (1.22 times at code 12). Together the two give 109.1 uV by equation (10), which integrates over the whole band of each biquad rather than stopping at 5 MHz.
+At the typical density both biquads are above the minimum at the codes the search lands on, and biquad1 comes closest at the top one ({XC_B1_TOP}). Together the two give 107.9 uV by equation (10), which integrates over the whole band of each biquad rather than stopping at 5 MHz.
 
-We still size above the minimum because the equation leaves out much of the filter's noise: flicker noise, the sinks and sources at x and at the outputs with their degeneration, the buffer and the source resistance. The noise bench takes the differential output noise from 1 kHz to 5 MHz with the 500 ohm sources and 1 pF loads in place, and divides it by the DC gain. It reads 107.3 uV at tt and 127.3 uV at slow_hot (``signoff run signoff/hydrofilter.toml``, transistors). The model bench splits the same noise by the node where each noise current enters, each block's noise current measured with every node held and shaped by the model's transfer function. At slow_hot it gives the groups below, in uVrms at the input, added in power.
+We still size above the minimum because the equation leaves out much of the filter's noise: flicker noise, the sinks and sources at x and at the outputs with their degeneration, the buffer and the source resistance. The noise bench takes the differential output noise from 1 kHz to 5 MHz with the 500 ohm sources and 1 pF loads in place, and divides it by the DC gain. It reads 117.8 uV at slow_hot (``signoff run signoff/hydrofilter.toml``, transistors) and 100.8 uV at tt (the same set-up inside the model bench). The model bench splits the same noise by the node where each noise current enters, each block's noise current measured with every node held and shaped by the model's transfer function. At slow_hot it gives the groups below, in uVrms at the input, added in power.
 
 .. list-table::
    :header-rows: 1
@@ -261,26 +265,26 @@ We still size above the minimum because the equation leaves out much of the filt
    * - where the noise enters, slow_hot
      - uVrms at the input
    * - biquad1 x (input pair, feedback pair, x sources and their degeneration)
-     - 55.4
+     - 54.0
    * - biquad1 output (follower and its sink, biquad2's input resistors)
-     - 68.0
+     - 61.5
    * - biquad2 x (input pair, feedback pair, x sinks, replica)
-     - 68.0
+     - 64.0
    * - biquad2 output (follower and its sink)
-     - 53.6
+     - 45.8
    * - buffer
-     - 30.7
+     - 30.1
    * - source resistance, 2 x 500 ohm
-     - 9.1
-   * - total (model), against 127.3 on transistors
-     - 127.3
+     - 9.0
+   * - total (model), against 117.8 on transistors
+     - 117.8
 
-With the capacitors as built, the noise row holds at slow_hot with 22.7 uV to spare.
+With the capacitors as built, the noise row holds at slow_hot with 32.2 uV to spare.
 
 Bias and trim
 ~~~~~~~~~~~~~
 
-The paper's text describes no bias generator and no way of setting the cutoff. Across the kit's corners res_high_po and cap_mim_m3_1 move independently, so RC spreads with process. We added the constant-gm bias so that all the gms follow one resistor, and the capacitor trim to take out the remaining RC spread. The trim was first placed on the bias resistor. That moved biquad1's gain with the code, because its degeneration resistors were not trimmed with it, and the DC gain left its window where the passives cross the transistors (design review record, case C1). With the trim on the capacitors and a fixed resistor, the DC gain reads -2.01 to -0.64 dB over the 38 corners of the crossings record.
+The paper's text describes no bias generator and no way of setting the cutoff. Across the kit's corners res_high_po and cap_mim_m3_1 move independently, so RC spreads with process. We added the constant-gm bias so that all the gms follow one resistor, and the capacitor trim to take out the remaining RC spread. The trim was first placed on the bias resistor. That moved biquad1's gain with the code, because its degeneration resistors were not trimmed with it, and the DC gain left its window where the passives cross the transistors (design review record, case C1). With the trim on the capacitors and a fixed resistor, the DC gain reads {XC_GAIN} over the 38 corners of the crossings record.
 
 
 Ports
@@ -348,13 +352,13 @@ Operating conditions
      - 1 pF
      - 
 
-The input common mode is what we ask of the preamplifier. In the crossings record the cutoff, DC gain, peaking, HD3 and start-up stay within their limits at 1.20 and 1.30 V of input common mode and at 0.5 and 2 uA of enable current. To keep the filter off, ien must stay under 0.05 uA. At that current the bias block testbench at tt (schematic) finds the core off.
+The input common mode is what we ask of the preamplifier. In the crossings record the cutoff, DC gain, peaking, HD3 and start-up stay within their limits at 1.20 and 1.30 V of input common mode and at 0.5 and 2 uA of enable current. To keep the filter off, ien must stay under 0.05 uA: the enable turns on between 0.12 and 0.32 uA over the corners (bias schematic alone), and with no enable current the bias block alone leaks 0.0005 to 0.005 nA through a unit sink (extracted).
 
 
 Electrical characteristics
 --------------------------
 
-Minimum, typical (tt) and maximum over the four locked corners, each row from ``signoff run signoff/hydrofilter.toml`` unless it says otherwise. Each corner is trimmed first, as described above. The source column says what was simulated: transistors (biquad2 extracted, the other blocks schematic), biquad2 alone on its extraction (``signoff run signoff/biquad2.toml``), or the model.
+Minimum, typical (tt) and maximum over the four locked corners, each row from ``signoff run signoff/hydrofilter.toml`` unless it says otherwise. Each corner is trimmed first, as described above. The source column says what was simulated: transistors (all four blocks extracted, the top level's wires estimated), one block alone on its extraction (``signoff run signoff/NAME.toml``), or the model.
 
 .. list-table::
    :header-rows: 1
@@ -366,112 +370,124 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - unit
      - source
    * - -3 dB cutoff, trimmed
-     - 4.61
-     - 5.05
-     - 5.06
+     - 4.69
+     - 4.99
+     - 5.22
      - MHz
      - transistors
    * - -3 dB cutoff at code 8, before trimming
-     - 4.15
-     - 5.05
-     - 5.64
+     - 4.02
+     - 4.99
+     - 5.76
      - MHz
      - transistors
    * - trim code found
      - 4
      - 8
-     - 10
+     - 11
      -
      - transistors
    * - DC gain, differential
-     - -1.85
-     - -1.25
-     - -0.75
+     - -1.59
+     - -1.22
+     - -0.95
      - dB
      - transistors
    * - passband peaking above the DC gain
      - 0.00
      - 0.00
-     - 0.04
+     - 0.00
      - dB
      - transistors
    * - Q of biquad1
-     - 0.517
-     - 0.539
-     - 0.556
+     - 0.520
+     - 0.544
+     - 0.571
      -
      - transistors
    * - Q of biquad2 in the filter
-     - 1.276
-     - 1.342
-     - 1.401
+     - 1.199
+     - 1.247
+     - 1.293
      -
      - transistors
-   * - Q of biquad2 alone, into the buffer
-     - 1.335
-     - 1.372
-     - 1.395
+   * - Q of biquad1 alone, code 8
+     - 0.528
+     - 0.535
+     - 0.545
+     -
+     - biquad1 extracted
+   * - Q of biquad2 alone, into the buffer, code 8
+     - 1.352
+     - 1.380
+     - 1.394
      -
      - biquad2 extracted
    * - DC gain of biquad2 alone
-     - -2.66
-     - -2.60
-     - -2.55
+     - -2.65
+     - -2.59
+     - -2.53
      - dB
      - biquad2 extracted
    * - 20 MHz rejection against 1 MHz
-     - 48.1
-     - 48.1
-     - 52.2
+     - 45.4
+     - 46.2
+     - 48.9
      - dB
      - transistors
    * - HD3, 200 mVpp differential at 1 MHz
-     - -54.3
-     - -52.3
-     - -50.4
+     - -54.6
+     - -51.8
+     - -49.5
      - dBc
      - transistors
    * - input-referred noise, 1 kHz to 5 MHz
-     - 106.0
-     - 107.3
-     - 127.3
+     - 100.7
+     - 100.8
+     - 117.8
      - uVrms
      - transistors (model bench)
    * - dynamic range, -40 dB HD3 over the input noise
-     - 60.4
-     - 61.5
+     - 60.0
+     - 61.1
      - 62.7
      - dB
      - model
    * - differential output offset, 3 sigma of 30 samples, untrimmed
+     - -7.0
      -
-     - 4.8
-     -
+     - +6.3
      - mV
      - transistors, tt only
    * - power from vdd
      -
-     - 0.797
+     - 0.781
      -
      - mW
      - transistors, tt only
    * - output common mode
-     - 1.143
-     - 1.358
-     - 1.472
+     - 1.199
+     - 1.406
+     - 1.519
      - V
      - transistors
    * - output common-mode overshoot, 50 mV supply step
-     - 3.4
-     - 5.2
-     - 6.3
+     - 4.7
+     - 5.5
+     - 5.9
      - %
      - transistors
-   * - start-up, enable to settled output common mode
-     - 6.59
-     - 7.40
-     - 8.41
+   * - start-up and wake-up, enable to settled output common mode and bias
+     - 1.99
+     - 2.13
+     - 2.28
      - us
+     - transistors
+   * - inner bias nodes past the rails, supply ramped in 10 us and 1 us
+     - 0.000
+     - 0.005
+     - 0.005
+     - V
      - transistors
    * - bias core current
      - 13.9
@@ -479,8 +495,20 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - 22.0
      - uA
      - transistors
+   * - one unit sink on nbias, bias alone
+     - 4.21
+     - 4.91
+     - 6.17
+     - uA
+     - bias extracted
+   * - buffer gain into 1 pF
+     - -0.156
+     - -0.151
+     - -0.146
+     - dB
+     - buffer extracted
 
-The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code.
+The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code; the two figures are the mean less and plus three standard deviations. The dynamic range holds its 60 dB stretch goal at slow_cold by 0.04 dB.
 
 
 Behavioural model
@@ -506,47 +534,47 @@ The table compares the model with the transistors in the same bench run, at each
      - noise, transistors
      - dynamic range, model
    * - tt
-     - 5.058 MHz
-     - 5.050 MHz
-     - 0.16 %
-     - -1.25 dB
-     - -52.4 dBc
-     - -52.3 dBc
-     - 107.3 uV
-     - 107.3 uV
-     - 61.5 dB
+     - 4.997 MHz
+     - 4.985 MHz
+     - 0.23 %
+     - -1.22 dB
+     - -51.6 dBc
+     - -51.8 dBc
+     - 100.8 uV
+     - 100.8 uV
+     - 61.1 dB
    * - slow_cold
-     - 5.062 MHz
-     - 5.055 MHz
-     - 0.14 %
-     - -1.85 dB
-     - -50.6 dBc
-     - -50.4 dBc
-     - 112.3 uV
-     - 112.3 uV
-     - 60.4 dB
+     - 5.231 MHz
+     - 5.221 MHz
+     - 0.19 %
+     - -1.59 dB
+     - -49.1 dBc
+     - -49.5 dBc
+     - 103.1 uV
+     - 103.1 uV
+     - 60.0 dB
    * - slow_hot
-     - 4.617 MHz
-     - 4.609 MHz
-     - 0.16 %
-     - -1.68 dB
-     - -52.9 dBc
-     - -52.3 dBc
-     - 127.3 uV
-     - 127.3 uV
+     - 4.814 MHz
+     - 4.804 MHz
+     - 0.19 %
+     - -1.51 dB
+     - -52.7 dBc
+     - -52.5 dBc
+     - 117.8 uV
+     - 117.8 uV
      - 60.4 dB
    * - fast_hot
-     - 4.738 MHz
-     - 4.729 MHz
-     - 0.20 %
-     - -0.75 dB
-     - -54.9 dBc
-     - -54.3 dBc
-     - 106.0 uV
-     - 106.0 uV
+     - 4.705 MHz
+     - 4.691 MHz
+     - 0.29 %
+     - -0.95 dB
+     - -55.1 dBc
+     - -54.6 dBc
+     - 100.7 uV
+     - 100.7 uV
      - 62.7 dB
 
-The model's cutoff is within 0.2 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (362 mVpp at tt), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.4 dB at the slow ones. The transistor record of HD3 over amplitude (below) agrees with the model within 0.4 dB at its five amplitudes, but it has no point between 200 and 500 mVpp, so it does not pin the transistors' own crossing.
+The model's cutoff is within 0.3 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (324 mVpp at tt, 293 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.04 dB at slow_cold; the design failures record how it was lost and won back while the blocks were drawn. {SWEEP_SENTENCE}
 
 The bias block is not part of the model's network: nbias and pbias stay where the operating point left them, so the model says nothing about supply or bias disturbances. The model's HD3 is compared with the transistors at 1 MHz, the specification's frequency, at every corner and over amplitude at tt.
 
@@ -556,28 +584,28 @@ Curves
 
 .. figure:: response.png
 
-   Differential response at the four corners, transistors, from the ac runs of ``signoff run signoff/hydrofilter.toml`` (drawn by ``doc/plot_response.py``).
+   Differential response at the four corners, transistors (four blocks extracted), from the ac runs of ``signoff run signoff/hydrofilter.toml`` (drawn by ``doc/plot_response.py``).
 
 .. figure:: hd3_sweep.png
 
-   HD3 at 1 MHz against the differential input amplitude at tt, transistors at five amplitudes and the model at seven, from ``make sweeps`` (tables in ``doc/records/``).
+   HD3 at 1 MHz against the differential input amplitude at tt, transistors (four blocks extracted) at five amplitudes and the model at seven, from ``make sweeps`` (tables in ``doc/records/``).
 
 .. figure:: noise_density.png
 
-   Input-referred noise density at tt, transistors and model, from ``make sweeps``. The output density is divided by the DC gain at every frequency.
+   Input-referred noise density at tt, transistors (four blocks extracted) and model, from ``make sweeps``. The output density is divided by the DC gain at every frequency.
 
 .. figure:: startup.png
 
-   Start-up at tt on transistors: output common mode and bias core current after the enable current is applied at 1 us, from ``make sweeps``.
+   Start-up at tt on transistors (four blocks extracted): output common mode and bias core current after the enable current is applied at 1 us, from ``make sweeps``.
 
-.. figure:: biquad2_layout.png
+.. figure:: blocks_layout.png
 
-   biquad2 as drawn by ``layout/biquad2.py``, 288 by 334 um (rendered by ``layout/plot_layout.py``).
+   The four blocks as drawn by their scripts in ``layout/``, at one scale (rendered by ``layout/plot_layout.py``). Each also has its own picture: ``bias_layout.png``, ``biquad1_layout.png``, ``biquad2_layout.png`` and ``buffer_layout.png``.
 
 
 Crossings and open items
 ------------------------
 
-``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, 904 s on 8 cores). Every binding row holds at all 38. The cutoff reads 4.58 to 5.35 MHz, the DC gain -2.01 to -0.64 dB and the HD3 -48.7 dBc at worst, with trim codes 2 to 12. The model's cutoff stays within 0.22 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.3 to 64.2 dB, and it misses the 60 dB stretch goal at four crossings with the passives high: sf at 70 C and 1.62 V (59.3 dB), ff at 70 C and 1.62 V (59.4 dB), sf at 0 C and 1.98 V (59.7 dB) and ff at 0 C and 1.98 V (59.9 dB). The stretch goal gates nothing.
+{CROSSINGS_PARAGRAPH}
 
-``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on both configurations in ``signoff/``. The design review record keeps four cases open without a change, each with its reason: the DC gain spread of 1.37 dB over the crossings (V2), the first biquad's sink margin of 38 mV at ss, 1.62 V, 0 C with the passives low (V4), its tail margin at 1.20 V of input common mode (V5), and a supply ramp with the enable held on, which drives start-up nodes of the bias below vss in simulation and has no testbench (P1).
+``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/``. The design review record keeps two cases open without a change, each with its reason: the DC gain spread over the crossings (V2) and the first biquad's tail margin at 1.20 V of input common mode (V5). The top level is not drawn yet.

@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 went to one fresh reviewer with the specification (cases V). The reviewer was given the change as first built and worked while it was still being tuned, so some cases name figures that later changes moved; each row says what holds now. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise. The behavioural model and its bench went to another fresh reviewer once they were built (cases M), and the figures in those rows come from that reviewer's model-bench runs at tt on the model as it then stood.
+The plan was reviewed before any design work, a second set of cases was raised later from the plan and the specification alone, and a third set came from running the first build's own testbenches at crossings of the specification's ranges (cases C1 to C5). The changed design that answers C1 and C3 went to one fresh reviewer with the specification (cases V). The reviewer was given the change as first built and worked while it was still being tuned, so some cases name figures that later changes moved; each row says what holds now. Each case that held is listed below with its severity, what was done about it and the bench or run that covers it. Figures in rows R1 to S2 are from ``signoff run signoff/hydrofilter.toml`` on the schematic of the first build. Figures in rows C1 to V5 are from single-bench ``signoff sim`` runs and from ``make crossings``, with biquad2 simulated from its extraction where a row says so and from its schematic otherwise. The behavioural model and its bench went to another fresh reviewer once they were built (cases M), and the figures in those rows come from that reviewer's model-bench runs at tt on the model as it then stood. The built specification went to a further review, which ran it at cases outside its own benches (cases W), and the plan for drawing the rest of the signal path was reviewed before it was built (cases N). Figures in rows W1 to N3 and in the rows marked as updated come from ``signoff run signoff/hydrofilter.toml`` with all four blocks drawn and simulated from their capacitance extractions, and from ``make crossings`` on the same netlists, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - V4
      - At ss, 1.62 V, 0 C with passives low the first biquad's output common mode is 0.19 V, and its follower sinks kept 31 mV of VDS - VDSAT at the HD3 signal's low peak with 1.30 V of input common mode (38 mV after the changes for V3).
      - minor
-     - HD3 still holds there (-48.8 dBc). The hd3 bench now prints both biquads' sink margins over the cycle and rows of the project's own hold them at 20 mV or more. Widening the sinks at the same current needs a new reference density, which was not done.
+     - Updated by case W3: the sinks now run at a quarter of the unit density and the feedback pair has six units, and the row ``first_output_margin`` holds 0.1 V.
      - Rows ``first_output_margin`` and ``second_output_margin``; the crossings record.
    * - V5
      - The first biquad's tail keeps only 32 to 49 mV of VDS - VDSAT at 1.20 V of input common mode at the fast and slow corners with passives low.
@@ -115,8 +115,8 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - P1
      - Found while fixing C4: with the enable current held on while vdd ramps up in 10 us, the start-up nodes sup, feed and enp of the bias block go 0.3 to 3.9 V below vss in simulation. The first build showed the same (sup at -2.4 V). It may be an artifact of the long devices' charge model, which was not shown.
      - minor
-     - Open. No testbench ramps the supply.
-     - None yet.
+     - Closed by case W1, which the later review raised as serious: the cause was shown and the circuit changed.
+     - Rows ``ramp_excursion``, ``ramp_common_mode`` and ``ramp_core`` (bench ``ramp``).
    * - M1
      - The behavioural model and its bench went to one fresh reviewer after they were built. No test reached the common-mode path or the order of the noise tables: halving or flipping the common-mode current moved the model's HD3 at tt from -52.4 to -46.0 or -59.8 dBc, and swapping two noise nodes moved its noise from 107.3 to 168.2 uV, with every test passing.
      - serious
@@ -137,3 +137,28 @@ The plan was reviewed before any design work, a second set of cases was raised l
      - minor
      - Every sweep table must hold rows, or the bench fails naming the file.
      - ``tests/test_model.py``: empty sweep table.
+   * - W1
+     - vdd ramped from 0 to the corner's supply in 10 us with the enable current present from time zero drove the bias block's inner nodes 3.7 to 4.0 V below vss at every corner, although the core and the output common mode ended as after a normal start-up (the open case P1).
+     - serious
+     - A DC operating point at every supply from 0.3 to 1.2 V put the three nodes within 0.14 V of vdd, so no DC path pulls them down. Each was held only by l=20 and l=12 PMOS devices in weak inversion and a few fF of junction, and left the range of every terminal that it touches, which no passive path can do: the cause is the channel charge that the kit's models give those long devices as the n-well rises with vdd. Every node that only long devices held was taken out. The enable pull-up is one l=20 device against a 1:3 mirror, and the start-up pull-up is a copy of about a sixteenth of the enable current, so it exists only while ien does (see the design failures). The ramp bench reads every inner bias node within 0.005 V of the rails for 10 us and 1 us ramps over the four corners, and the output common mode and the core current end within 0.11 mV and 0.0003 % of a normal start-up. At the crossings the excursion is {W1X}.
+     - Rows ``ramp_excursion`` (at most 0.1 V), ``ramp_common_mode`` (at most 2 mV) and ``ramp_core`` (at most 1 %), project's own, bench ``ramp``, every corner; the crossings record.
+   * - W2
+     - Wake-up after the enable had slowed from about 1.5 us on the first build to 7.4 to 8.4 us, because biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) settles from its off state.
+     - serious
+     - While a timer in biquad2 runs (about 1 us after nbias is up), two switches hold the replica node on the first biquad's outputs, so it follows their common mode as that settles; in operation the switches are off and the replica sees no signal. The switches are small (w=0.6, l=0.5), since the charge of larger ones landed on the replica node as they opened and set the settling time (see the design failures). Wake-up reads 1.99 to 2.28 us over the four corners and {W2X} over the crossings.
+     - Row ``wakeup`` (at most 3 us, project's own) on the startup bench's settle time, beside the locked row ``startup``; the crossings record.
+   * - W3
+     - At ss, 1.62 V, 0 C with passives low and 1.30 V of input common mode, biquad1's follower sinks kept 38 mV of VDS minus VDSAT at the HD3 signal's low peak (case V4).
+     - minor
+     - The sinks run at a quarter of the unit density, fed from a diode of four units, and the feedback pair has six units instead of five, which lowers its VSG and lifts the output common mode; the degeneration and the C1 to C2 ratio were set again to hold the gain and Q. The margin reads 0.20 to 0.60 V over the four corners and {W3X} at worst over the crossings. The six-unit pair lowered the density that biquad2 copies, and with it biquad2's currents; with all four blocks extracted HD3 fell to -46.9 dBc at tt and -45.1 dBc at slow_cold, and the model's dynamic range missed its 60 dB stretch goal at three corners. biquad2's PMOS unit is now w=6, which gives it its former currents, and its follower sinks six bias units, with C2 resized to hold its Q (five tries in the design failures). HD3 now reads -54.6 to -49.5 dBc and the dynamic range 60.0 to 62.7 dB over the four corners.
+     - Row ``first_output_margin`` raised to at least 0.1 V; row ``hd3`` and the stretch row ``dynamic_range``; the crossings record.
+   * - N2
+     - The planted faults startup_gate and biquad1_c1_pasted_c2 patched only design/bias.spice and design/biquad1.spice, which are no longer simulated once their blocks are drawn.
+     - serious
+     - Each patch now changes the block's layout script as well, and its fault entry rebuilds the layouts with ``make layout``, so LVS still matches and the extraction carries the slip. With the four blocks extracted (``signoff sim`` on patched copies), startup_gate leaves the core at zero current after the enable, so the rows ``startup`` and ``wakeup`` miss at tt, and so do ``ramp_common_mode`` and ``ramp_core``; the ac bench's operating point still finds the running state (case R8). biquad1_c1_pasted_c2 makes the peaking row miss at slow_cold (1.26 dB) and slow_hot (1.07 dB) and moves the model's cutoff at tt from 4.997 to 5.087 MHz (+1.8 %, code 8 to 4), with the model still within 0.14 % of the transistors. Each patch's first lines give these figures.
+     - The faults check of ``signoff/hydrofilter.toml``; the patches' first lines.
+   * - N3
+     - The ac, noise and startup benches, both model decks and the start-up sweep read the bias core current from a device by its schematic name, and buffer_block read the buffer's devices by name, so each would stop once those blocks were simulated from their extractions.
+     - serious
+     - Every bench reads only nets. The core current comes from a probe device biased by a voltage copy of nbias (``benches/core_probe.inc``), and buffer_block takes the buffer's gm and gds from its port voltages.
+     - Every row with the four blocks extracted: ``signoff run signoff/hydrofilter.toml`` and ``signoff run signoff/buffer.toml``.

@@ -163,7 +163,7 @@ def main():
 
     # enable pull-up, disable switches and the pbias diode, gate heads up
     upper_p = [
-        (0.42, 20.0, [(["vdd", "enx"], ["vss"])], {}),
+        (0.5, 20.0, [(["vdd", "enx"], ["vss"])], {}),
         (1.0, 0.15, [(["pbias", "vdd", "pcore"], ["enb", "enb"])], {}),
         (8.0, 1.0, [(["vdd", "pbias", "vdd"], ["pbias", "pbias"])], {("gate", "pbias"): "pbias_top"}),
     ]

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, snap, stack, via)  # noqa: E402
 
-# MIM array: 142 active units on 18 x 9 places in a ring of dummies
+# MIM array: 150 active units on 18 x 9 places in a ring of dummies
 UNIT, PITCH_X, PITCH_Y = 12.5, 14.5, 17.0
 COLUMNS, ROWS = 20, 11
 TRACKS = ["xp", "outp", "vdd", "outn", "xn"]
@@ -15,7 +15,7 @@ GROUPS = [  # (top net, bottom net, units) per side, p then n
     [("xp", "c1p1", 2), ("xn", "c1n1", 2)],
     [("xp", "c1p2", 4), ("xn", "c1n2", 4)],
     [("xp", "c1p3", 8), ("xn", "c1n3", 8)],
-    [("outp", "vdd", 18), ("outn", "vdd", 18)],
+    [("outp", "vdd", 22), ("outn", "vdd", 22)],
     [("outp", "c2p0", 2), ("outn", "c2n0", 2)],
     [("outp", "c2p1", 4), ("outn", "c2n1", 4)],
     [("outp", "c2p2", 8), ("outn", "c2n2", 8)],
@@ -150,7 +150,8 @@ def main():
         connect(terminal, cap_vdd if terminal[2] == "vdd" else gate_buses["cm"])
 
     # M1/M2 row: p and n pairs share one centroid, the replica sits in the middle
-    pair_y = cap_y - 12.0
+    # units of w=6: the first biquad's six-unit feedback pair lowered the density that they copy
+    pair_y = cap_y - 13.0
     devices = {"M1p": ("inp", "xp"), "M1n": ("inn", "xn"), "M2p": ("outp", "xp"), "M2n": ("outn", "xn")}
     left = ["M2p", "M2n", "M2n", "M2p", "M1n", "M1p", "M1p"]
     right = ["M1n", "M1n", "M1p", "M2n", "M2p", "M2p", "M2n"]
@@ -167,7 +168,7 @@ def main():
     gate_nets += ["tie"]
     ring_bottom = pair_y - 1.5
     upper = {net: Bus("met2", ring_bottom - 1.5 - 1.0 * k, 0.5) for k, net in enumerate(["vdd", "xp", "xn", "nx"])}
-    for terminal in mos_row(8.0, pair_y, 5.0, 3.0, [(sd_nets, gate_nets)], "p"):
+    for terminal in mos_row(8.0, pair_y, 6.0, 3.0, [(sd_nets, gate_nets)], "p"):
         connect(terminal, (gate_buses if terminal[0] == "gate" else upper)[terminal[2]])
     ring_right = 8.0 + len(sd_nets) * SD + len(gate_nets) * 3.0 + 1.5
     guard_ring(6.0, ring_bottom, ring_right, ring_top, "n")
@@ -191,8 +192,8 @@ def main():
     sources = {net: Bus("met2", sink_y - 2.0 - 1.0 * k, 0.5) for k, net in enumerate(["sp", "sn", "sr", "vss"])}
     kinds = {"p": (["sp", "xp", "sp"], ["nx", "nx"]), "n": (["sn", "xn", "sn"], ["nx", "nx"]),
              "d": (["sr", "nx", "sr"], ["nx", "nx"]), "x": (["vss", "vss"], ["tie"]),
-             "P": (["vss", "outp", "vss", "outp", "vss"], ["nbias"] * 4),
-             "N": (["vss", "outn", "vss", "outn", "vss"], ["nbias"] * 4)}
+             "P": (["vss", "outp", "vss", "outp", "vss", "outp", "vss"], ["nbias"] * 6),
+             "N": (["vss", "outn", "vss", "outn", "vss", "outn", "vss"], ["nbias"] * 6)}
     islands = [kinds[key] for key in "PxpnnpnppdnnpnppnxN"]
     for terminal in mos_row(16.0, sink_y, 4.0, 1.0, islands, "n"):
         connect(terminal, lower.get(terminal[2]) or sources[terminal[2]])
@@ -327,7 +328,7 @@ def main():
 
     # PMOS group, gate heads down
     pmos_buses = dict(timer, vdd=Bus("met2", pmos_top - 1.5, 0.5))
-    for w, l, x, island in [(0.42, 20.0, device_x, (["tmr", "vdd"], ["nbias"])),
+    for w, l, x, island in [(0.5, 20.0, device_x, (["tmr", "vdd"], ["nbias"])),
                             (0.84, 0.5, device_x + 22.5, (["tmrb", "vdd", "wake"], ["tmr", "tmrb"]))]:
         for terminal in mos_row(x, pmos_y, w, l, [island], "p", flip=True):
             connect(terminal, pmos_buses[terminal[2]])
@@ -337,7 +338,7 @@ def main():
     # NMOS group, tops in line
     switch_buses = {net: Bus("met2", nmos_top - 1.7 - 1.0 * k, 0.5) for k, net in enumerate(["inp", "cm", "inn"])}
     nmos_buses = dict(timer, vss=Bus("met2", nmos_bottom + 2.0, 0.5), **switch_buses)
-    rows = [(3.0, 0.5, device_x, (["inp", "cm", "inn"], ["wake", "wake"])),
+    rows = [(0.6, 0.5, device_x, (["inp", "cm", "inn"], ["wake", "wake"])),
             (0.42, 0.5, device_x + 4.0, (["tmrb", "vss", "wake"], ["tmr", "tmrb"])),
             (2.0, 4.0, device_x + 8.0, (["tmr", "vss"], ["nbias"])),
             (14.0, 10.0, device_x + 14.5, (["vss", "vss"], ["tmr"]))]

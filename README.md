@@ -17,41 +17,63 @@ The second biquad's input pair, feedback pair and sink replica are all one PMOS 
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run signoff/hydrofilter.toml`: the whole filter with biquad2 drawn and simulated from its capacitance extraction and the other three blocks from their schematics, at the four locked corners, with the trim code that each bench finds (8 at tt). signoff's own table labels this mixed netlist "schematic"; the netlist it simulates is `build/signoff/hydrofilter/netlists/biquad2.spice`, written by Magic. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's.
+The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). Only the top level's few wires between the blocks are estimated, in `design/hydrofilter.spice`: 30 fF on each signal net between the blocks and 60 fF on nbias and pbias. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's.
 
 | figure | tt | over the four corners | limit |
 |---|---|---|---|
-| -3 dB cutoff | 5.05 MHz | 4.61 (slow_hot) to 5.06 MHz (slow_cold) | 4.0 to 6.0 MHz |
-| DC gain | -1.25 dB | -1.85 dB (slow_cold) to -0.75 dB (fast_hot) | -3 to 0 dB |
-| passband peaking | 0.00 dB | 0.04 dB (slow_cold) | at most 1 dB |
-| Q of biquad1, biquad2 | 0.539, 1.342 | 0.517 to 0.556, 1.276 to 1.401 | shown |
-| HD3, 200 mVpp differential at 1 MHz | -52.3 dBc | -50.4 dBc (slow_cold) | at most -40 dBc |
-| input-referred noise, 1 kHz to 5 MHz | 107.3 uV | 127.3 uV (slow_hot, the row's corner) | at most 150 uV |
-| output offset, 3 sigma of 30 samples | -4.8 to +4.8 mV | tt only | within 10 mV |
-| power | 0.797 mW | tt only | at most 1.0 mW |
-| 20 MHz rejection against 1 MHz | 48.1 dB | 48.1 dB (fast_hot) | at least 40 dB |
-| output common-mode overshoot, 50 mV supply step | 5.2 % | 6.3 % (slow_cold) | at most 40 % |
-| start-up from the enable current | 7.40 us | 8.41 us (slow_cold) | at most 20 us |
-| output common mode | 1.358 V | 1.143 to 1.472 V | shown |
-| trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown |
-| model cutoff against the transistors | 0.16 % | 0.20 % (fast_hot) | at most 3 % |
-| model dynamic range, HD3 of -40 dB over the input noise | 61.5 dB | 60.4 dB (slow_hot) | at least 60 dB (stretch) |
-| model HD3 at 200 mVpp, beside the transistors' | -52.4 dBc | -50.6 dBc (slow_cold) | shown |
-| model input noise, beside the transistors' | 107.3 uV | 127.3 uV (slow_hot) | shown |
+| -3 dB cutoff | 4.99 MHz | 4.69 (fast_hot) to 5.22 MHz (slow_cold) | 4.0 to 6.0 MHz |
+| DC gain | -1.22 dB | -1.59 dB (slow_cold) to -0.95 dB (fast_hot) | -3 to 0 dB |
+| passband peaking | 0.00 dB | 0.00 dB | at most 1 dB |
+| Q of biquad1, biquad2 | 0.544, 1.247 | 0.520 to 0.571, 1.199 to 1.293 | shown |
+| HD3, 200 mVpp differential at 1 MHz | -51.8 dBc | -49.5 dBc (slow_cold) | at most -40 dBc |
+| input-referred noise, 1 kHz to 5 MHz | 100.8 uV (model bench's transistor run) | 117.8 uV (slow_hot, the row's corner) | at most 150 uV |
+| output offset, 3 sigma of 30 samples | -7.0 to +6.3 mV | tt only | within 10 mV |
+| power | 0.781 mW | tt only | at most 1.0 mW |
+| 20 MHz rejection against 1 MHz | 46.2 dB | 45.4 dB (fast_hot) | at least 40 dB |
+| output common-mode overshoot, 50 mV supply step | 5.5 % | 5.9 % (slow_cold) | at most 40 % |
+| start-up and wake-up from the enable current | 2.13 us | 2.28 us (slow_hot) | at most 20 us; at most 3 us (project's own) |
+| inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.005 V | 0.005 V (tt) | at most 0.1 V (project's own) |
+| output common mode | 1.406 V | 1.199 to 1.519 V | shown |
+| trim code | 8 | 4 (fast_hot) to 11 (slow corners) | shown |
+| model cutoff against the transistors | 0.23 % | 0.29 % (fast_hot) | at most 3 % |
+| model dynamic range, HD3 of -40 dB over the input noise | 61.1 dB | 60.0 dB (slow_cold) | at least 60 dB (stretch) |
+| model HD3 at 200 mVpp, beside the transistors' | -51.6 dBc | -49.1 dBc (slow_cold) | shown |
+| model input noise, beside the transistors' | 100.8 uV | 117.8 uV (slow_hot) | shown |
 
-The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` and recorded in `doc/crossings.rst`. biquad2 alone is signed off by `signoff run signoff/biquad2.toml` (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match in netgen, and the Q of the block on its extraction). `signoff/pending` lists every open item, and CI prints it.
+The dynamic range holds its stretch goal at slow_cold by 0.04 dB. It had fallen to 58.2 dB there once the first biquad's follower sinks were given more headroom and the blocks were drawn; the design failures record the loss of HD3 behind it and the tries that won it back.
+
+Each block is also signed off alone from its extraction, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in Netgen, by its own configuration in `signoff/`. The areas are signoff's figures `NAME.area_um2`; each block row is the project's own.
+
+| block | area | block row on the extraction, four corners | limit |
+|---|---|---|---|
+| bias | 10 705 um2 | one unit sink on nbias, 1 uA enable: 4.21 to 6.17 uA | 3.7 to 6.9 uA |
+| biquad1 | 99 902 um2 | Q from the 500 ohm source into biquad2 and the buffer, code 8: 0.528 to 0.545 | 0.45 to 0.65 |
+| biquad2 | 96 639 um2 | Q through biquad1's output resistance into the buffer, code 8: 1.352 to 1.394 | 1.2 to 1.5 |
+| buffer | 2 409 um2 | gain into 1 pF from biquad2's output level: -0.156 to -0.146 dB | -0.3 to 0 dB |
+
+The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` on the same four extractions and recorded in `doc/crossings.rst`. `signoff/pending` lists every open item, and CI prints it; it is empty.
 
 ![Differential response at the four corners](doc/response.png)
 
-The plot is drawn by `doc/plot_response.py` from the ac runs of the same `signoff run` (biquad2 extracted).
+The plot is drawn by `doc/plot_response.py` from the ac runs of the same `signoff run` (four blocks extracted).
 
 ![HD3 against input amplitude at tt](doc/hd3_sweep.png)
 
-HD3 at 1 MHz against the differential input amplitude at tt, on transistors at five amplitudes and on the model at seven, recorded by `make sweeps`.
+HD3 at 1 MHz against the differential input amplitude at tt, on transistors (four blocks extracted) at five amplitudes and on the model at seven, recorded by `make sweeps`.
 
-![biquad2 as drawn](doc/biquad2_layout.png)
+![The four blocks as drawn, at one scale](doc/blocks_layout.png)
 
-biquad2 as drawn by `layout/biquad2.py` (288 by 334 um), rendered by `layout/plot_layout.py`: the MIM array of 12.5 um units with its ring of dummies on top, the PMOS row with the interdigitated pairs, the NMOS sinks and their interleaved degeneration segments, and the two followers in their deep n-well islands.
+The four blocks as drawn by their scripts in `layout/`, at one scale, rendered by `layout/plot_layout.py`: biquad1 and biquad2 each with its MIM array of equal units in a ring of dummies, its interdigitated pairs and its followers in deep n-well islands, the bias with its interdigitated core and mirror and its segmented core resistor, and the buffer with its two interdigitated follower groups in their own n-wells. Each block also has its own picture in `doc/` (`bias_layout.png`, `biquad1_layout.png`, `biquad2_layout.png`, `buffer_layout.png`). The top level is not drawn yet.
+
+## The cells and their views
+
+| cell | schematic | layout | model | bench |
+|---|---|---|---|---|
+| bias | `design/bias.spice` | `layout/bias.py` | not modelled: nbias and pbias are held at the operating point | `benches/bias_block.sp` (`signoff/bias.toml`) |
+| biquad1 | `design/biquad1.spice` | `layout/biquad1.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad1_block.sp` (`signoff/biquad1.toml`) |
+| biquad2 | `design/biquad2.spice` | `layout/biquad2.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad2_block.sp` (`signoff/biquad2.toml`) |
+| buffer | `design/buffer.spice` | `layout/buffer.py` | `Buffer` in `hydrofilter/model.py` | `benches/buffer_block.sp` (`signoff/buffer.toml`) |
+| hydrofilter | `design/hydrofilter.spice` | not drawn yet | `Filter` in `hydrofilter/model.py` | every bench in `benches/` (`signoff/hydrofilter.toml`) |
 
 ## The behavioural model
 
@@ -64,8 +86,8 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | command | what it does |
 |---|---|
 | `make filter` | installs the Python packages, then simulates the whole filter at tt (ac, hd3, noise, startup, function) and builds the behavioural model beside it, and prints their figures |
-| `make test` | installs the Python packages, runs the unit tests, draws biquad2, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
-| `make layout` | draws biquad2 into `build/layout/biquad2.gds` |
+| `make test` | installs the Python packages, runs the unit tests, draws the four blocks, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer) |
 | `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 15 minutes on 8 cores) and writes `doc/crossings.rst` |
 | `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model (outside CI, about 3 minutes), into `doc/records/` and the plots in `doc/` |
 
@@ -77,7 +99,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | from the preamplifier, common mode 1.25 V within 50 mV, 200 mVpp differential nominal |
-| outp, outn | output | to the ADC's 1 pF per side, common mode about vdd - 0.44 V |
+| outp, outn | output | to the ADC's 1 pF per side, common mode about vdd - 0.40 V at tt |
 | ien | input | enable, 1 uA sourced into the pin (0.5 to 2 uA works, under 0.05 uA is off) |
 | trim0..trim3 | input | static cutoff code, 0 or vdd, trim3 the most significant; a bit at vdd takes its capacitor groups out, so a higher code gives a higher cutoff |
 
@@ -86,17 +108,17 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | path | contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit for each block and the top level `hydrofilter.spice` |
-| `layout/` | the klayout.db script that draws biquad2 and the script that renders its picture |
+| `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks and device rows that they share (`sky130.py`), and the script that renders their pictures |
 | `crossings/` | the crossings configuration, kept out of `signoff/` so that CI does not run it, and the script that writes its record |
 | `benches/` | ngspice testbenches, the shared harness (`harness.inc`) and the trim search (`trim.inc`) |
 | `hydrofilter/` | the behavioural model, its characterisation bench, and the measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
 | `sweeps/` | the records too long for CI and the script that writes their tables and plots |
 | `tests/` | pytest tests of that code, and in `tests/cases/faults/` the patches of the planted faults |
-| `signoff/` | the sign-off configurations (the whole filter, and biquad2 drawn), the locked limits copy and the pending list |
+| `signoff/` | the sign-off configurations (the whole filter, and each drawn block alone), the locked limits copy and the pending list |
 | `doc/` | datasheet, design review record, design failures, crossings record, plots, the records' tables and their generators |
 
 ## How the benches work
 
-Every bench drives the filter through 500 ohm per side from a 1.25 V common mode (the parameter `input_cm`, which the crossings move to 1.20 and 1.30 V), loads each output with 1 pF and starts the bias from the current into `ien`. Before it measures, each bench trims the part the way it would be trimmed at test: it searches the 4-bit code at 1.8 V and 27 C on the corner's own process and passives for the cutoff closest to 5 MHz, then returns to the corner's supply and temperature and keeps that code. So every row at a corner is measured on one part at one code. The ac bench also prints the untrimmed cutoff at code 8. Inner devices of biquad2 are renamed by its extraction, so the benches read only its nets; saturation margins come from probe devices biased by voltage copies of those nets (`benches/probes.inc`).
+Every bench drives the filter through 500 ohm per side from a 1.25 V common mode (the parameter `input_cm`, which the crossings move to 1.20 and 1.30 V), loads each output with 1 pF and starts the bias from the current into `ien`. Before it measures, each bench trims the part the way it would be trimmed at test: it searches the 4-bit code at 1.8 V and 27 C on the corner's own process and passives for the cutoff closest to 5 MHz, then returns to the corner's supply and temperature and keeps that code. So every row at a corner is measured on one part at one code. The ac bench also prints the untrimmed cutoff at code 8. Inner devices of every block are renamed by its extraction, so the benches read only nets: saturation margins come from probe devices biased by voltage copies of those nets (`benches/probes.inc`), the bias core current from a probe device on a copy of nbias (`benches/core_probe.inc`), and the buffer's gm and gds from its port voltages.
 
 Settled values (offset, output common mode, power) come from transients that start with the bias off and enable it at 1 us. The ac and noise benches print the bias core current at their operating point, and a row of the project's own fails them when it is under about half its design value.
