@@ -52,7 +52,7 @@ xrfd rf3 vss vss sky130_fd_pr__res_high_po w=5.73 l=31.29 $ 7.4 kohm in four
 
 * start-up
 * kick is high while nbias carries no current and pulls pcore into nbias. Once the core runs xmsd holds kick low.
-* The pull-up is about a sixteenth of the enable current, so it exists only while ien is present and needs no switch.
+* The pull-up is an eighth of the enable current, so it exists only while ien is present and needs no switch.
 * Every start-up node has a driven path to a rail: a node held only by long devices in weak inversion
 * was pulled volts below vss by their channel charge while the supply ramped.
 xmsd kick nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, beats the pull-up even with the core half started
@@ -61,7 +61,7 @@ xmspa kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xmspb kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
 xmspc kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
 xmspd kp kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, four units
-xmsu kick kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, about ien / 16
+xmsu kick kp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-up, half a diode unit, ien / 8: at ien / 16 kick took 1.5 us to rise at 0.5 uA
 xmsc vss kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kick capacitor, about 35 fF against the edges of kp and enx
 xmsk kick enx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xmsi pcore kick nbias vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off with kick low

@@ -55,8 +55,10 @@ xmsn xn nx sn vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=16.24 as=16.24 pd=11
 xrsn sn vss vss sky130_fd_pr__res_high_po w=2.85 l=32 $ one segment
 
 * followers, body on source in deep n-well, at about 25 uA
-xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w=10 rather than 8 lowers VGS3 and so keeps the input pair 0.1 V out of triode at fs, 70 C,
+* 1.62 V with passives low (VSD1 = VSG2 - VGS3); C2 gained two units a side for the higher gm.
+xm3p vdd xp outp outp sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two fingers of 5
+xm3n vdd xn outn outn sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two fingers of 5
 * follower sinks, 6 bias units: each follower also carries C2's signal current, about 7.5 uA
 * peak at 1 MHz; with 4 units its curve was the one whose removal gained the model most HD3.
 * C2 is sized with them to hold Q at 1.31.
@@ -64,7 +66,7 @@ xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * integrating capacitors, MIM unit 12.5 x 12.5 (0.31 pF), returned to vdd
-* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 22 fixed and twice the switched ones.
+* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 24 fixed and twice the switched ones.
 * The fixed parts leave room for the 0.9 pF of wiring that the extraction adds to x and out
 * and for what an open group keeps, so tt trims to code 8. C2 is the larger for the six
 * follower sinks; C1 stays small, which the HD3 favours (design failures). A trim bit at vdd opens its
@@ -79,12 +81,12 @@ xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275 $ 22 units
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300 $ 24 units
 xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=275
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300
 xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100

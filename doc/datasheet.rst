@@ -32,7 +32,7 @@ biquad1
     The low-Q section. Its input is an NMOS differential pair (44/5 a side) on one 100 uA tail, with a res_high_po resistor from each source to the tail. The pair runs at twice the gm it needs and the resistors take it back to half, which buys HD3 at the same current. Because the pair has a tail, the preamplifier's common mode sets no current. Its feedback pair is six PMOS units (25 uA a side), its x nodes are fed by degenerated PMOS sources, and its follower sinks run at a quarter of the unit density for headroom at the signal's low peak. Drawn: 99 902 um2.
 
 biquad2
-    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd (125 kohm times 10 pF is 1.25 us, about 130 kHz), so the sinks carry no signal but still follow a supply step. For wake-up, two small switches hold the filtered node on the inputs while a timer runs, about 1 us after nbias is up. Its follower sinks are six bias units. Drawn: 96 639 um2.
+    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd (125 kohm times 10 pF is 1.25 us, about 130 kHz), so the sinks carry no signal but still follow a supply step. For wake-up, two small switches hold the filtered node on the inputs while a timer runs, about 1 us after nbias is up. Its followers are w=10 and their sinks six bias units. Drawn: 96 639 um2.
 
 buffer
     One PMOS source follower per side (four 50/0.35 fingers, body on its source in its own n-well), fed by six 5 uA PMOS units from pbias. It runs in weak inversion, and its output sits about 0.40 V below vdd at tt. Drawn: 2 409 um2.
@@ -58,7 +58,7 @@ With gx and go taken as zero this gives
   w0^2  =  gm2 gm3 / (C1 C2)
   Q     =  sqrt( gm2 C2 / (gm3 C1) ) / n
 
-The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in deep n-well with the body on the source, so n is 1 here too, and the model takes it so. The follower bench measures gs/gm3, the follower's gain from x to out at 1 kHz inverted, which lumps n and go/gm3 together. With n near 1 the Q is set by C2/C1 and gm2/gm3, which is why biquad1 has C1 larger than C2 and biquad2 the other way round. The table gives each biquad's Q and f0 from the tt ac run, and Q and gs/gm3 over the four corners, all on transistors. biquad2's Q in the filter sits 5 % under its Butterworth value at tt; alone from its extraction, driven through biquad1's output resistance into the buffer, it reads 1.352 to 1.394 at code 8 (``signoff run signoff/biquad2.toml``). The trim holds the cutoff, and the passband does not peak at any corner.
+The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in deep n-well with the body on the source, so n is 1 here too, and the model takes it so. The follower bench measures gs/gm3, the follower's gain from x to out at 1 kHz inverted, which lumps n and go/gm3 together. With n near 1 the Q is set by C2/C1 and gm2/gm3, which is why biquad1 has C1 larger than C2 and biquad2 the other way round. The table gives each biquad's Q and f0 from the tt ac run, and Q and gs/gm3 over the four corners, all on transistors. biquad2's Q in the filter sits 5.5 % under its Butterworth value at tt; alone from its extraction, driven through biquad1's output resistance into the buffer, it reads 1.337 to 1.385 at code 8 (``signoff run signoff/biquad2.toml``). The trim holds the cutoff, and the passband does not peak at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -72,17 +72,17 @@ The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in 
    * - biquad1
      - 0.541
      - 0.544
-     - 0.520 to 0.571
+     - 0.523 to 0.571
      - 4.84 MHz
      - 1.027 to 1.029
    * - biquad2
      - 1.307
-     - 1.247
-     - 1.199 to 1.293
-     - 5.69 MHz
-     - 1.015 to 1.018
+     - 1.235
+     - 1.185 to 1.290
+     - 5.77 MHz
+     - 1.015 to 1.017
 
-The DC gains of the two sections in the same run are 1.20 for biquad1 (its gain at f0, 0.653, over its Q) and 0.74 for biquad2 (0.919 over 1.247), close to its unit ratio of 6/8.
+The DC gains of the two sections in the same run are 1.20 for biquad1 (its gain at f0, 0.653, over its Q) and 0.74 for biquad2 (0.911 over 1.235), close to its unit ratio of 6/8.
 
 Common mode without CMFB
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -91,11 +91,11 @@ M2 is pseudo-differential, two separate PMOS devices with their sources on vdd, 
 
 In biquad1, each M1 drain takes half the tail, the x sources supply part of it and M2 supplies the remaining 25 uA a side. In biquad2, each x sink takes 14 unit currents, M1 supplies six at its input common mode and M2 supplies the other eight. Because M2 has eight units, it runs at the density of M1, and the output common mode of biquad2 follows its input common mode. biquad2's units sit at the density of biquad1's M2, since M1's gates are biquad1's outputs, so six units in biquad1's M2 instead of five (case W3 of the design review record) lowered that density by 5/6. biquad2's unit is therefore w=6, where it was w=5, which gives each unit its 5 uA again.
 
-The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.011 % at most for biquad1 and 10.5 to 14.0 % for biquad2 over the four corners, as expected for Qs of 0.54 and 1.25, against 40 % that we hold as the project's own limit.
+The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.011 % at most for biquad1 and 10.4 to 13.4 % for biquad2 over the four corners, as expected for Qs of 0.54 and 1.24, against 40 % that we hold as the project's own limit.
 
 The same pseudo-differential devices set the filter's distortion. A square term in one side of M2 or of a follower turns the differential signal into a common-mode second harmonic, and the loop carries it to the output common mode (17 mV at 2 MHz on biquad1's outputs for 500 mVpp in, on the transistors of the first build at tt). The square term then mixes it back into the difference as a third harmonic. Without this path the first behavioural model read -55.3 dBc at 200 mVpp and tt, where the transistors of that build read -52.3 dBc, so the model carries the common mode too.
 
-C1, C2 and pbias all return to vdd. A supply step then moves x, out and the PMOS gates together instead of through the loops. A 50 mV supply step with a 10 ns edge overshoots the output common mode by 4.7 to 5.9 % over the four corners (cmstep bench).
+C1, C2 and pbias all return to vdd. A supply step then moves x, out and the PMOS gates together instead of through the loops. A 50 mV supply step with a 10 ns edge overshoots the output common mode by 4.9 to 5.9 % over the four corners (cmstep bench).
 
 
 Bias and cutoff trim
@@ -106,18 +106,18 @@ Constant-gm bias
 
 The core is a beta multiplier. A diode ``xmn1`` (seven 2/1 fingers) sits on nbias, and ``xmn2`` (seven 4/1 fingers) has its source on the resistor ``xrf`` to vss. A 1:2 PMOS mirror feeds the diode twice the current of the resistor branch, so ``xmn2`` runs at a quarter of the diode's current density. The only running state then gives the diode a gm of about 1/R. Because ``xmn2`` sits on R with its body on vss, it comes out nearer 0.8/R, so R was sized from the simulated operating point of the block (design review record, case R7). The resistor is res_high_po 5.73 um wide, about 7.4 kohm, drawn as four equal segments of 31.29 um in a row with a dummy at each end; each extra segment adds a head of about 73 ohm, so the four are 3.86 um shorter in all than the single 129 um resistor that they replaced. It sets a core current of 16.9 uA (16.93 uA at the operating point of the tt ac run).
 
-``xmn1`` runs at the density of the NMOS unit (4/1 at about 5 uA) that the biquads use for their tails and sinks, and nbias drives those units directly. Two unit copies feed a PMOS diode onto pbias, which sets the PMOS unit (8/1) of the buffer's sources. Every gm in the filter is therefore set against the one resistor, and since w0 goes as gm/C, the cutoff follows 1/(RC) to first order. The kit's resistor and MIM corners move independently, so RC still spreads with process. At the middle code (8), without trimming, the cutoff reads 4.02 (slow_hot) to 5.76 MHz (fast_hot) over the four corners, at the lower edge of the specification's window at slow_hot, so the part must be trimmed; the trim takes that spread out.
+``xmn1`` runs at the density of the NMOS unit (4/1 at about 5 uA) that the biquads use for their tails and sinks, and nbias drives those units directly. Two unit copies feed a PMOS diode onto pbias, which sets the PMOS unit (8/1) of the buffer's sources. Every gm in the filter is therefore set against the one resistor, and since w0 goes as gm/C, the cutoff follows 1/(RC) to first order. The kit's resistor and MIM corners move independently, so RC still spreads with process. At the middle code (8), without trimming, the cutoff reads 4.01 (slow_hot) to 5.71 MHz (fast_hot) over the four corners, at the lower edge of the specification's window at slow_hot, so the part must be trimmed; the trim takes that spread out.
 
 Enable and start-up
 ~~~~~~~~~~~~~~~~~~~
 
 The current sourced into ien flows into an NMOS diode. It is mirrored 1:3 against one weak PMOS pull-up (w=0.5, l=20), so the enable turns on between 0.12 and 0.32 uA of ien over the corners (one-off DC sweeps of the bias schematic alone, not kept as a bench). While the part is disabled, nbias is held at vss and pbias and the mirror gate at vdd, so the whole filter draws no bias current.
 
-A beta multiplier also has a zero-current state, so the bias has a start-up circuit. A copy of the enable current (``xmsn``) feeds a PMOS diode of four units (``xmspa`` to ``xmspd``), and ``xmsu`` copies about a sixteenth of it onto the node ``kick``. While nbias carries no current, ``kick`` rises and the injector ``xmsi`` pulls current from the mirror gate into nbias. Once the core runs, ``xmsd``, one bias unit on nbias, pulls ``kick`` low and the injector turns off. The pull-up exists only while ien does, so it needs no switch, and every start-up node has a driven path to a rail: nodes held only by long devices in weak inversion were pulled volts below vss by their channel charge while the supply ramped (design review record, case W1). A 35 fF MOS capacitor (``xmsc``) keeps ``kick`` within 0.06 V of vss against the edges of the enable.
+A beta multiplier also has a zero-current state, so the bias has a start-up circuit. A copy of the enable current (``xmsn``) feeds a PMOS diode of four units (``xmspa`` to ``xmspd``), and ``xmsu``, half a diode unit, copies an eighth of it onto the node ``kick``. While nbias carries no current, ``kick`` rises and the injector ``xmsi`` pulls current from the mirror gate into nbias. Once the core runs, ``xmsd``, one bias unit on nbias, pulls ``kick`` low and the injector turns off. The pull-up exists only while ien does, so it needs no switch, and every start-up node has a driven path to a rail: nodes held only by long devices in weak inversion were pulled volts below vss by their channel charge while the supply ramped (design review record, case W1). A 35 fF MOS capacitor (``xmsc``) keeps ``kick`` within 0.06 V of vss against the edges of the enable.
 
-With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.005 V of the rails over the four corners, and the output common mode and the core current end within 0.11 mV and 0.0003 % of a normal start-up.
+With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.006 V of the rails over the four corners, and the output common mode and the core current end within 0.12 mV and 0.0003 % of a normal start-up.
 
-After the enable, the bias settles in about 1.2 us (bias block alone, extracted). biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) would then take about six time constants more from its off state, so biquad2 pre-charges it: a timer node, reset to vdd while nbias is off and run down by a unit-density sink once nbias is up, holds two small NMOS switches on for about 1 us more, and they tie the filtered node to the inputs while the first biquad's common mode settles. In operation the switches are off and the replica sees no signal. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads 1.99 to 2.28 us over the four corners.
+After the enable, the bias settles in 0.78 to 0.96 us (bias block alone, extracted, ``signoff run signoff/bias.toml``). biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) would then take about six time constants more from its off state, so biquad2 pre-charges it: a timer node, reset to vdd while nbias is off and run down by a unit-density sink once nbias is up, holds two small NMOS switches on for about 1 us more, and they tie the filtered node to the inputs while the first biquad's common mode settles. In operation the switches are off and the replica sees no signal. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads 1.60 to 1.86 us over the four corners.
 
 Capacitor trim
 ~~~~~~~~~~~~~~
@@ -149,11 +149,11 @@ C1 and C2 of both biquads are each a fixed MIM part and four binary groups. The 
      - 15 units, 4.75 pF
    * - biquad2 C2
      - 12.5 x 12.5 um
-     - 22
+     - 24
      - 2, 4, 8, 16
-     - 36 units, 11.39 pF
+     - 38 units, 12.02 pF
 
-The values are per side and count the MIM only, at the kit's typical MIM density (see the capacitor sizes below). The extraction adds the wiring and what an open group still couples. The model bench at tt, which takes each node's capacitance from the whole filter's extraction held at its operating point, reads 10.20 and 4.74 pF for biquad1's C1 and C2 and 6.22 and 14.30 pF for biquad2's at code 8. The fixed parts of both biquads were cut to leave room for the wiring, and the extracted filter trims to code 8 at tt.
+The values are per side and count the MIM only, at the kit's typical MIM density (see the capacitor sizes below). The extraction adds the wiring and what an open group still couples. The model bench at tt, which takes each node's capacitance from the whole filter's extraction held at its operating point, reads 10.20 and 4.74 pF for biquad1's C1 and C2 and 6.22 and 14.95 pF for biquad2's at code 8. The fixed parts of both biquads were cut to leave room for the wiring, and the extracted filter trims to code 8 at tt.
 
 Trimming at test
 ~~~~~~~~~~~~~~~~
@@ -163,9 +163,9 @@ The code is found once per part at 1.8 V and 27 C, from the -3 dB point of the d
 1. A successive approximation over the bits 8, 4, 2 and 1 keeps a bit when the cutoff with it is still under 5 MHz. This gives the highest code under 5 MHz.
 2. That code and the next one (at most 15) are measured again, and the one closer to 5 MHz is kept.
 
-In the tt run, for example, code 8 gives 4.98 MHz and is kept, 12 gives 6.37 MHz, 10 gives 5.58 MHz and 9 gives 5.25 MHz, and each of those is dropped. The search then compares 8 with 9 and keeps 8, whose 4.98 MHz is closer. The codes found are 8 at tt, 11 at both slow corners and 4 at fast_hot, and {XC_CODES} over the 38 corners of the crossings record. hydrofilter stores no code, so the integrator must hold it on trim0 to trim3 from a register or fuses.
+In the tt run, for example, code 8 gives 4.95 MHz and is kept, 12 gives 6.36 MHz, 10 gives 5.57 MHz and 9 gives 5.23 MHz, and each of those is dropped. The search then compares 8 with 9 and keeps 8, whose 4.95 MHz is closer. The codes found are 8 at tt, 11 at both slow corners and 5 at fast_hot, and 4 to 12 over the 38 corners of the crossings record. hydrofilter stores no code, so the integrator must hold it on trim0 to trim3 from a register or fuses.
 
-The trim is done at 27 C, and the cutoff still moves with temperature afterwards. Over the crossings it reads {XC_COLD} at 0 C and {XC_HOT} at 70 C.
+The trim is done at 27 C, and the cutoff still moves with temperature afterwards. Over the crossings it reads 5.18 to 5.34 MHz at 0 C and 4.68 to 4.94 MHz at 70 C.
 
 
 Changes from the published cell
@@ -187,7 +187,7 @@ The published filter is a cascade of two of these cells on 0.18 um CMOS. The tab
      - 1.62 to 1.98 V
    * - cutoff and DC gain
      - 10 MHz, 7.5 dB
-     - 5 MHz trimmed, -1.22 dB at tt
+     - 5 MHz trimmed, -1.21 dB at tt
    * - follower factor n
      - 1
      - 1, body on source (gs/gm3 of 1.015 to 1.029 with the output conductance)
@@ -196,16 +196,16 @@ The published filter is a cascade of two of these cells on 0.18 um CMOS. The tab
      - -51.8 dBc at 200 mVpp, 1 MHz, at tt
    * - input-referred noise
      - 37.1 uVrms
-     - 100.8 uV at tt, 117.8 uV at slow_hot, 1 kHz to 5 MHz
+     - 99.1 uV at tt, 116.1 uV at slow_hot, 1 kHz to 5 MHz
    * - integrating capacitance
      - 6 pF in all
-     - 84.6 pF of MIM with every trim group in
+     - 85.9 pF of MIM with every trim group in
    * - power
      - 201 uW
      - 0.781 mW at tt
    * - dynamic range at -40 dB HD3
      - 68.5 dB
-     - 61.1 dB at tt, 60.0 dB at worst over the four corners (model, see below)
+     - 61.2 dB at tt, 60.1 dB at worst over the four corners (model, see below)
    * - bias and cutoff setting
      - not described
      - constant-gm bias on one res_high_po resistor, 4-bit capacitor trim
@@ -242,22 +242,22 @@ The capacitors actually used are counted from the netlists at the kit's typical 
    * - section
      - sqrt(C1 C2) at code 8
      - over the minimum
-     - {XC_CODES_HEAD}
+     - codes 4 to 12
      - equation (10) at code 8, 70 C
    * - biquad1
      - 5.27 pF
      - 1.66 times
-     - {XC_B1}
+     - 6.68 to 3.86 pF
      - 82.4 uV
    * - biquad2
-     - 7.36 pF
-     - 2.31 times
-     - {XC_B2}
-     - 69.7 uV
+     - 7.56 pF
+     - 2.38 times
+     - 9.36 to 5.75 pF
+     - 68.8 uV
 
-At the typical density both biquads are above the minimum at the codes the search lands on, and biquad1 comes closest at the top one ({XC_B1_TOP}). Together the two give 107.9 uV by equation (10), which integrates over the whole band of each biquad rather than stopping at 5 MHz.
+At the typical density both biquads are above the minimum at the codes the search lands on, and biquad1 comes closest at the top one (1.21 times at code 12). Together the two give 107.3 uV by equation (10), which integrates over the whole band of each biquad rather than stopping at 5 MHz.
 
-We still size above the minimum because the equation leaves out much of the filter's noise: flicker noise, the sinks and sources at x and at the outputs with their degeneration, the buffer and the source resistance. The noise bench takes the differential output noise from 1 kHz to 5 MHz with the 500 ohm sources and 1 pF loads in place, and divides it by the DC gain. It reads 117.8 uV at slow_hot (``signoff run signoff/hydrofilter.toml``, transistors) and 100.8 uV at tt (the same set-up inside the model bench). The model bench splits the same noise by the node where each noise current enters, each block's noise current measured with every node held and shaped by the model's transfer function. At slow_hot it gives the groups below, in uVrms at the input, added in power.
+We still size above the minimum because the equation leaves out much of the filter's noise: flicker noise, the sinks and sources at x and at the outputs with their degeneration, the buffer and the source resistance. The noise bench takes the differential output noise from 1 kHz to 5 MHz with the 500 ohm sources and 1 pF loads in place, and divides it by the DC gain. It reads 116.1 uV at slow_hot (``signoff run signoff/hydrofilter.toml``, transistors) and 99.1 uV at tt (the same set-up inside the model bench). The model bench splits the same noise by the node where each noise current enters, each block's noise current measured with every node held and shaped by the model's transfer function. At slow_hot it gives the groups below, in uVrms at the input, added in power.
 
 .. list-table::
    :header-rows: 1
@@ -265,26 +265,26 @@ We still size above the minimum because the equation leaves out much of the filt
    * - where the noise enters, slow_hot
      - uVrms at the input
    * - biquad1 x (input pair, feedback pair, x sources and their degeneration)
-     - 54.0
+     - 53.9
    * - biquad1 output (follower and its sink, biquad2's input resistors)
-     - 61.5
+     - 61.4
    * - biquad2 x (input pair, feedback pair, x sinks, replica)
-     - 64.0
+     - 63.8
    * - biquad2 output (follower and its sink)
-     - 45.8
+     - 41.9
    * - buffer
-     - 30.1
+     - 30.0
    * - source resistance, 2 x 500 ohm
-     - 9.0
-   * - total (model), against 117.8 on transistors
-     - 117.8
+     - 8.9
+   * - total (model), against 116.1 on transistors
+     - 116.1
 
-With the capacitors as built, the noise row holds at slow_hot with 32.2 uV to spare.
+With the capacitors as built, the noise row holds at slow_hot with 33.9 uV to spare.
 
 Bias and trim
 ~~~~~~~~~~~~~
 
-The paper's text describes no bias generator and no way of setting the cutoff. Across the kit's corners res_high_po and cap_mim_m3_1 move independently, so RC spreads with process. We added the constant-gm bias so that all the gms follow one resistor, and the capacitor trim to take out the remaining RC spread. The trim was first placed on the bias resistor. That moved biquad1's gain with the code, because its degeneration resistors were not trimmed with it, and the DC gain left its window where the passives cross the transistors (design review record, case C1). With the trim on the capacitors and a fixed resistor, the DC gain reads {XC_GAIN} over the 38 corners of the crossings record.
+The paper's text describes no bias generator and no way of setting the cutoff. Across the kit's corners res_high_po and cap_mim_m3_1 move independently, so RC spreads with process. We added the constant-gm bias so that all the gms follow one resistor, and the capacitor trim to take out the remaining RC spread. The trim was first placed on the bias resistor. That moved biquad1's gain with the code, because its degeneration resistors were not trimmed with it, and the DC gain left its window where the passives cross the transistors (design review record, case C1). With the trim on the capacitors and a fixed resistor, the DC gain reads -1.66 to -0.79 dB over the 38 corners of the crossings record.
 
 
 Ports
@@ -370,27 +370,27 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - unit
      - source
    * - -3 dB cutoff, trimmed
-     - 4.69
-     - 4.99
+     - 4.81
+     - 4.96
      - 5.22
      - MHz
      - transistors
    * - -3 dB cutoff at code 8, before trimming
-     - 4.02
-     - 4.99
-     - 5.76
+     - 4.01
+     - 4.96
+     - 5.71
      - MHz
      - transistors
    * - trim code found
-     - 4
+     - 5
      - 8
      - 11
      -
      - transistors
    * - DC gain, differential
-     - -1.59
-     - -1.22
-     - -0.95
+     - -1.58
+     - -1.21
+     - -0.93
      - dB
      - transistors
    * - passband peaking above the DC gain
@@ -400,15 +400,15 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - dB
      - transistors
    * - Q of biquad1
-     - 0.520
+     - 0.523
      - 0.544
      - 0.571
      -
      - transistors
    * - Q of biquad2 in the filter
-     - 1.199
-     - 1.247
-     - 1.293
+     - 1.185
+     - 1.235
+     - 1.290
      -
      - transistors
    * - Q of biquad1 alone, code 8
@@ -418,45 +418,45 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      -
      - biquad1 extracted
    * - Q of biquad2 alone, into the buffer, code 8
-     - 1.352
-     - 1.380
-     - 1.394
+     - 1.337
+     - 1.368
+     - 1.385
      -
      - biquad2 extracted
    * - DC gain of biquad2 alone
-     - -2.65
-     - -2.59
-     - -2.53
+     - -2.64
+     - -2.58
+     - -2.52
      - dB
      - biquad2 extracted
    * - 20 MHz rejection against 1 MHz
-     - 45.4
-     - 46.2
-     - 48.9
+     - 43.8
+     - 46.0
+     - 48.8
      - dB
      - transistors
    * - HD3, 200 mVpp differential at 1 MHz
-     - -54.6
+     - -54.5
      - -51.8
-     - -49.5
+     - -49.4
      - dBc
      - transistors
    * - input-referred noise, 1 kHz to 5 MHz
-     - 100.7
-     - 100.8
-     - 117.8
+     - 97.9
+     - 99.1
+     - 116.1
      - uVrms
      - transistors (model bench)
    * - dynamic range, -40 dB HD3 over the input noise
-     - 60.0
-     - 61.1
-     - 62.7
+     - 60.1
+     - 61.2
+     - 62.9
      - dB
      - model
    * - differential output offset, 3 sigma of 30 samples, untrimmed
-     - -7.0
+     - -6.3
      -
-     - +6.3
+     - +6.0
      - mV
      - transistors, tt only
    * - power from vdd
@@ -472,21 +472,21 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - V
      - transistors
    * - output common-mode overshoot, 50 mV supply step
-     - 4.7
-     - 5.5
+     - 4.9
+     - 5.4
      - 5.9
      - %
      - transistors
    * - start-up and wake-up, enable to settled output common mode and bias
-     - 1.99
-     - 2.13
-     - 2.28
+     - 1.60
+     - 1.64
+     - 1.86
      - us
      - transistors
    * - inner bias nodes past the rails, supply ramped in 10 us and 1 us
-     - 0.000
-     - 0.005
-     - 0.005
+     - 0.001
+     - 0.001
+     - 0.006
      - V
      - transistors
    * - bias core current
@@ -508,7 +508,7 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - dB
      - buffer extracted
 
-The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code; the two figures are the mean less and plus three standard deviations. The dynamic range holds its 60 dB stretch goal at slow_cold by 0.04 dB.
+The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code; the two figures are the mean less and plus three standard deviations. The dynamic range holds its 60 dB stretch goal at slow_cold by 0.13 dB.
 
 
 Behavioural model
@@ -534,47 +534,47 @@ The table compares the model with the transistors in the same bench run, at each
      - noise, transistors
      - dynamic range, model
    * - tt
-     - 4.997 MHz
-     - 4.985 MHz
-     - 0.23 %
-     - -1.22 dB
-     - -51.6 dBc
+     - 4.970 MHz
+     - 4.958 MHz
+     - 0.24 %
+     - -1.21 dB
+     - -51.5 dBc
      - -51.8 dBc
-     - 100.8 uV
-     - 100.8 uV
-     - 61.1 dB
+     - 99.1 uV
+     - 99.1 uV
+     - 61.2 dB
    * - slow_cold
-     - 5.231 MHz
-     - 5.221 MHz
+     - 5.235 MHz
+     - 5.225 MHz
      - 0.19 %
-     - -1.59 dB
-     - -49.1 dBc
-     - -49.5 dBc
-     - 103.1 uV
-     - 103.1 uV
-     - 60.0 dB
+     - -1.58 dB
+     - -49.0 dBc
+     - -49.4 dBc
+     - 101.6 uV
+     - 101.6 uV
+     - 60.1 dB
    * - slow_hot
-     - 4.814 MHz
-     - 4.804 MHz
-     - 0.19 %
-     - -1.51 dB
-     - -52.7 dBc
+     - 4.816 MHz
+     - 4.806 MHz
+     - 0.20 %
+     - -1.49 dB
      - -52.5 dBc
-     - 117.8 uV
-     - 117.8 uV
+     - -52.5 dBc
+     - 116.1 uV
+     - 116.1 uV
      - 60.4 dB
    * - fast_hot
-     - 4.705 MHz
-     - 4.691 MHz
-     - 0.29 %
-     - -0.95 dB
-     - -55.1 dBc
-     - -54.6 dBc
-     - 100.7 uV
-     - 100.7 uV
-     - 62.7 dB
+     - 4.858 MHz
+     - 4.843 MHz
+     - 0.30 %
+     - -0.93 dB
+     - -54.7 dBc
+     - -54.5 dBc
+     - 97.9 uV
+     - 97.9 uV
+     - 62.9 dB
 
-The model's cutoff is within 0.3 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (324 mVpp at tt, 293 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.04 dB at slow_cold; the design failures record how it was lost and won back while the blocks were drawn. {SWEEP_SENTENCE}
+The model's cutoff is within 0.3 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (323 mVpp at tt, 292 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.13 dB at slow_cold; the design failures record how it was lost and won back while the blocks were drawn. Over amplitude at tt (``make sweeps``, four blocks extracted, tables in ``doc/records/``) the model's HD3 follows the transistors within 0.31 dB from 50 to 200 mVpp, and within 1.4 dB at 500 mVpp and 1.1 dB at 1 Vpp, where both are past -23 dBc.
 
 The bias block is not part of the model's network: nbias and pbias stay where the operating point left them, so the model says nothing about supply or bias disturbances. The model's HD3 is compared with the transistors at 1 MHz, the specification's frequency, at every corner and over amplitude at tt.
 
@@ -606,6 +606,6 @@ Curves
 Crossings and open items
 ------------------------
 
-{CROSSINGS_PARAGRAPH}
+``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 1535 s on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.68 to 5.34 MHz, the DC gain -1.66 to -0.79 dB and the HD3 -47.3 dBc at worst (ff, 0 C, 1.98 V, passives high), with trim codes 4 to 12. The 20 MHz rejection holds by the least margin: 40.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz. Wake-up reads 1.34 to 2.32 us, and biquad2's input pair keeps 0.117 V at worst. The model's cutoff stays within 0.31 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.4 to 63.7 dB, and it misses the 60 dB stretch goal at four crossings with the passives high: sf at 0 C and 1.98 V (59.43 dB), ff at 0 C and 1.98 V (59.47 dB), ff at 70 C and 1.62 V (59.47 dB) and sf at 70 C and 1.62 V (59.48 dB), and at slow_cold with 1.20 V of input common mode (59.99 dB). The stretch goal gates nothing.
 
 ``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/``. The design review record keeps two cases open without a change, each with its reason: the DC gain spread over the crossings (V2) and the first biquad's tail margin at 1.20 V of input common mode (V5). The top level is not drawn yet.

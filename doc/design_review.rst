@@ -25,7 +25,7 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - R3
      - The second biquad's input pair leaves saturation at the HD3 signal's peak at fast_hot, since its margin is abs(Vtp) - VGS(M3).
      - serious
-     - Deep n-well followers (R1). The hd3 bench prints the smallest VSD - VDSAT of that pair over the cycle, 0.20 V worst (slow_hot).
+     - Deep n-well followers (R1). The hd3 bench prints the smallest VSD - VDSAT of that pair over the cycle, 0.20 V worst (slow_hot). Updated: with the four blocks extracted it reads 0.19 to 0.28 V over the four corners and 0.117 V at worst over the crossings (fs, 70 C, 1.62 V, passives low), after biquad2's followers were widened to w=10 for a first crossings run that read 0.096 V (design failures).
      - Row ``second_input_margin`` (at least 0.1 V, project's own) and row ``hd3`` at every corner.
    * - R4
      - The noise budget recomputes to 143 to 153 uV with the kit's thermal factors and flicker at small device areas.
@@ -65,17 +65,17 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - C1
      - The DC gain left its window where passives cross the transistors (+0.59 dB at ss, 1.62 V, 0 C with res and cap low, -3.09 dB at ff, 1.98 V, 0 C with them high). The first biquad's degeneration was not trimmed with the bias resistor, and the second biquad's feedback current was a difference of unlike mirror currents.
      - serious
-     - The trim moved to the capacitors (binary MIM groups switched to vdd by PMOS switches), and the bias resistor is fixed, so gm times every degeneration resistor no longer moves with the code. The second biquad's input pair, feedback pair and sink replica are whole PMOS units at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8. Over the 38 corners of ``make crossings`` the DC gain reads -2.01 dB (fs, 1.98 V, 0 C, passives high) to -0.64 dB (sf, 1.98 V, 0 C, passives low), a spread of 1.37 dB, with biquad2 extracted.
+     - The trim moved to the capacitors (binary MIM groups switched to vdd by PMOS switches), and the bias resistor is fixed, so gm times every degeneration resistor no longer moves with the code. The second biquad's input pair, feedback pair and sink replica are whole PMOS units at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8. Over the 38 corners of ``make crossings`` the DC gain read -2.01 dB (fs, 1.98 V, 0 C, passives high) to -0.64 dB (sf, 1.98 V, 0 C, passives low), a spread of 1.37 dB, with biquad2 extracted. Updated: with the four blocks extracted it reads -1.66 dB to -0.79 dB at the same two crossings, a spread of 0.87 dB.
      - Row ``dc_gain`` at every corner; every crossing in the crossings record.
    * - C2
      - HD3 read -39.9 dBc at 1.30 V of input common mode at ss, 1.62 V, 0 C with res and cap low.
      - serious
-     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. With biquad2 extracted HD3 reads -49.5 dBc at that crossing and -48.7 to -54.9 dBc over the 38 corners of ``make crossings``.
+     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. With biquad2 extracted HD3 read -49.5 dBc at that crossing and -48.7 to -54.9 dBc over the 38 corners of ``make crossings``. Updated: with the four blocks extracted it reads -52.5 dBc at that crossing and -55.0 to -47.3 dBc over the 38 (worst at ff, 0 C, 1.98 V, passives high).
      - Row ``hd3`` at every corner; crossings at 1.20 and 1.30 V in the crossings record.
    * - C3
      - The trim search ended at code 0 or 15 at several crossings.
      - minor
-     - The capacitor trim switches binary groups of 1, 2, 4 and 8 units against fixed parts cut to leave room for the wiring, and the bias resistor was set so that tt lands on code 8. With biquad2 extracted the search lands on codes 2 to 12 over the 38 corners of ``make crossings``.
+     - The capacitor trim switches binary groups of 1, 2, 4 and 8 units against fixed parts cut to leave room for the wiring, and the bias resistor was set so that tt lands on code 8. With biquad2 extracted the search landed on codes 2 to 12 over the 38 corners of ``make crossings``, and with the four blocks extracted it lands on codes 4 to 12.
      - Stretch row ``trim_code``; the crossings record.
    * - C4
      - The start-up node kick swung to -0.4 V at slow_cold as enx fell.
@@ -95,12 +95,12 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - V2
      - The DC gain spread over the crossings was 1.44 dB (1.37 dB after the changes for V3), close to the 1.5 dB aim, nearly all from the first biquad. Its input pair is not at the bias core's current density, so gm times its degeneration follows R only in part, and its feedback current is still the tail less the x sources.
      - minor
-     - Not changed. The window of -3 to 0 dB holds at every crossing with margin, and a degeneration of gm R of 3 or more would need about twice the tail current and break the power limit. The crossings now include sf and fs with the passives at both ends.
+     - Not changed. The window of -3 to 0 dB holds at every crossing with margin, and a degeneration of gm R of 3 or more would need about twice the tail current and break the power limit. The crossings now include sf and fs with the passives at both ends. Updated: with the four blocks extracted the spread reads 0.87 dB (-1.66 to -0.79 dB).
      - Row ``dc_gain`` at every corner; the crossings record.
    * - V3
      - The first biquad carried 20 fF of estimated wiring per node and nothing under its switched plates, while the drawn biquad2 extracts 0.86 to 0.95 pF on x and out and 0.23 fF/um2 under each switched plate. With such wiring the trim search would run to code 15 at four crossings.
      - minor
-     - The first biquad's wire loads now follow biquad2's extraction, both biquads' fixed capacitors were cut to leave room for the wiring, and the bias resistor was set so that tt trims to code 8. The search lands on codes 2 to 12 over the crossings.
+     - The first biquad's wire loads now follow biquad2's extraction, both biquads' fixed capacitors were cut to leave room for the wiring, and the bias resistor was set so that tt trims to code 8. The search lands on codes 4 to 12 over the crossings with the four blocks extracted.
      - Stretch row ``trim_code``; the crossings record.
    * - V4
      - At ss, 1.62 V, 0 C with passives low the first biquad's output common mode is 0.19 V, and its follower sinks kept 31 mV of VDS - VDSAT at the HD3 signal's low peak with 1.30 V of input common mode (38 mV after the changes for V3).
@@ -140,22 +140,22 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - W1
      - vdd ramped from 0 to the corner's supply in 10 us with the enable current present from time zero drove the bias block's inner nodes 3.7 to 4.0 V below vss at every corner, although the core and the output common mode ended as after a normal start-up (the open case P1).
      - serious
-     - A DC operating point at every supply from 0.3 to 1.2 V put the three nodes within 0.14 V of vdd, so no DC path pulls them down. Each was held only by l=20 and l=12 PMOS devices in weak inversion and a few fF of junction, and left the range of every terminal that it touches, which no passive path can do: the cause is the channel charge that the kit's models give those long devices as the n-well rises with vdd. Every node that only long devices held was taken out. The enable pull-up is one l=20 device against a 1:3 mirror, and the start-up pull-up is a copy of about a sixteenth of the enable current, so it exists only while ien does (see the design failures). The ramp bench reads every inner bias node within 0.005 V of the rails for 10 us and 1 us ramps over the four corners, and the output common mode and the core current end within 0.11 mV and 0.0003 % of a normal start-up. At the crossings the excursion is {W1X}.
+     - A DC operating point at every supply from 0.3 to 1.2 V put the three nodes within 0.14 V of vdd, so no DC path pulls them down. Each was held only by l=20 and l=12 PMOS devices in weak inversion and a few fF of junction, and left the range of every terminal that it touches, which no passive path can do: the cause is the channel charge that the kit's models give those long devices as the n-well rises with vdd. Every node that only long devices held was taken out. The enable pull-up is one l=20 device against a 1:3 mirror, and the start-up pull-up is a copy of an eighth of the enable current, so it exists only while ien does (see the design failures). The ramp bench reads every inner bias node within 0.006 V of the rails for 10 us and 1 us ramps over the four corners, and the output common mode and the core current end within 0.12 mV and 0.0003 % of a normal start-up. At the crossings the excursion is 0.011 V at most (fs, 0 C, 1.98 V, passives low).
      - Rows ``ramp_excursion`` (at most 0.1 V), ``ramp_common_mode`` (at most 2 mV) and ``ramp_core`` (at most 1 %), project's own, bench ``ramp``, every corner; the crossings record.
    * - W2
      - Wake-up after the enable had slowed from about 1.5 us on the first build to 7.4 to 8.4 us, because biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) settles from its off state.
      - serious
-     - While a timer in biquad2 runs (about 1 us after nbias is up), two switches hold the replica node on the first biquad's outputs, so it follows their common mode as that settles; in operation the switches are off and the replica sees no signal. The switches are small (w=0.6, l=0.5), since the charge of larger ones landed on the replica node as they opened and set the settling time (see the design failures). Wake-up reads 1.99 to 2.28 us over the four corners and {W2X} over the crossings.
+     - While a timer in biquad2 runs (about 1 us after nbias is up), two switches hold the replica node on the first biquad's outputs, so it follows their common mode as that settles; in operation the switches are off and the replica sees no signal. The switches are small (w=0.6, l=0.5), since the charge of larger ones landed on the replica node as they opened and set the settling time (see the design failures). The first crossings run on the four extractions then read 3.04 us at ss, 70 C, 1.62 V, passives high and 0.5 uA of enable current: there the start-up pull-up, a sixteenth of the enable current, raised kick so slowly that the core started 1.8 us after the enable. The pull-up is now an eighth (design failures). Wake-up reads 1.60 to 1.86 us over the four corners and 1.34 to 2.32 us over the crossings.
      - Row ``wakeup`` (at most 3 us, project's own) on the startup bench's settle time, beside the locked row ``startup``; the crossings record.
    * - W3
      - At ss, 1.62 V, 0 C with passives low and 1.30 V of input common mode, biquad1's follower sinks kept 38 mV of VDS minus VDSAT at the HD3 signal's low peak (case V4).
      - minor
-     - The sinks run at a quarter of the unit density, fed from a diode of four units, and the feedback pair has six units instead of five, which lowers its VSG and lifts the output common mode; the degeneration and the C1 to C2 ratio were set again to hold the gain and Q. The margin reads 0.20 to 0.60 V over the four corners and {W3X} at worst over the crossings. The six-unit pair lowered the density that biquad2 copies, and with it biquad2's currents; with all four blocks extracted HD3 fell to -46.9 dBc at tt and -45.1 dBc at slow_cold, and the model's dynamic range missed its 60 dB stretch goal at three corners. biquad2's PMOS unit is now w=6, which gives it its former currents, and its follower sinks six bias units, with C2 resized to hold its Q (five tries in the design failures). HD3 now reads -54.6 to -49.5 dBc and the dynamic range 60.0 to 62.7 dB over the four corners.
+     - The sinks run at a quarter of the unit density, fed from a diode of four units, and the feedback pair has six units instead of five, which lowers its VSG and lifts the output common mode; the degeneration and the C1 to C2 ratio were set again to hold the gain and Q. The margin reads 0.20 to 0.60 V over the four corners and 0.142 V at worst over the crossings (ss, 0 C, 1.62 V, passives low, 1.30 V of input common mode). The six-unit pair lowered the density that biquad2 copies, and with it biquad2's currents; with all four blocks extracted HD3 fell to -46.9 dBc at tt and -45.1 dBc at slow_cold, and the model's dynamic range missed its 60 dB stretch goal at three corners. biquad2's PMOS unit is now w=6, which gives it its former currents, and its follower sinks six bias units, with C2 resized to hold its Q (five tries in the design failures). The crossings then found biquad2's input pair 4 mV short of its 0.1 V row at fs, 70 C, 1.62 V, passives low, since the six sinks raise the followers' VGS; the followers are now w=10 with two more C2 units a side (design failures). HD3 now reads -54.5 to -49.4 dBc and the dynamic range 60.1 to 62.9 dB over the four corners.
      - Row ``first_output_margin`` raised to at least 0.1 V; row ``hd3`` and the stretch row ``dynamic_range``; the crossings record.
    * - N2
      - The planted faults startup_gate and biquad1_c1_pasted_c2 patched only design/bias.spice and design/biquad1.spice, which are no longer simulated once their blocks are drawn.
      - serious
-     - Each patch now changes the block's layout script as well, and its fault entry rebuilds the layouts with ``make layout``, so LVS still matches and the extraction carries the slip. With the four blocks extracted (``signoff sim`` on patched copies), startup_gate leaves the core at zero current after the enable, so the rows ``startup`` and ``wakeup`` miss at tt, and so do ``ramp_common_mode`` and ``ramp_core``; the ac bench's operating point still finds the running state (case R8). biquad1_c1_pasted_c2 makes the peaking row miss at slow_cold (1.26 dB) and slow_hot (1.07 dB) and moves the model's cutoff at tt from 4.997 to 5.087 MHz (+1.8 %, code 8 to 4), with the model still within 0.14 % of the transistors. Each patch's first lines give these figures.
+     - Each patch now changes the block's layout script as well, and its fault entry rebuilds the layouts with ``make layout``, so LVS still matches and the extraction carries the slip. With the four blocks extracted (``signoff sim`` on patched copies), startup_gate leaves the core at zero current after the enable, so the rows ``startup`` and ``wakeup`` miss at tt, and so do ``ramp_common_mode`` and ``ramp_core``; the ac bench's operating point still finds the running state (case R8). biquad1_c1_pasted_c2 makes the peaking row miss at slow_cold (1.20 dB) and slow_hot (1.004 dB) and moves the model's cutoff at tt from 4.970 to 5.100 MHz (+2.6 %, code 8 to 4), with the model still within 0.14 % of the transistors. Each patch's first lines give these figures.
      - The faults check of ``signoff/hydrofilter.toml``; the patches' first lines.
    * - N3
      - The ac, noise and startup benches, both model decks and the start-up sweep read the bias core current from a device by its schematic name, and buffer_block read the buffer's devices by name, so each would stop once those blocks were simulated from their extractions.

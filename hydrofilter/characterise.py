@@ -65,10 +65,19 @@ def run_ngspice(block, deck_text, folder):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise CharacterisationError(f"{block}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    check_log(block, log)
+    return log
+
+
+def check_log(block, log):
+    """An error line, or an operating point that ngspice could only reach by its transient op,
+    which need not be a DC solution (the replica node's 10 pF and 125 kohm were left 0.3 mV
+    off), stops the bench."""
     for line in log.splitlines():
         if re.match(r"\s*(error|fatal)", line, re.IGNORECASE):
             raise CharacterisationError(f"{block}: ngspice reported '{line.strip()}'")
-    return log
+        if "transient op started" in line.lower():
+            raise CharacterisationError(f"{block}: an operating point fell back to ngspice's transient op")
 
 
 def printed_values(block, log, names):

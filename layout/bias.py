@@ -154,7 +154,7 @@ def main():
     # start-up diodes and pull-up, inverter and enx load, gate heads down to the channel
     small_p = [
         (1.0, 4.0, [(["vdd", "kp", "vdd", "kp", "vdd"], ["kp"] * 4)], {}),
-        (0.5, 8.0, [(["vdd", "kick"], ["kp"])], {}),
+        (0.5, 4.0, [(["vdd", "kick"], ["kp"])], {}),
         (1.0, 0.5, [(["vdd", "enb"], ["enx"])], {}),
         (4.0, 4.0, [(["vdd", "vdd"], ["enx"])], {}),
     ]

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, snap, stack, via)  # noqa: E402
 
-# MIM array: 150 active units on 18 x 9 places in a ring of dummies
+# MIM array: 154 active units on 18 x 9 places in a ring of dummies
 UNIT, PITCH_X, PITCH_Y = 12.5, 14.5, 17.0
 COLUMNS, ROWS = 20, 11
 TRACKS = ["xp", "outp", "vdd", "outn", "xn"]
@@ -15,7 +15,7 @@ GROUPS = [  # (top net, bottom net, units) per side, p then n
     [("xp", "c1p1", 2), ("xn", "c1n1", 2)],
     [("xp", "c1p2", 4), ("xn", "c1n2", 4)],
     [("xp", "c1p3", 8), ("xn", "c1n3", 8)],
-    [("outp", "vdd", 22), ("outn", "vdd", 22)],
+    [("outp", "vdd", 24), ("outn", "vdd", 24)],
     [("outp", "c2p0", 2), ("outn", "c2n0", 2)],
     [("outp", "c2p1", 4), ("outn", "c2n1", 4)],
     [("outp", "c2p2", 8), ("outn", "c2n2", 8)],
@@ -279,18 +279,20 @@ def main():
                            (x0 - 0.5, y0 - 14.5, x0 + 12.5, y0 - 12.9), (x0 - 0.5, y0 - 1.1, x0 + 12.5, y0 + 0.5)]:
             box("nwell", a, b, c, d)
         guard_ring(x0 - 0.3, y0 - 14.3, x0 + 12.3, y0 + 0.3, "n", sides=("top",))
-        device_x, device_y = x0 + 4.6, y0 - 10.5
-        terminals = mos_row(device_x, device_y, 4.0, 0.5, [([out, "vdd", out], [gate, gate])], "n")
+        # two fingers of 5 um (w=10, for the input pair's headroom)
+        fw = 5.0
+        device_x, device_y = x0 + 4.6, y0 - 6.5 - fw
+        terminals = mos_row(device_x, device_y, fw, 0.5, [([out, "vdd", out], [gate, gate])], "n")
         for tap_x in (device_x - 1.4, device_x + 3.0):
-            box("tap", tap_x, device_y, tap_x + 0.5, device_y + 4.0)
-            box("psdm", tap_x - 0.125, device_y - 0.125, tap_x + 0.625, device_y + 4.125)
-            box("li", tap_x + 0.165, device_y + 0.1, tap_x + 0.335, device_y + 3.9)
-            for cy in centred(device_y + 0.1, device_y + 3.9, 0.17, 0.34):
+            box("tap", tap_x, device_y, tap_x + 0.5, device_y + fw)
+            box("psdm", tap_x - 0.125, device_y - 0.125, tap_x + 0.625, device_y + fw + 0.125)
+            box("li", tap_x + 0.165, device_y + 0.1, tap_x + 0.335, device_y + fw - 0.1)
+            for cy in centred(device_y + 0.1, device_y + fw - 0.1, 0.17, 0.34):
                 box("licon", tap_x + 0.165, cy - 0.085, tap_x + 0.335, cy + 0.085)
-            for cy in centred(device_y + 0.2, device_y + 3.8, 0.17, 0.36):
+            for cy in centred(device_y + 0.2, device_y + fw - 0.2, 0.17, 0.36):
                 box("mcon", tap_x + 0.165, cy - 0.085, tap_x + 0.335, cy + 0.085)
-            box("met1", tap_x + 0.075, device_y + 0.1, tap_x + 0.425, device_y + 3.9)
-            terminals.append(("sd", tap_x + 0.25, out, device_y + 0.1, device_y + 3.9, 0.35))
+            box("met1", tap_x + 0.075, device_y + 0.1, tap_x + 0.425, device_y + fw - 0.1)
+            terminals.append(("sd", tap_x + 0.25, out, device_y + 0.1, device_y + fw - 0.1, 0.35))
         buses = {gate: Bus("met2", y0 - 4.5, 0.5), "vdd": Bus("met2", y0 + 0.05, 0.5),
                  out: Bus("met2", device_y - 1.5, 0.5)}
         for terminal in terminals:

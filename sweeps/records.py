@@ -20,8 +20,8 @@ NOISE_COLUMNS = ("frequency_hz", "density_nv_rthz")
 HD3_MODEL = "records/hd3_model.csv"
 NOISE_MODEL = "records/noise_density_model.csv"
 CORNER = "tt"
-SOURCE = "whole filter at tt, biquad2 extracted, other blocks schematic"
-MODEL_SOURCE = "behavioural model from block simulations at tt, biquad2 extracted"
+SOURCE = "whole filter at tt, all four blocks extracted"
+MODEL_SOURCE = "behavioural model from block simulations at tt, all four blocks extracted"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 

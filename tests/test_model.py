@@ -410,3 +410,13 @@ def test_non_physical_symbol_fails():
     broken = model.Filter(first=section(0.5412), second=section(1.3066, gm=-GM), buffer=ideal_buffer())
     with pytest.raises(characterise.CharacterisationError, match="biquad2: gm1"):
         characterise.check_model(broken)
+
+
+def test_operating_point_from_transient_op_fails():
+    log = (CASES / "filter_transient_op.log").read_text()
+    with pytest.raises(characterise.CharacterisationError, match="filter: an operating point fell back"):
+        characterise.check_log("filter", log)
+
+
+def test_operating_point_from_gmin_stepping_passes():
+    characterise.check_log("filter", (CASES / "filter_gmin_op.log").read_text())

@@ -121,6 +121,9 @@ set wr_vecnames
 set appendwrite
 
 * operating point against the whole filter's
+* Converged as tightly as the whole filter's operating point in filter.sp (reltol 1e-5, vntol
+* 1 nV), so that the blocks' inner nodes sit where the filter's do.
+option reltol=1e-5 vntol=1e-9 abstol=1e-15
 op
 let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 let hold_u1_ua = 1e6 * v(sense_u1)

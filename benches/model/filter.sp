@@ -10,6 +10,14 @@ vstep supply_step 0 0
 
 .control
 * operating point at the corner and code, for the block holds
+* The operating point, the response and the noise are converged with reltol 1e-5 and vntol
+* 1 nV rather than ngspice's defaults (1e-3, 1 uV): the block deck checks that each held node
+* carries under 10 nA, and at an output (about 0.4 mS) the defaults left up to 35 uV between
+* outp and outn of a symmetric circuit. The response and the noise that the model is compared
+* with are taken at the same point. reltol 1e-6 and tighter sent the cold corners' operating
+* point to ngspice's transient op, which the model bench refuses. The transient returns to
+* the defaults.
+option reltol=1e-5 vntol=1e-9 abstol=1e-15
 op
 let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
 let op_u1p = v(inp)
@@ -46,6 +54,7 @@ let noise_uvrms = 1e6 * onoise_total / $dc_gain
 print noise_uvrms
 
 * HD3 at 200 mVpp differential, 1 MHz
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
 save outp outn
 tran 1n 6u 0 1n
 let out = v(outp) - v(outn)
