@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 import sky130  # noqa: E402
-from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, snap, stack, via)  # noqa: E402
+from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus)  # noqa: E402
 
 # MIM arrays: C1 on 16 x 17.85 units, C2 on 10 x 10.55
 C1 = {
@@ -191,12 +191,7 @@ def main():
             kind, x, net = terminal[:3]
             connect(terminal, trim_buses[net] if kind == "gate" else switch_vdd if net == "vdd" else segments[net])
         for net, segment in segments.items():
-            middle = snap(sum(segment.xs) / len(segment.xs))
-            stack(middle, segment.y, "met2", "met4")
-            bus = bottom_buses[net]
-            box("met4", middle - 0.3, segment.y, middle + 0.3, bus.y + 0.25)
-            via("via3", middle, bus.y)
-            bus.reach(middle)
+            drop_to_bus(segment, bottom_buses[net])
 
     # feedback pair ABBAABBAABBA, x sources with the reference and feed copy in the middle
     pair_top = switch_top - 14.0

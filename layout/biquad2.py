@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, snap, stack, via)  # noqa: E402
+from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus)  # noqa: E402
 
 # MIM array: 154 active units on 18 x 9 places in a ring of dummies
 UNIT, PITCH_X, PITCH_Y = 12.5, 14.5, 17.0
@@ -132,12 +132,7 @@ def main():
         kind, x, net = terminal[:3]
         connect(terminal, trim_buses[net] if kind == "gate" else trim_vdd if net == "vdd" else segments[net])
     for net, segment in segments.items():
-        middle = snap(sum(segment.xs) / len(segment.xs))
-        stack(middle, segment.y, "met2", "met4")
-        bus = bottom_buses[net]
-        box("met4", middle - 0.3, segment.y, middle + 0.3, bus.y + 0.25)
-        via("via3", middle, bus.y)
-        bus.reach(middle)
+        drop_to_bus(segment, bottom_buses[net])
 
     # cm capacitor, gates down to the gate buses
     strip_y = trim_y - 3.4

@@ -80,6 +80,15 @@ def stack(x, y, lower, upper):
         via(list(VIAS)[level], x, y)
 
 
+def drop_to_bus(segment, bus):
+    """Joins a second-metal segment at its middle to a bus, by a fourth-metal line down to it."""
+    middle = snap(sum(segment.xs) / len(segment.xs))
+    stack(middle, segment.y, "met2", "met4")
+    box("met4", middle - 0.3, segment.y, middle + 0.3, bus.y + 0.25)
+    via("via3", middle, bus.y)
+    bus.reach(middle)
+
+
 class Bus:
     """A horizontal wire that grows to cover every point that lands on it; drawn last."""
     every = []
