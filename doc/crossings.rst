@@ -57,7 +57,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.270
      - 0.201
-     - 0.01
+     - 0.19
      - 60.1
    * - slow_hot
      - 11
@@ -72,7 +72,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.006
      - 1.199
      - 0.256
-     - 0.20
+     - 0.21
      - 60.4
    * - fast_hot
      - 5
@@ -87,7 +87,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.005
      - 1.519
      - 0.595
-     - 0.30
+     - 0.31
      - 62.9
    * - ss_cold_low
      - 4
@@ -102,7 +102,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.004
      - 1.244
      - 0.145
-     - 0.21
+     - 0.25
      - 63.1
    * - ff_hot_lv_low
      - 5
@@ -117,7 +117,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.002
      - 1.162
      - 0.238
-     - 0.23
+     - 0.25
      - 62.5
    * - ff_hot_lv_high
      - 12
@@ -132,7 +132,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.190
      - 0.299
-     - 0.23
+     - 0.21
      - 59.5
    * - ff_cold_high
      - 12
@@ -177,7 +177,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.009
      - 1.631
      - 0.525
-     - 0.10
+     - 0.22
      - 60.8
    * - fs_hot_lv
      - 8
@@ -192,7 +192,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.006
      - 1.167
      - 0.283
-     - 0.23
+     - 0.24
      - 61.9
    * - fs_cold_hv
      - 8
@@ -222,7 +222,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.002
      - 1.182
      - 0.182
-     - 0.24
+     - 0.26
      - 62.6
    * - sf_hot_lv_high
      - 12
@@ -237,7 +237,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.006
      - 1.211
      - 0.245
-     - 0.17
+     - 0.18
      - 59.5
    * - sf_cold_hv_low
      - 5
@@ -252,7 +252,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.011
      - 1.616
      - 0.494
-     - 0.21
+     - 0.26
      - 62.4
    * - sf_cold_hv_high
      - 12
@@ -267,8 +267,8 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.640
      - 0.548
-     - 0.01
-     - 59.4
+     - 0.21
+     - 59.5
    * - fs_hot_lv_low
      - 4
      - 4.82
@@ -282,7 +282,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.150
      - 0.247
-     - 0.30
+     - 0.32
      - 63.7
    * - fs_hot_lv_high
      - 11
@@ -297,7 +297,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.179
      - 0.310
-     - 0.23
+     - 0.22
      - 60.5
    * - fs_cold_hv_low
      - 4
@@ -312,7 +312,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.011
      - 1.582
      - 0.557
-     - 0.29
+     - 0.30
      - 63.4
    * - fs_cold_hv_high
      - 11
@@ -327,7 +327,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.008
      - 1.607
      - 0.612
-     - 0.23
+     - 0.24
      - 60.6
    * - tt_cm120
      - 8
@@ -342,7 +342,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.408
      - 0.400
-     - 0.22
+     - 0.23
      - 61.2
    * - tt_cm130
      - 8
@@ -357,7 +357,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.404
      - 0.396
-     - 0.22
+     - 0.21
      - 61.3
    * - tt_en0p5
      - 8
@@ -402,7 +402,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.272
      - 0.203
-     - 0.01
+     - 0.20
      - 60.0
    * - slow_cold_cm130
      - 11
@@ -417,7 +417,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.268
      - 0.199
-     - 0.00
+     - 0.19
      - 60.2
    * - slow_cold_en0p5
      - 11
@@ -432,7 +432,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.003
      - 1.270
      - 0.201
-     - 0.03
+     - 0.19
      - 60.1
    * - slow_cold_en2
      - 11
@@ -447,7 +447,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.270
      - 0.201
-     - 0.01
+     - 0.19
      - 60.1
    * - slow_hot_cm120
      - 11
@@ -462,7 +462,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.006
      - 1.202
      - 0.258
-     - 0.20
+     - 0.23
      - 60.4
    * - slow_hot_cm130
      - 11
@@ -477,7 +477,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.006
      - 1.197
      - 0.254
-     - 0.21
+     - 0.22
      - 60.5
    * - slow_hot_en0p5
      - 11
@@ -492,7 +492,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.003
      - 1.199
      - 0.256
-     - 0.21
+     - 0.22
      - 60.4
    * - slow_hot_en2
      - 11
@@ -507,7 +507,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.004
      - 1.199
      - 0.256
-     - 0.20
+     - 0.22
      - 60.4
    * - fast_hot_cm120
      - 5
@@ -522,7 +522,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.005
      - 1.522
      - 0.598
-     - 0.27
+     - 0.30
      - 62.8
    * - fast_hot_cm130
      - 4
@@ -537,7 +537,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.005
      - 1.516
      - 0.593
-     - 0.27
+     - 0.28
      - 62.9
    * - fast_hot_en0p5
      - 5
@@ -552,7 +552,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.519
      - 0.595
-     - 0.29
+     - 0.30
      - 62.9
    * - fast_hot_en2
      - 5
@@ -582,7 +582,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.004
      - 1.246
      - 0.147
-     - 0.23
+     - 0.26
      - 63.0
    * - ss_cold_low_cm130
      - 4
@@ -597,7 +597,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.004
      - 1.242
      - 0.142
-     - 0.22
+     - 0.25
      - 63.2
    * - tt, 3sigma of 30 samples
      - --
@@ -630,4 +630,4 @@ Misses
 
 The run printed these misses::
 
-    note: stretch row dynamic_range, missed: 59.4324 dB (at least 60) at sf_cold_hv_high; 38 values from 59.432 to 63.65, 5 outside
+    note: stretch row dynamic_range, missed: 59.4696 dB (at least 60) at ff_hot_lv_high; 38 values from 59.47 to 63.651, 4 outside

@@ -412,9 +412,9 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      -
      - transistors
    * - Q of biquad1 alone, code 8
-     - 0.528
-     - 0.535
-     - 0.545
+     - 0.533
+     - 0.540
+     - 0.549
      -
      - biquad1 extracted
    * - Q of biquad2 alone, into the buffer, code 8
@@ -556,7 +556,7 @@ The table compares the model with the transistors in the same bench run, at each
    * - slow_hot
      - 4.816 MHz
      - 4.806 MHz
-     - 0.20 %
+     - 0.21 %
      - -1.49 dB
      - -52.5 dBc
      - -52.5 dBc
@@ -564,9 +564,9 @@ The table compares the model with the transistors in the same bench run, at each
      - 116.1 uV
      - 60.4 dB
    * - fast_hot
-     - 4.858 MHz
-     - 4.843 MHz
-     - 0.30 %
+     - 4.859 MHz
+     - 4.844 MHz
+     - 0.31 %
      - -0.93 dB
      - -54.7 dBc
      - -54.5 dBc
@@ -574,7 +574,7 @@ The table compares the model with the transistors in the same bench run, at each
      - 97.9 uV
      - 62.9 dB
 
-The model's cutoff is within 0.3 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (323 mVpp at tt, 292 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.13 dB at slow_cold; the design failures record how it was lost and won back while the blocks were drawn. Over amplitude at tt (``make sweeps``, four blocks extracted, tables in ``doc/records/``) the model's HD3 follows the transistors within 0.31 dB from 50 to 200 mVpp, and within 1.4 dB at 500 mVpp and 1.1 dB at 1 Vpp, where both are past -23 dBc.
+The model's cutoff is within 0.31 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (323 mVpp at tt, 292 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.13 dB at slow_cold; the design failures record how it was lost and won back while the blocks were drawn. Over amplitude at tt (``make sweeps``, four blocks extracted, tables in ``doc/records/``) the model's HD3 follows the transistors within 0.31 dB from 50 to 200 mVpp, and within 1.4 dB at 500 mVpp and 1.1 dB at 1 Vpp, where both are past -23 dBc.
 
 The bias block is not part of the model's network: nbias and pbias stay where the operating point left them, so the model says nothing about supply or bias disturbances. The model's HD3 is compared with the transistors at 1 MHz, the specification's frequency, at every corner and over amplitude at tt.
 
@@ -606,6 +606,6 @@ Curves
 Crossings and open items
 ------------------------
 
-``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 1535 s on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.68 to 5.34 MHz, the DC gain -1.66 to -0.79 dB and the HD3 -47.3 dBc at worst (ff, 0 C, 1.98 V, passives high), with trim codes 4 to 12. The 20 MHz rejection holds by the least margin: 40.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz. Wake-up reads 1.34 to 2.32 us, and biquad2's input pair keeps 0.117 V at worst. The model's cutoff stays within 0.31 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.4 to 63.7 dB, and it misses the 60 dB stretch goal at four crossings with the passives high: sf at 0 C and 1.98 V (59.43 dB), ff at 0 C and 1.98 V (59.47 dB), ff at 70 C and 1.62 V (59.47 dB) and sf at 70 C and 1.62 V (59.48 dB), and at slow_cold with 1.20 V of input common mode (59.99 dB). The stretch goal gates nothing.
+``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 1262 s on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.68 to 5.34 MHz, the DC gain -1.66 to -0.79 dB and the HD3 -47.3 dBc at worst (ff, 0 C, 1.98 V, passives high), with trim codes 4 to 12. The 20 MHz rejection holds by the least margin: 40.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz. Wake-up reads 1.34 to 2.32 us, and biquad2's input pair keeps 0.117 V at worst. The model's cutoff stays within 0.32 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.5 to 63.7 dB, and it misses the 60 dB stretch goal at the four crossings of sf and ff with the passives high: sf at 0 C and 1.98 V (59.48 dB), ff at 0 C and 1.98 V (59.47 dB), ff at 70 C and 1.62 V (59.47 dB) and sf at 70 C and 1.62 V (59.48 dB). The stretch goal gates nothing.
 
 ``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/``. The design review record keeps two cases open without a change, each with its reason: the DC gain spread over the crossings (V2) and the first biquad's tail margin at 1.20 V of input common mode (V5). The top level is not drawn yet.

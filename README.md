@@ -35,7 +35,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run
 | inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.006 V (slow_hot) | at most 0.1 V (project's own) |
 | output common mode | 1.406 V | 1.199 to 1.519 V | shown |
 | trim code | 8 | 5 (fast_hot) to 11 (slow corners) | shown |
-| model cutoff against the transistors | 0.24 % | 0.30 % (fast_hot) | at most 3 % |
+| model cutoff against the transistors | 0.24 % | 0.31 % (fast_hot) | at most 3 % |
 | model dynamic range, HD3 of -40 dB over the input noise | 61.2 dB | 60.1 dB (slow_cold) | at least 60 dB (stretch) |
 | model HD3 at 200 mVpp, beside the transistors' | -51.5 dBc | -49.0 dBc (slow_cold) | shown |
 | model input noise, beside the transistors' | 99.1 uV | 116.1 uV (slow_hot) | shown |
@@ -47,7 +47,7 @@ Each block is also signed off alone from its extraction, with zero DRC errors in
 | block | area | block row on the extraction, four corners | limit |
 |---|---|---|---|
 | bias | 10 705 um2 | one unit sink on nbias, 1 uA enable: 4.21 to 6.17 uA | 3.7 to 6.9 uA |
-| biquad1 | 99 902 um2 | Q from the 500 ohm source into biquad2 and the buffer, code 8: 0.528 to 0.545 | 0.45 to 0.65 |
+| biquad1 | 99 902 um2 | Q from the 500 ohm source into biquad2 and the buffer, code 8: 0.533 to 0.549 | 0.45 to 0.65 |
 | biquad2 | 96 639 um2 | Q through biquad1's output resistance into the buffer, code 8: 1.337 to 1.385 | 1.2 to 1.5 |
 | buffer | 2 409 um2 | gain into 1 pF from biquad2's output level: -0.156 to -0.146 dB | -0.3 to 0 dB |
 
