@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 import sky130  # noqa: E402
-from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus)  # noqa: E402
+from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus, follower)  # noqa: E402
 
 # MIM arrays: C1 on 16 x 17.85 units, C2 on 10 x 10.55
 C1 = {
@@ -119,36 +119,6 @@ def resistor_across(x, y, width, length):
         box("met1", left - 0.06, y + inset, left + 2.06, y + width - inset)
         heads.append((left + 1.0, y + width / 2))
     return heads
-
-
-def follower(x0, y0, gate, out):
-    """Follower with its body on the source, in a p-well inside deep n-well."""
-    box("dnwell", x0, y0 - 14.0, x0 + 12.0, y0)
-    # n-well ring over the deep n-well edge, 0.5 um outside and 1.1 um inside
-    for a, b, c, d in [(x0 - 0.5, y0 - 14.5, x0 + 1.1, y0 + 0.5), (x0 + 10.9, y0 - 14.5, x0 + 12.5, y0 + 0.5),
-                       (x0 - 0.5, y0 - 14.5, x0 + 12.5, y0 - 12.9), (x0 - 0.5, y0 - 1.1, x0 + 12.5, y0 + 0.5)]:
-        box("nwell", a, b, c, d)
-    guard_ring(x0 - 0.3, y0 - 14.3, x0 + 12.3, y0 + 0.3, "n", sides=("top",))
-    device_x, device_y = x0 + 4.6, y0 - 10.5
-    terminals = mos_row(device_x, device_y, 4.0, 0.5, [([out, "vdd", out], [gate, gate])], "n")
-    for tap_x in (device_x - 1.4, device_x + 3.0):
-        box("tap", tap_x, device_y, tap_x + 0.5, device_y + 4.0)
-        box("psdm", tap_x - 0.125, device_y - 0.125, tap_x + 0.625, device_y + 4.125)
-        box("li", tap_x + 0.165, device_y + 0.1, tap_x + 0.335, device_y + 3.9)
-        for cy in centred(device_y + 0.1, device_y + 3.9, 0.17, 0.34):
-            box("licon", tap_x + 0.165, cy - 0.085, tap_x + 0.335, cy + 0.085)
-        for cy in centred(device_y + 0.2, device_y + 3.8, 0.17, 0.36):
-            box("mcon", tap_x + 0.165, cy - 0.085, tap_x + 0.335, cy + 0.085)
-        box("met1", tap_x + 0.075, device_y + 0.1, tap_x + 0.425, device_y + 3.9)
-        terminals.append(("sd", tap_x + 0.25, out, device_y + 0.1, device_y + 3.9, 0.35))
-    buses = {gate: Bus("met2", y0 - 4.5, 0.5), "vdd": Bus("met2", y0 + 0.05, 0.5),
-             out: Bus("met2", device_y - 1.5, 0.5)}
-    for terminal in terminals:
-        connect(terminal, buses[terminal[2]])
-    for x in centred(x0 + 1.0, x0 + 3.5, 0.32, 1.0) + centred(x0 + 8.5, x0 + 11.0, 0.32, 1.0):
-        via("via1", x, buses["vdd"].y)
-        buses["vdd"].reach(x)
-    return buses
 
 
 def tap_strip(x0, x1, y, kind):
