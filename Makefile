@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAIN_BENCHES := ac hd3 noise startup function model
+MAIN_BENCHES := ac hd3 noise startup function overload model
 
 .PHONY: all setup filter test pytest signoff layout crossings sweeps clean
 
@@ -11,11 +11,17 @@ all: filter
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# whole filter at the typical corner, every block from its extraction
+# whole filter at the typical corner, every block from its extraction, one run folder a bench
 filter: setup layout
-	@for bench in $(MAIN_BENCHES); do \
-		$(SIGNOFF) sim signoff/hydrofilter.toml $$bench --corner tt || exit 1; \
-	done
+	@rm -rf build/filter && mkdir -p build/filter
+	@pids=""; for bench in $(MAIN_BENCHES); do \
+		$(SIGNOFF) sim signoff/hydrofilter.toml $$bench --corner tt --out build/filter/$$bench \
+			> build/filter/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(MAIN_BENCHES); do head -n 1 build/filter/$$bench.log; done; \
+	[ $$status -eq 0 ] || { echo "a bench failed; its log is in build/filter/" >&2; exit 1; }
+	@awk 'FNR <= 2 && NR > 2 { next } { print }' $(foreach bench,$(MAIN_BENCHES),build/filter/$(bench)/spec/table.md)
 
 test: setup pytest signoff
 

@@ -19,6 +19,17 @@ let f3db_mhz = f3db / 1e6
 echo "f3db_mhz = $&f3db_mhz"
 wrdata ac_response.txt response
 
+* group delay at 100 kHz and its largest deviation over the passband
+let group_delay = -deriv(cph(v(outp) - v(outn))) / (2 * pi)
+meas ac group_delay_s find group_delay at=1e5
+let deviation = abs(group_delay - group_delay_s)
+meas ac deviation_s max deviation from=1e5 to=4e6
+let group_delay_ns = 1e9 * group_delay_s
+let group_delay_deviation_ns = 1e9 * deviation_s
+echo "group_delay_ns = $&group_delay_ns"
+echo "group_delay_deviation_ns = $&group_delay_deviation_ns"
+wrdata ac_group_delay.txt group_delay
+
 * biquad Q from the frequency where each stage is 90 degrees off its DC phase
 let first = (v(xdut.mid_p) - v(xdut.mid_n)) / (v(inp) - v(inn))
 let second = (v(xdut.pre_p) - v(xdut.pre_n)) / (v(xdut.mid_p) - v(xdut.mid_n))

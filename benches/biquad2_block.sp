@@ -7,10 +7,10 @@ vsup vdd 0 {vdd}
 xbias vdd 0 ien nbias pbias bias
 ienable vdd ien dc 1u
 
-* first biquad's output level: its feedback pair, five PMOS units diode-connected at the
-* 29 uA that they carry in the whole filter at tt, set by a 5.8 unit copy of the bias sink
-xmlevel mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=3 nf=5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmsink mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=23.2 l=1 ad=6.73 as=6.73 pd=47.58 ps=47.58
+* first biquad's output level: its feedback pair, six PMOS fingers diode-connected at the
+* five bias units that they carry in the whole filter
+xmlevel mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsink mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * differential drive through the first biquad's output resistance, about 1 / gm3
 vin drive 0 dc 0 ac 1

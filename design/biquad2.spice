@@ -11,32 +11,25 @@ xm1n xn inn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=3 nf=6 ad=10.44 as=10.44 pd=7
 xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8 units
 xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8 units
 
-* sink replica, two units on the input common mode
-* The replica must not see the signal: on the inputs themselves its current carried a
-* 2 MHz term that modulated the sinks and gave -42 dBc of HD3. The common mode is averaged
-* by two 250 kohm resistors and filtered at about 130 kHz by a MOS capacitor to vdd, so it still
-* follows a supply step.
-xrcp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250 kohm, 1.5 % of the first biquad's output conductance
-xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=270
-xmcm vdd cm vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 10 pF gate capacitor
+* sink replica, two units on a copy of the first biquad's feedback-branch current
+* The first biquad's feedback pair carries half its tail less its x sources, a DC current
+* set by nbias alone. Two tail units less one x-source unit, a fifth of that branch, run one
+* unit diode at the first biquad's output density, so the replica sees neither the signal nor
+* what a burst rectifies into the first biquad's output common mode, and it has no memory.
+xmqn pq nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x-source reference, one tail unit
+xmqp pq pq sq vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrq vdd sq vss sky130_fd_pr__res_high_po w=1.41 l=129
+xmcs cm pq sc vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one x-source unit
+xrcs vdd sc vss sky130_fd_pr__res_high_po w=1.41 l=129
+xmct tq nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two tail units
+xmck cm pb tq vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, two units
+xmbp pb pq sb vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one x-source unit
+xrb vdd sb vss sky130_fd_pr__res_high_po w=1.41 l=129
+xmbn pb pb rb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, diode
+xrbb rb vss vss sky130_fd_pr__res_high_po w=0.5 l=92 $ about 60 kohm: the cascode then holds the tail copy near the 0.31 V of VDS that the first biquad's tail sits at
+xmcd cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit, diode
 xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit
 xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit
-
-* wake-up pre-charge of the replica filter
-* From the off state cm would settle over about six of its 1.25 us time constants. While the
-* timer node tmr is high, wake is at vdd and two switches hold cm on the inputs, so it follows
-* the first biquad's common mode as that settles. A unit-density sink runs tmr down once nbias
-* is up, and about 1 us later wake falls and the switches open, leaving cm where the resistors
-* hold it. In operation wake is at vss and the switches are off.
-xmtp tmr nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets tmr while nbias is off; w=0.5 since at w=0.42 and l=20 the ss model has a negative Pclm
-xmtn tmr nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ runs tmr down
-xmtc vss tmr vss vss sky130_fd_pr__nfet_01v8 w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ timing capacitor, about 1.2 pF
-xmi1n tmrb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi1p tmrb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmi2n wake tmrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi2p wake tmrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmwsp inp wake cm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pre-charge switch, small: its channel charge lands on cm when wake falls
-xmwsn inn wake cm vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pre-charge switch, small: its channel charge lands on cm when wake falls
 
 * x sinks, 7 times the replica: NMOS unit w=4 l=1, resistor segment w=2.85 l=32
 * Equal units and equal segments keep the ratio exact, and 56 um2 a side with 2.85 um wide
@@ -66,10 +59,11 @@ xmfp outp nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd
 xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * integrating capacitors, MIM unit 12.5 x 12.5 (0.31 pF), returned to vdd
-* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 24 fixed and twice the switched ones.
+* C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 26 fixed and twice the switched ones.
 * The fixed parts leave room for the 0.9 pF of wiring that the extraction adds to x and out
 * and for what an open group keeps, so tt trims to code 8. C2 is the larger for the six
-* follower sinks; C1 stays small, which the HD3 favours (design failures). A trim bit at vdd opens its
+* follower sinks, and two more of its units hold Q at fast_hot against the replica's current
+* copy. C1 stays small, which the HD3 favours (design failures). A trim bit at vdd opens its
 * switch and takes its units out, so a higher code gives a higher cutoff.
 xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 1 unit
@@ -81,12 +75,12 @@ xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300 $ 24 units
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=325 $ 26 units
 xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25 $ 2 units
 xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50 $ 4 units
 xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100 $ 8 units
 xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=200 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=300
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=325
 xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=25
 xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=50
 xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=100

@@ -1,6 +1,6 @@
-"""Draws doc/response.png from the ac runs that `signoff run` leaves in build/.
+"""Draws doc/response.png and doc/group_delay.png from the ac runs that `signoff run` leaves in build/.
 
-Generated file: rerun after `signoff run signoff/hydrofilter.toml` and commit the PNG.
+Generated files: rerun after `signoff run signoff/hydrofilter.toml` and commit the PNGs.
 """
 
 import pathlib
@@ -15,27 +15,45 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/hydrofilter/spec/ac"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+TITLE = "hydrofilter, four blocks extracted, trimmed at each corner"
 
 
-def main():
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+def read_corners(name):
+    curves = {}
     for corner in CORNERS:
-        path = RUNS / corner / "ac_response.txt"
+        path = RUNS / corner / name
         if not path.is_file():
-            print(f"error: {path} is missing; run signoff first", file=sys.stderr)
-            return 1
-        data = np.loadtxt(path)
-        axes.semilogx(data[:, 0], data[:, 1], label=corner)
-    axes.axvspan(4e6, 6e6, color="grey", alpha=0.15, linewidth=0)
-    axes.set_xlim(1e4, 1e8)
-    axes.set_ylim(-90, 5)
+            raise FileNotFoundError(f"{path} is missing; run signoff first")
+        curves[corner] = np.loadtxt(path)
+    return curves
+
+
+def draw(curves, scale, limits, label, output, band=None):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, data in curves.items():
+        axes.semilogx(data[:, 0], scale * data[:, 1], label=corner)
+    if band:
+        axes.axvspan(*band, color="grey", alpha=0.15, linewidth=0)
+    axes.set_xlim(*limits[0])
+    axes.set_ylim(*limits[1])
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("differential gain (dB)")
-    axes.set_title("hydrofilter, schematic, trimmed at each corner")
+    axes.set_ylabel(label)
+    axes.set_title(TITLE)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/response.png")
+    figure.savefig(ROOT / "doc" / output)
+
+
+def main():
+    try:
+        response = read_corners("ac_response.txt")
+        delay = read_corners("ac_group_delay.txt")
+    except FileNotFoundError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    draw(response, 1.0, ((1e4, 1e8), (-90, 5)), "differential gain (dB)", "response.png", band=(4e6, 6e6))
+    draw(delay, 1e9, ((1e4, 1e7), (0, 160)), "group delay (ns)", "group_delay.png", band=(1e5, 4e6))
     return 0
 
 

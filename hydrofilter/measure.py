@@ -10,16 +10,17 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Time and value columns of a one-vector wrdata file."""
+def read_wrdata(path, vector=0):
+    """Time and value columns of one vector of a wrdata file, which pairs each with its scale."""
     try:
         rows = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from error
-    if rows.shape[0] < 16 or rows.shape[1] < 2:
-        raise MeasurementError(f"{path}: expected two columns and at least 16 rows")
-    time, value = rows[:, 0], rows[:, 1]
-    if not np.all(np.isfinite(rows[:, :2])):
+    columns = 2 * vector + 2
+    if rows.shape[0] < 16 or rows.shape[1] < columns:
+        raise MeasurementError(f"{path}: expected {columns} columns and at least 16 rows")
+    time, value = rows[:, columns - 2], rows[:, columns - 1]
+    if not np.all(np.isfinite(rows[:, columns - 2:columns])):
         raise MeasurementError(f"{path}: values that are not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
@@ -61,6 +62,28 @@ def rejection_db(time, value, passband, stopband, start, duration):
     if rejected <= 0:
         raise MeasurementError("stopband tone vanished entirely")
     return 20 * np.log10(passed / rejected)
+
+
+def sampled_tone(time, value, frequency, period, instant, start, duration):
+    """Amplitude and mean of a tone read once a clock period, at one instant of each period.
+
+    A sine, a cosine and a constant are fitted to the samples by least squares, so the
+    samples need not hold whole periods of the tone on a uniform grid of its own.
+    """
+    if period <= 0 or not 0 <= instant < period:
+        raise MeasurementError("the sampling instant must lie inside one positive clock period")
+    if start < time[0] or start + duration > time[-1] * (1 + 1e-9):
+        raise MeasurementError("window reaches outside the simulated time")
+    first = np.ceil((start - instant) / period - 1e-9)
+    instants = (first + np.arange(int(duration / period) + 1)) * period + instant
+    instants = instants[(instants >= start) & (instants <= start + duration)]
+    if len(instants) < 8 or duration * frequency < 1 - 1e-9:
+        raise MeasurementError("fewer than 8 samples or less than one period of the tone")
+    samples = np.interp(instants, time, value)
+    phase = 2 * np.pi * frequency * instants
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    (sine, cosine, mean), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(sine, cosine)), float(mean)
 
 
 def read_ascii_raw(path):
@@ -122,6 +145,15 @@ def main(argv=None):
     rejection.add_argument("--duration", type=float, required=True)
     rejection.add_argument("--name", default="rejection_db")
 
+    sampled = commands.add_parser("sampled")
+    sampled.add_argument("data", help="wrdata file of the differential and the common-mode voltage")
+    sampled.add_argument("--frequency", type=float, required=True)
+    sampled.add_argument("--period", type=float, required=True)
+    sampled.add_argument("--instant", type=float, required=True)
+    sampled.add_argument("--start", type=float, required=True)
+    sampled.add_argument("--duration", type=float, required=True)
+    sampled.add_argument("--name", required=True)
+
     contributors = commands.add_parser("noise-contributors")
     contributors.add_argument("data")
 
@@ -133,6 +165,13 @@ def main(argv=None):
                 raise MeasurementError(f"{arguments.data}: no dc_gain vector")
             for rank, (device, level) in enumerate(noise_contributors(vectors, vectors["dc_gain"]), 1):
                 print(f"contributor {rank}: {device} {1e6 * level:.1f} uVrms at the input")
+            return 0
+        if arguments.command == "sampled":
+            window = (arguments.frequency, arguments.period, arguments.instant, arguments.start, arguments.duration)
+            amplitude, _ = sampled_tone(*read_wrdata(arguments.data, 0), *window)
+            _, common = sampled_tone(*read_wrdata(arguments.data, 1), *window)
+            print(f"{arguments.name}_mv = {1e3 * amplitude:.3f}")
+            print(f"{arguments.name}_cm_v = {common:.4f}")
             return 0
         time, value = read_wrdata(arguments.data)
         if arguments.command == "hd3":

@@ -3,9 +3,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus, follower)  # noqa: E402
+from sky130 import (HEAD, SD, Bus, box, begin, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus, follower)  # noqa: E402
 
-# MIM array: 154 active units on 18 x 9 places in a ring of dummies
+# MIM array: 158 active units on 18 x 9 places in a ring of dummies
 UNIT, PITCH_X, PITCH_Y = 12.5, 14.5, 17.0
 COLUMNS, ROWS = 20, 11
 TRACKS = ["xp", "outp", "vdd", "outn", "xn"]
@@ -15,7 +15,7 @@ GROUPS = [  # (top net, bottom net, units) per side, p then n
     [("xp", "c1p1", 2), ("xn", "c1n1", 2)],
     [("xp", "c1p2", 4), ("xn", "c1n2", 4)],
     [("xp", "c1p3", 8), ("xn", "c1n3", 8)],
-    [("outp", "vdd", 24), ("outn", "vdd", 24)],
+    [("outp", "vdd", 26), ("outn", "vdd", 26)],
     [("outp", "c2p0", 2), ("outn", "c2n0", 2)],
     [("outp", "c2p1", 4), ("outn", "c2n1", 4)],
     [("outp", "c2p2", 8), ("outn", "c2n2", 8)],
@@ -99,9 +99,11 @@ def draw_array(top_buses, bottom_buses):
             bus.reach(slot)
 
 
-# res_high_po segments: degeneration w = 2.85, common-mode averaging w = 0.35
+# res_high_po segments: degeneration w = 2.85, x-source copies w = 1.41 (l = 129 in six),
+# level shift w = 0.5 (l = 92 in four)
 DEGENERATION_L, DEGENERATION_PITCH = 32.0, 4.0
-AVERAGING_L, AVERAGING_SEGMENTS, AVERAGING_PITCH = 30.0, 9, 1.2
+SOURCE_W, SOURCE_L, SOURCE_SEGMENTS, SOURCE_PITCH = 1.41, 21.5, 6, 2.2
+SHIFT_W, SHIFT_L, SHIFT_SEGMENTS, SHIFT_PITCH = 0.5, 23.0, 4, 1.2
 
 
 def main():
@@ -115,7 +117,7 @@ def main():
     line_x = {net: PITCH_X * column - 1.0 for net, column in
               zip(["xp", "xn", "outp", "outn", "vdd"], [10, 11, 12, 13, 14])}
 
-    # PMOS block in one n-well and one n+ ring: trim switches, the cm capacitor, the M1/M2 row
+    # PMOS block in one n-well and one n+ ring: trim switches above the M1/M2 row
     ring_top = -45.0
     trim_y = ring_top - 9.0
     trim_buses = {f"trim{b}": Bus("met2", ring_top - 1.5 - 1.0 * b, 0.5) for b in range(4)}
@@ -134,19 +136,12 @@ def main():
     for net, segment in segments.items():
         drop_to_bus(segment, bottom_buses[net])
 
-    # cm capacitor, gates down to the gate buses
-    strip_y = trim_y - 3.4
-    cap_y = trim_y - 16.6
-    cap_vdd = Bus("met2", trim_y - 4.1, 0.5)
-    cap = mos_row(8.0, cap_y, 12.0, 20.0, [(["vdd"] * 6, ["cm"] * 5)], "p", flip=True)
-    gate_buses = {net: Bus("met2", cap_y - 1.5 - 1.0 * k, 0.5) for k, net in
-                  enumerate(["cm", "inp", "inn", "outp", "outn"])}
-    for terminal in cap:
-        connect(terminal, cap_vdd if terminal[2] == "vdd" else gate_buses["cm"])
-
     # M1/M2 row: p and n pairs share one centroid, the replica sits in the middle
     # units of w=6: the first biquad's six-unit feedback pair lowered the density that they copy
-    pair_y = cap_y - 13.0
+    # cm between inp and inn, so what it picks up from them is common mode
+    gate_buses = {net: Bus("met2", trim_y - 3.4 - 1.0 * k, 0.5) for k, net in
+                  enumerate(["inp", "cm", "inn", "outp", "outn"])}
+    pair_y = trim_y - 15.0
     devices = {"M1p": ("inp", "xp"), "M1n": ("inn", "xn"), "M2p": ("outp", "xp"), "M2n": ("outn", "xn")}
     left = ["M2p", "M2n", "M2n", "M2p", "M1n", "M1p", "M1p"]
     right = ["M1n", "M1n", "M1p", "M2n", "M2p", "M2p", "M2n"]
@@ -154,30 +149,28 @@ def main():
     for name in left:
         sd_nets += ["vdd", devices[name][1]]
         gate_nets += [devices[name][0]] * 2
-    sd_nets += ["vdd", "nx"]
-    gate_nets += ["cm", "cm"]
+    sd_nets += ["vdd"]
+    islands = [(sd_nets, gate_nets)]
+    # The cm diode's drain must end a diffusion, so the replica units get an island of their own,
+    # the diode on one side and a dummy on the other to keep the pairs' centroids in place.
+    islands.append((["cm", "vdd", "nx", "vdd", "vdd"], ["cm", "cm", "cm", "tie"]))
+    sd_nets, gate_nets = [], []
     for name in right:
         sd_nets += ["vdd", devices[name][1]]
         gate_nets += [devices[name][0]] * 2
     sd_nets += ["vdd", "vdd"]
     gate_nets += ["tie"]
+    islands.append((sd_nets, gate_nets))
     ring_bottom = pair_y - 1.5
     upper = {net: Bus("met2", ring_bottom - 1.5 - 1.0 * k, 0.5) for k, net in enumerate(["vdd", "xp", "xn", "nx"])}
-    for terminal in mos_row(8.0, pair_y, 6.0, 3.0, [(sd_nets, gate_nets)], "p"):
-        connect(terminal, (gate_buses if terminal[0] == "gate" else upper)[terminal[2]])
-    ring_right = 8.0 + len(sd_nets) * SD + len(gate_nets) * 3.0 + 1.5
+    for terminal in mos_row(8.0, pair_y, 6.0, 3.0, islands, "p"):
+        connect(terminal, (gate_buses if terminal[0] == "gate" or terminal[2] == "cm" else upper)[terminal[2]])
+    ring_right = 8.0 + sum(len(sd) * SD + len(gates) * 3.0 + 0.6 for sd, gates in islands) - 0.6 + 1.5
     guard_ring(6.0, ring_bottom, ring_right, ring_top, "n")
     box("nwell", 5.8, ring_bottom - 0.2, ring_right + 0.2, ring_top + 0.2)
-    # n+ strip across the ring keeps the capacitor within latch-up reach of a tap
-    box("tap", 6.0, strip_y - 0.25, ring_right, strip_y + 0.25)
-    box("li", 6.0, strip_y - 0.25, ring_right, strip_y + 0.25)
-    box("nsdm", 5.875, strip_y - 0.375, ring_right + 0.125, strip_y + 0.375)
-    for cx in centred(6.6, ring_right - 0.6, 0.17, 0.34):
-        box("licon", cx - 0.085, strip_y - 0.085, cx + 0.085, strip_y + 0.085)
-    for bus in (trim_vdd, cap_vdd):
-        bus.reach(6.25, ring_right - 0.25)
-        via("via1", 6.25, bus.y)
-        via("via1", ring_right - 0.25, bus.y)
+    trim_vdd.reach(6.25, ring_right - 0.25)
+    via("via1", 6.25, trim_vdd.y)
+    via("via1", ring_right - 0.25, trim_vdd.y)
 
     # NMOS row: follower sinks at the ends, dummies, the x sinks around their diode
     lower = {net: Bus("met2", ring_bottom - 6.0 - 1.0 * k, 0.5) for k, net in
@@ -229,28 +222,45 @@ def main():
         via("via1", bx, y)
         box("met2", ax, y - 0.3, bx, y + 0.3)
 
-    # common-mode averaging resistors: inp to cm and cm to inn, nine segments each, folded
-    avg_x = res_x + DEGENERATION_PITCH * (len(names) - 1) + 2.85 + 4.0
-    count = 2 * AVERAGING_SEGMENTS + 2
-    avg_heads = [resistor(avg_x + AVERAGING_PITCH * k, res_y, 0.35, AVERAGING_L) for k in range(count)]
-    avg_right = avg_x + AVERAGING_PITCH * (count - 1) + 0.35
-    implants(avg_x, res_y, avg_right, res_y + AVERAGING_L + 2 * HEAD)
-    for k in range(1, count - 2):
-        end = 1 if k % 2 == 0 else 0
-        (ax, ay), (bx, _) = avg_heads[k][end], avg_heads[k + 1][end]
-        box("li", ax, ay - 1.0, bx, ay + 1.0)
-    for k in (0, count - 1):
-        to_source(avg_heads[k][1], "vss")
-        to_ground(avg_heads[k][0])
-    cm_x = (avg_heads[AVERAGING_SEGMENTS][0][0] + avg_heads[AVERAGING_SEGMENTS + 1][0][0]) / 2
-    averaging = {"inp": avg_heads[1][1], "inn": avg_heads[count - 2][1], "cm": (cm_x, avg_heads[1][0][1])}
-    for net, (x, y) in averaging.items():
-        stack(x, y, "li" if net == "cm" else "met1", "met3")
-        box("met3", x - 0.25, y, x + 0.25, gate_buses[net].y)
-        via("via2", x, gate_buses[net].y)
-        gate_buses[net].reach(x)
+    # buses of the x-source copy, between the sources bus and the resistor heads
+    copy = {net: Bus("met2", sink_y - 6.0 - 1.0 * k, 0.5) for k, net in
+            enumerate(["vdd", "sq", "sc", "sb", "pq", "cm", "pb", "nbias", "rb"])}
 
-    nring_left, nring_right = 13.0, max(row_end + 2.5, avg_right + 2.5)
+    def to_copy(head, net):
+        x, y = head
+        box("met1", x - 0.25, y, x + 0.25, copy[net].y + 0.16)
+        via("via1", x, copy[net].y)
+        copy[net].reach(x)
+
+    heads_top = copy["rb"].y - 1.5
+
+    def folded(x, width, length, count, pitch):
+        """Segments in series, linked in li at alternate ends; both ends of the string are top heads."""
+        heads = [resistor(x + pitch * k, heads_top - length - 2 * HEAD, width, length) for k in range(count)]
+        for k in range(count - 1):
+            (ax, ay), (bx, _) = heads[k][k % 2], heads[k + 1][k % 2]
+            box("li", ax, ay - 1.0, bx, ay + 1.0)
+        return heads[0][1], heads[-1][1]
+
+    # x-source resistors: the reference between its two copies, a dummy at each end
+    source_x = res_x + DEGENERATION_PITCH * (len(names) - 1) + 2.85 + 4.0
+    string_pitch = SOURCE_SEGMENTS * SOURCE_PITCH
+    for k, net in enumerate(["sc", "sq", "sb"]):
+        supply, device = folded(source_x + SOURCE_PITCH + k * string_pitch, SOURCE_W, SOURCE_L, SOURCE_SEGMENTS, SOURCE_PITCH)
+        to_copy(supply, "vdd")
+        to_copy(device, net)
+    for x in (source_x, source_x + SOURCE_PITCH + 3 * string_pitch):
+        bottom, top_head = resistor(x, heads_top - SOURCE_L - 2 * HEAD, SOURCE_W, SOURCE_L)
+        to_source(top_head, "vss")
+        to_ground(bottom)
+    shift_x = source_x + (3 * SOURCE_SEGMENTS + 1) * SOURCE_PITCH + SOURCE_W + 2.0
+    ground, level = folded(shift_x, SHIFT_W, SHIFT_L, SHIFT_SEGMENTS, SHIFT_PITCH)
+    to_source(ground, "vss")
+    to_copy(level, "rb")
+    shift_right = shift_x + SHIFT_PITCH * (SHIFT_SEGMENTS - 1) + SHIFT_W
+    implants(source_x, heads_top - max(SOURCE_L, SHIFT_L) - 2 * HEAD, shift_right, heads_top)
+
+    nring_left, nring_right = 13.0, max(row_end + 2.5, shift_right + 2.5)
     nring_bottom = bottom_vss.y - 2.0
     guard_ring(nring_left, nring_bottom, nring_right, nring_top, "p")
     for bus in (sources["vss"], bottom_vss):
@@ -276,7 +286,7 @@ def main():
              "xn": [upper["xn"], lower["xn"], followers[1]["xn"]],
              "outp": [gate_buses["outp"], lower["outp"], followers[0]["outp"]],
              "outn": [gate_buses["outn"], lower["outn"], followers[1]["outn"]],
-             "vdd": [trim_vdd, cap_vdd, upper["vdd"], followers[0]["vdd"], followers[1]["vdd"]]}
+             "vdd": [trim_vdd, upper["vdd"], followers[0]["vdd"], followers[1]["vdd"]]}
     for net, x in line_x.items():
         box("met4", x - 0.6, min(bus.y for bus in drops[net]) - 0.3, x + 0.6, top_buses[net].y)
         via("via4", x, top_buses[net].y)
@@ -287,68 +297,55 @@ def main():
     via("via3", line_x["vdd"], bottom_buses["vdd"].y)
     bottom_buses["vdd"].reach(line_x["vdd"])
 
-    # wake-up pre-charge, right of the NMOS block
-    wake_left, wake_right = nring_right + 2.7, nring_right + 31.8
-    device_x = wake_left + 2.1
-    pmos_top = nring_top
-    pmos_y = pmos_top - 3.4
-    timer = {net: Bus("met2", pmos_y - 3.5 - 1.0 * k, 0.5) for k, net in enumerate(["nbias", "tmr", "tmrb", "wake"])}
-    nmos_top = pmos_y - 7.5
-    row_top = nmos_top - 5.0
-    nmos_bottom = row_top - 17.5
+    # x-source copy right of the NMOS block: PMOS units over its buses, NMOS units under them
+    copy_left, copy_right = nring_right + 2.7, nring_right + 18.7
+    device_x = copy_left + 2.1
+    pmos_vdd = Bus("met2", nring_top - 1.5, 0.5)
+    pmos = [(["sc", "cm", "sc"], ["pq", "pq"]), (["sq", "pq", "sq"], ["pq", "pq"]), (["sb", "pb", "sb"], ["pq", "pq"])]
+    for terminal in mos_row(device_x, nring_top - 8.5, 6.0, 1.0, pmos, "p", flip=True):
+        connect(terminal, copy[terminal[2]])
+    guard_ring(copy_left, nring_top - 10.5, copy_right, nring_top, "n")
+    box("nwell", copy_left - 0.2, nring_top - 10.7, copy_right + 0.2, nring_top + 0.2)
 
-    # PMOS group, gate heads down
-    pmos_buses = dict(timer, vdd=Bus("met2", pmos_top - 1.5, 0.5))
-    for w, l, x, island in [(0.5, 20.0, device_x, (["tmr", "vdd"], ["nbias"])),
-                            (0.84, 0.5, device_x + 22.5, (["tmrb", "vdd", "wake"], ["tmr", "tmrb"]))]:
-        for terminal in mos_row(x, pmos_y, w, l, [island], "p", flip=True):
-            connect(terminal, pmos_buses[terminal[2]])
-    guard_ring(wake_left, pmos_y - 2.0, wake_right, pmos_top, "n")
-    box("nwell", wake_left - 0.2, pmos_y - 2.2, wake_right + 0.2, pmos_top + 0.2)
+    # An NMOS strap going up and a PMOS strap coming down often share a column, so the PMOS one
+    # must end on the higher bus. The bus order and the order of the NMOS units are set for that.
+    nmos_top = copy["rb"].y - 1.0
+    tail_y = nmos_top - 6.0
+    tail = {"tq": Bus("met2", tail_y - 1.5, 0.5), "vss": Bus("met2", tail_y - 2.5, 0.5)}
+    nmos = [(["rb", "pb"], ["pb"]), (["vss", "tq", "cm", "tq", "vss"], ["nbias", "pb", "pb", "nbias"]),
+            (["vss", "pq"], ["nbias"])]
+    for terminal in mos_row(device_x, tail_y, 4.0, 1.0, nmos, "n"):
+        connect(terminal, tail.get(terminal[2]) or copy[terminal[2]])
+    guard_ring(copy_left, tail_y - 4.0, copy_right, nmos_top, "p")
+    for bus in (pmos_vdd, tail["vss"]):
+        bus.reach(copy_left + 0.25, copy_right - 0.25)
+        via("via1", copy_left + 0.25, bus.y)
+        via("via1", copy_right - 0.25, bus.y)
+    tail["vss"].reach(nring_right - 0.25)
+    via("via1", nring_right - 0.25, tail["vss"].y)
 
-    # NMOS group, tops in line
-    switch_buses = {net: Bus("met2", nmos_top - 1.7 - 1.0 * k, 0.5) for k, net in enumerate(["inp", "cm", "inn"])}
-    nmos_buses = dict(timer, vss=Bus("met2", nmos_bottom + 2.0, 0.5), **switch_buses)
-    rows = [(0.6, 0.5, device_x, (["inp", "cm", "inn"], ["wake", "wake"])),
-            (0.42, 0.5, device_x + 4.0, (["tmrb", "vss", "wake"], ["tmr", "tmrb"])),
-            (2.0, 4.0, device_x + 8.0, (["tmr", "vss"], ["nbias"])),
-            (14.0, 10.0, device_x + 14.5, (["vss", "vss"], ["tmr"]))]
-    for w, l, x, island in rows:
-        for terminal in mos_row(x, row_top - w, w, l, [island], "n"):
-            connect(terminal, nmos_buses[terminal[2]])
-    guard_ring(wake_left, nmos_bottom, wake_right, nmos_top, "p")
-    for bus in (pmos_buses["vdd"], nmos_buses["vss"]):
-        bus.reach(wake_left + 0.25, wake_right - 0.25)
-        via("via1", wake_left + 0.25, bus.y)
-        via("via1", wake_right - 0.25, bus.y)
-
-    # vdd, vss and nbias
-    vdd_x = wake_left + 1.5
-    via("via2", vdd_x, upper["vdd"].y)
-    box("met3", vdd_x - 0.25, pmos_buses["vdd"].y, vdd_x + 0.25, upper["vdd"].y)
-    via("via2", vdd_x, pmos_buses["vdd"].y)
-    pmos_buses["vdd"].reach(vdd_x)
-    sources["vss"].reach(wake_left + 0.25)
-    via("via1", wake_left + 0.25, sources["vss"].y)
-    nbias_x = wake_left - 1.0
-    for bus in (lower["nbias"], timer["nbias"]):
+    # vdd, nbias and cm
+    vdd_x = copy_left + 1.5
+    box("met3", vdd_x - 0.25, copy["vdd"].y, vdd_x + 0.25, upper["vdd"].y)
+    for bus in (upper["vdd"], pmos_vdd, copy["vdd"]):
+        via("via2", vdd_x, bus.y)
+        bus.reach(vdd_x)
+    nbias_x = copy_left - 1.0
+    for bus in (lower["nbias"], copy["nbias"]):
         via("via1", nbias_x, bus.y)
         bus.reach(nbias_x)
-    box("met1", nbias_x - 0.2, timer["nbias"].y, nbias_x + 0.2, lower["nbias"].y)
-
-    # inp, cm and inn leave the averaging risers on met4 between the sources bus and the resistor
-    # heads, so that they cross no wire of x or out.
-    for net, bus in switch_buses.items():
-        riser_x = averaging[net][0]
-        via("via3", riser_x, bus.y)
-        box("met4", riser_x - 0.25, bus.y - 0.25, wake_left + 1.3, bus.y + 0.25)
-        stack(wake_left + 1.3, bus.y, "met2", "met4")
-        bus.reach(wake_left + 1.3)
+    box("met1", nbias_x - 0.2, copy["nbias"].y, nbias_x + 0.2, lower["nbias"].y)
+    cm_x = copy_right - 1.0
+    box("met3", cm_x - 0.25, copy["cm"].y, cm_x + 0.25, gate_buses["cm"].y)
+    for bus in (gate_buses["cm"], copy["cm"]):
+        via("via2", cm_x, bus.y)
+        bus.reach(cm_x)
 
     # ports
     for net, bus in list(trim_buses.items()) + [("inp", gate_buses["inp"]), ("inn", gate_buses["inn"]),
                                                 ("nbias", lower["nbias"]), ("vss", sources["vss"])]:
         label(net, "met2", min(bus.xs), bus.y)
+    label("cm", "met2", min(gate_buses["cm"].xs), gate_buses["cm"].y)
     for net in ("outp", "outn", "vdd"):
         label(net, "met4", line_x[net], top_buses[net].y - 3.0)
 

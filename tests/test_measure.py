@@ -109,3 +109,57 @@ def test_noise_contributors_need_devices_and_gain(tmp_path):
     garbled.write_text("Title: x\nNo. Variables: 3\nVariables:\n\t0\tv(a)\tvoltage\nValues:\n 0\t1.0\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_ascii_raw(garbled)
+
+
+def held_samples(time, level, mean, period, instant):
+    """A sampled-and-held wave: between clock instants it holds the last sample."""
+    held = np.floor((time - instant) / period) * period + instant
+    return mean + level * np.sin(2 * np.pi * 1e6 * held + 0.3)
+
+
+def test_sampled_tone_reads_amplitude_and_mean_at_the_instants():
+    time = uneven_time(4e-6, 0.5e-9)
+    value = held_samples(time, 0.04, 1.3, 50e-9, 34.8e-9)
+    amplitude, mean = measure.sampled_tone(time, value, 1e6, 50e-9, 44.8e-9, 2e-6, 2e-6)
+    assert amplitude == pytest.approx(0.04, rel=1e-3)
+    assert mean == pytest.approx(1.3, abs=1e-4)
+    doubled, _ = measure.sampled_tone(time, 2 * value, 1e6, 50e-9, 44.8e-9, 2e-6, 2e-6)
+    assert doubled == pytest.approx(0.08, rel=1e-3)
+
+
+def test_sampled_tone_sees_a_wrong_instant():
+    # read just before each hold edge, the wave is still the previous sample's
+    time = uneven_time(4e-6, 0.1e-9)
+    value = held_samples(time, 0.04, 0.0, 50e-9, 30e-9) * (1 + (np.mod(time, 50e-9) < 30e-9))
+    early, _ = measure.sampled_tone(time, value, 1e6, 50e-9, 20e-9, 2e-6, 2e-6)
+    late, _ = measure.sampled_tone(time, value, 1e6, 50e-9, 40e-9, 2e-6, 2e-6)
+    assert early == pytest.approx(0.08, rel=1e-2)
+    assert late == pytest.approx(0.04, rel=1e-2)
+
+
+def test_sampled_tone_refuses_a_short_or_outside_window():
+    time = uneven_time(4e-6, 1e-9)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(measure.MeasurementError):
+        measure.sampled_tone(time, value, 1e6, 50e-9, 10e-9, 3e-6, 2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.sampled_tone(time, value, 1e6, 50e-9, 10e-9, 2e-6, 0.2e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.sampled_tone(time, value, 1e6, 50e-9, 60e-9, 2e-6, 1e-6)
+
+
+def test_sampled_command_reads_both_vectors(tmp_path, capsys):
+    time = uneven_time(4e-6, 0.5e-9)
+    differential = held_samples(time, 0.05, 0.0, 25e-9, 17.5e-9)
+    common = held_samples(time, 0.0, 1.35, 25e-9, 17.5e-9)
+    data = tmp_path / "sampled.txt"
+    np.savetxt(data, np.column_stack([time, differential, time, common]))
+    arguments = ["sampled", str(data), "--frequency", "1e6", "--period", "25e-9", "--instant", "5e-9",
+                 "--start", "2e-6", "--duration", "2e-6", "--name", "sampled_40msps"]
+    assert measure.main(arguments) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("sampled_40msps_mv = 50.0")
+    assert lines[1] == "sampled_40msps_cm_v = 1.3500"
+    one_vector = tmp_path / "one.txt"
+    np.savetxt(one_vector, np.column_stack([time, differential]))
+    assert measure.main(["sampled", str(one_vector)] + arguments[2:]) == 1
