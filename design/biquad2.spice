@@ -13,21 +13,37 @@ xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=
 
 * sink replica, two units on a copy of the first biquad's feedback-branch current
 * The first biquad's feedback pair carries half its tail less its x sources, a DC current
-* set by nbias alone. Two tail units less one x-source unit, a fifth of that branch, run one
-* unit diode at the first biquad's output density, so the replica sees neither the signal nor
-* what a burst rectifies into the first biquad's output common mode, and it has no memory.
-xmqn pq nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ x-source reference, one tail unit
-xmqp pq pq sq vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrq vdd sq vss sky130_fd_pr__res_high_po w=1.41 l=129
-xmcs cm pq sc vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one x-source unit
-xrcs vdd sc vss sky130_fd_pr__res_high_po w=1.41 l=129
-xmct tq nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two tail units
-xmck cm pb tq vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, two units
+* set by nbias alone. Eight tail units less four x-source units, four fifths of that branch,
+* run four units diode-connected at the first biquad's output density, so the replica sees
+* neither the signal nor what a burst rectifies into the first biquad's output common mode,
+* and it has no memory. Its error moves the feedback pair's current 1.75 times, hence four
+* fifths rather than one: at one fifth the mismatch of the copy gave 0.5 dB of gain sigma.
+xmqn pq nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ x-source reference, four tail units
+xmqp1 pq pq sq1 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmqp2 pq pq sq2 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmqp3 pq pq sq3 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmqp4 pq pq sq4 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrq1 vdd sq1 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xrq2 vdd sq2 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xrq3 vdd sq3 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xrq4 vdd sq4 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xmcs1 cm pq sc1 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four x-source units
+xmcs2 cm pq sc2 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmcs3 cm pq sc3 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmcs4 cm pq sc4 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrcs1 vdd sc1 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xrcs2 vdd sc2 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xrcs3 vdd sc3 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xrcs4 vdd sc4 vss sky130_fd_pr__res_high_po w=1.41 l=129
+xmct tq nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight tail units
+xmck cm pb tq vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, eight units
 xmbp pb pq sb vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one x-source unit
 xrb vdd sb vss sky130_fd_pr__res_high_po w=1.41 l=129
 xmbn pb pb rb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, diode
-xrbb rb vss vss sky130_fd_pr__res_high_po w=0.5 l=92 $ about 60 kohm: the cascode then holds the tail copy near the 0.31 V of VDS that the first biquad's tail sits at
-xmcd cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit, diode
+xrbb rb vss vss sky130_fd_pr__res_high_po w=0.5 l=92 $ about 60 kohm, for the first biquad's 0.31 V of tail VDS
+* From 1.8 V up the cascode holds the tail copy near the tail's VDS. At 1.62 V the diode sits
+* too low for that and the cascode runs in triode, but the diode is then near the tail's level.
+xmcd cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units, diode
 xmrp nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit
 xmrn nx cm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 unit
 

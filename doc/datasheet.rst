@@ -32,7 +32,7 @@ biquad1
     The low-Q section. Its input is an NMOS differential pair (44/5 a side) on one 100 uA tail, with a res_high_po resistor from each source to the tail. The pair runs at twice the gm it needs and the resistors take it back to half, which buys HD3 at the same current. Because the pair has a tail, the preamplifier's common mode sets no current. Its feedback pair is six PMOS units (25 uA a side), its x nodes are fed by degenerated PMOS sources, and its follower sinks run at a quarter of the unit density for headroom at the signal's low peak. Drawn: 99 902 um2.
 
 biquad2
-    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd (125 kohm times 10 pF is 1.25 us, about 130 kHz), so the sinks carry no signal but still follow a supply step. For wake-up, two small switches hold the filtered node on the inputs while a timer runs, about 1 us after nbias is up. Its followers are w=10 and their sinks six bias units. Drawn: 96 639 um2.
+    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica's gate is a diode of four units fed with a DC copy of four fifths of biquad1's feedback-branch current (eight tail units less four x-source units, built from nbias), so the sinks carry no signal, forget an overload at once and need no start-up help. Its followers are w=10 and their sinks six bias units. Drawn: @@AREA@@ um2.
 
 buffer
     One PMOS source follower per side (four 50/0.35 fingers, body on its source in its own n-well), fed by six 5 uA PMOS units from pbias. It runs in weak inversion, and its output sits about 0.40 V below vdd at tt. Drawn: 2 409 um2.
@@ -91,6 +91,8 @@ M2 is pseudo-differential, two separate PMOS devices with their sources on vdd, 
 
 In biquad1, each M1 drain takes half the tail, the x sources supply part of it and M2 supplies the remaining 25 uA a side. In biquad2, each x sink takes 14 unit currents, M1 supplies six at its input common mode and M2 supplies the other eight. Because M2 has eight units, it runs at the density of M1, and the output common mode of biquad2 follows its input common mode. biquad2's units sit at the density of biquad1's M2, since M1's gates are biquad1's outputs, so six units in biquad1's M2 instead of five (case W3 of the design review record) lowered that density by 5/6. biquad2's unit is therefore w=6, where it was w=5, which gives each unit its 5 uA again.
 
+The 14 unit currents of each x sink come from the replica. Each side of biquad1's feedback pair carries half of biquad1's tail less its five x sources, a DC current that nbias alone sets. biquad2 builds four fifths of it from its own copies of those devices: eight NMOS tail units, held by a cascode at the 0.31 V of VDS that biquad1's tail sits at, less four degenerated PMOS x-source units from a local reference. That current runs a diode of four biquad2 units, so the diode sits at biquad1's output density, and two more units on the diode's gate feed the sinks' mirror. The copy has no filter and so no memory, which is what an overload burst and a short disable need (design failures). It is not a copy of biquad1's actual output common mode, though. Its systematic error leaves biquad2's output common mode a few mV (13 mV at fast_hot, schematic operating point) off its input common mode, and its mismatch moves biquad2's gain from part to part (see Channel match below).
+
 The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.011 % at most for biquad1 and 10.4 to 13.4 % for biquad2 over the four corners, as expected for Qs of 0.54 and 1.24, against 40 % that we hold as the project's own limit.
 
 The same pseudo-differential devices set the filter's distortion. A square term in one side of M2 or of a follower turns the differential signal into a common-mode second harmonic, and the loop carries it to the output common mode (17 mV at 2 MHz on biquad1's outputs for 500 mVpp in, on the transistors of the first build at tt). The square term then mixes it back into the difference as a third harmonic. Without this path the first behavioural model read -55.3 dBc at 200 mVpp and tt, where the transistors of that build read -52.3 dBc, so the model carries the common mode too.
@@ -117,7 +119,7 @@ A beta multiplier also has a zero-current state, so the bias has a start-up circ
 
 With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.006 V of the rails over the four corners, and the output common mode and the core current end within 0.12 mV and 0.0003 % of a normal start-up.
 
-After the enable, the bias settles in 0.78 to 0.96 us (bias block alone, extracted, ``signoff run signoff/bias.toml``). biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) would then take about six time constants more from its off state, so biquad2 pre-charges it: a timer node, reset to vdd while nbias is off and run down by a unit-density sink once nbias is up, holds two small NMOS switches on for about 1 us more, and they tie the filtered node to the inputs while the first biquad's common mode settles. In operation the switches are off and the replica sees no signal. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads 1.60 to 1.86 us over the four corners.
+After the enable, the bias settles in 0.78 to 0.96 us (bias block alone, extracted, ``signoff run signoff/bias.toml``), and the filter follows it, since biquad2's replica is a DC current copy with no filter of its own. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads @@WAKE@@ over the four corners, both from a full power-down and after the enable current has been taken away for 0.2, 0.5, 1 or 2 us.
 
 Capacitor trim
 ~~~~~~~~~~~~~~
@@ -509,6 +511,68 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - buffer extracted
 
 The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code; the two figures are the mean less and plus three standard deviations. The dynamic range holds its 60 dB stretch goal at slow_cold by 0.13 dB.
+
+
+Receive-chain figures
+---------------------
+
+An ultrasound receive chain is chosen on more than the response. The transmit pulse leaks into the receive path at volts, and every microsecond the filter needs to recover costs about 0.77 mm of depth near the skin. A beamformer adds channels in phase, so their gain, phase and group delay must match. A patch that powers the chain per line pays the wake-up every time and the power-down current in between. Each row below is from ``signoff run signoff/hydrofilter.toml`` on transistors (all four blocks extracted), at the four locked corners unless it says otherwise, and each bench is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+     - bench
+@@TABLE@@
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+The overload bench drives a 20 mVpp differential tone at 1 MHz through the 500 ohm source and adds a 1 us burst of 1.6 Vpp differential (0.4 V a side) with 10 ns edges, at 3 MHz (in the passband) and at 12 MHz (in the stopband). The recovery time runs from the end of the burst until the output stays within 2 mV differential and 10 mV common mode of a run without the burst. The project holds both at 1.0 us or less, and ``make crossings`` holds them at every crossing too (``doc/crossings.rst``). The burst at 3 MHz takes longest, because it reaches the outputs nearly whole and drives both biquads and the buffer far from their operating points.
+
+Before biquad2's replica became a current copy, the same bench read 2.35 to 2.44 us after the 3 MHz burst. The replica then sat on biquad1's output common mode through a 1.1 us filter, which integrated what the burst rectified into that common mode (design failures).
+
+Group delay
+~~~~~~~~~~~
+
+The ac bench takes the group delay from the phase of the differential response. At 100 kHz it is close to the 83 ns of an ideal fourth-order Butterworth at 5 MHz. Over 0.1 to 4 MHz it rises by less than the ideal filter's 38 ns, because the trim and the sections' real Qs set the shape. The curve at the four corners:
+
+.. figure:: group_delay.png
+
+   Group delay at the four corners, transistors (four blocks extracted), from the ac runs of ``signoff run signoff/hydrofilter.toml`` (drawn by ``doc/plot_response.py``). The shaded band is 0.1 to 4 MHz.
+
+Channel match
+~~~~~~~~~~~~~
+
+The match bench trims each of 30 mismatch samples at tt as at test, then prints the differential gain and phase at 1, 2 and 3 MHz. The table gives the mean less and plus three standard deviations. For a beamformer the phase is the figure that counts: @@PHASE@@ of 3-sigma spread at 3 MHz is @@PHASENS@@ of timing there. Part of the spread is the trim itself. A part that lands on the neighbouring code, as the samples here do (codes @@CODES@@), moves its phase at 3 MHz by @@STEP@@ (stretch row ``match_code_step``), because one code moves the cutoff by 3 to 6 %. A beamformer that needs better should trim the channels to a common phase reference rather than each to 5 MHz, or correct the phase digitally.
+
+The gain spread is wider than the phase's in relative terms. biquad2's gain is its unit ratio only while its sinks carry exactly what its input and feedback pairs need, and the replica's current copy has its own mismatch, which the feedback pair takes 1.75 times. With the copy at four fifths of biquad1's branch the gain sigma is @@GAINSIGMA@@ at 1 MHz. The build before it, whose replica was a filtered copy of biquad1's actual output common mode, read 0.18 dB in the same bench on its four extractions (design failures).
+
+Power-down
+~~~~~~~~~~
+
+With no enable current, nbias is held at vss and pbias at vdd, and the powerdown bench reads @@PD@@ from the supply. The outputs then float, held only by leakage: after 20 us they sit at @@PDCM@@, and lower at the hot corners (the stretch row ``powerdown_cm``). An ADC that samples during power-down must not rely on that level. The first wake-up and a wake-up after a short disable take the same time, as the wake-up row above shows.
+
+Driving a sampling ADC
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every locked row loads each output with the specification's fixed 1 pF. A sampling ADC instead connects its capacitor through a switch and, in many designs, resets it between samples. The sampling bench models that with a transmission gate (nfet 4/0.15 and pfet 8/0.15) onto 1 pF per side and a reset switch (nfet 20/0.15), with 100 ps clock edges. In each clock period the capacitor is reset for the first 15 %, tracks from 20 % to 70 % and holds the rest. It reads the held differential amplitude and common mode, by a least-squares fit of the 1 MHz tone to one sample a period taken just before the track switch opens, against the same fit of the output into the fixed 1 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sampling
+     - track time
+     - held amplitude, tt
+     - over the four corners
+     - held common mode, tt
+@@SAMPLING@@
+
+The buffer's PMOS follower pulls up through its six 5 uA source units, about 30 uA into 1 pF, and it can pull down hard. An ADC that resets its capacitors to 0.9 V therefore needs a track time of @@TRACK@@ or more, which at half-period tracking is 10 MS/s. Reset to 0.4 V under vdd, near the output common mode, the buffer settles within a 12.5 ns track at 40 MS/s at every corner. The ADC must therefore reset its sampling capacitors near vdd - 0.4 V, or track long enough to slew them from its reset level.
 
 
 Behavioural model

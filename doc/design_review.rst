@@ -162,3 +162,75 @@ The plan was reviewed before any design work, a second set of cases was raised l
      - serious
      - Every bench reads only nets. The core current comes from a probe device biased by a voltage copy of nbias (``benches/core_probe.inc``), and buffer_block takes the buffer's gm and gds from its port voltages.
      - Every row with the four blocks extracted: ``signoff run signoff/hydrofilter.toml`` and ``signoff run signoff/buffer.toml``.
+
+Review of the drawn signal path
+-------------------------------
+
+The filter with all four blocks drawn went to a further review, which ran it at cases outside its own benches: an overload burst, a short disable, the power-down current, the buffer into a switched ADC capacitor and the time that the newcomer's main job takes. Its cases are below, in a table of their own because two of its ids repeat ids above. Figures are from ``signoff run signoff/hydrofilter.toml`` on the four extractions and from ``make crossings`` on the same netlists, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - After a burst of 1.6 Vpp differential in the transition band the output common mode decayed with one time constant of about 1.1 us, and the differential output with it: back within 2 mV and 10 mV after 1.4 to 1.6 us. The new overload bench read 2.35 to 2.44 us after a 1 us burst at 3 MHz on the build before the change.
+     - serious
+     - The mechanism was shown with a copy of the overload deck that saved the replica node: 38.8 mV high at the burst's end at tt, the output common mode 97 mV off, both decaying together (design failures). biquad2's replica now runs on a DC copy of biquad1's feedback-branch current, with no filter and no memory, so it carries no signal either. Recovery reads @@O1@@ over the four corners and @@O1X@@ over the crossings. HD3 reads @@HD3@@ over the four corners and the model's dynamic range @@DR@@. The copy costs channel gain match (case O2) and @@POWERUP@@ of supply current.
+     - Rows ``overload_3mhz`` and ``overload_12mhz`` (at most 1.0 us, project's own, bench ``overload``) at every corner; the crossings record.
+   * - R1
+     - With the enable current removed for 0.3 to 1.3 us and restored, the replica's pre-charge timer was not re-armed in time and wake-up took 5.7 to 5.8 us against the 3 us row.
+     - serious
+     - The startup bench's second run takes the enable current away for 0.2, 0.5, 1 and 2 us. On the build before the change (schematics, tt) the output had not settled 5.5 and 6 us after the 0.5 and 1 us disables. The replica of O1 needs no pre-charge, so the timer, its inverters and the switches are gone. Wake-up, the worst of the first start and the four disables, reads @@WAKE@@ over the four corners and @@WAKEX@@ over the crossings.
+     - Row ``wakeup`` (at most 3 us, project's own) on ``startup.wakeup_us`` at every corner; the crossings record.
+   * - O2
+     - The datasheet gave no overload recovery, group delay, channel match or power-down figure.
+     - minor
+     - A section "Receive-chain figures" in the datasheet, with minimum, typical and maximum over the corners and the bench for each. The ac bench prints the group delay at 100 kHz and its largest deviation over 0.1 to 4 MHz; the match bench prints gain and phase at 1, 2 and 3 MHz after the trim over 30 mismatch samples, and the phase that one trim code moves. The match bench also showed what the replica's copy costs: a gain sigma of 0.49 dB at 1 MHz with a one-fifth copy against 0.18 dB on the build before it, and @@GAINSIGMA@@ with the copy at four fifths (design failures).
+     - Stretch rows ``group_delay``, ``group_delay_deviation``, ``match_gain_*``, ``match_phase_*`` and ``match_code_step``.
+   * - B1
+     - The buffer was judged only into a fixed 1 pF. Sampled at 40 MS/s with a 12.5 ns track onto 1 pF reset to 0.9 V, the held amplitude was 35.7 mV against 87 mV.
+     - minor
+     - The sampling bench samples through a transmission gate onto 1 pF that is reset between samples, at 10, 20 and 40 MS/s with reset to 0.9 V and at 40 MS/s with reset to 0.4 V under vdd. It reads @@B1@@. The datasheet states that an ADC must reset near the output common mode or track long enough, and the fixed 1 pF stays the load of every locked row.
+     - Stretch rows ``sampling_*`` at the four locked corners.
+   * - P2
+     - In power-down the outputs float, at about 1.07 V at tt and 0.52 V at ff, 70 C.
+     - minor
+     - Stated in the datasheet, with no circuit change: the buffer has no control line of its own, and a pull-down driven from pbias would conduct in operation. The powerdown bench reads the floating level, @@PDCM@@, and the supply current, @@PD@@.
+     - Row ``powerdown`` (at most 10 nA, project's own) and stretch row ``powerdown_cm``, bench ``powerdown``, every corner.
+   * - O3
+     - ``make filter`` took 5 min 9 s with one core busy, because its benches ran one after another.
+     - minor
+     - The benches run side by side, one run folder each under ``build/filter/``, and one table of their rows is printed at the end. With the overload bench added it takes @@FILTERTIME@@ on 8 cores (README).
+     - The README's timing.
+
+The same review found the 20 MHz rejection 0.4 dB from its 40 dB row at one crossing (fs, 0 C, 1.98 V, passives low). @@REJECTION@@
+
+Review of the changed replica
+-----------------------------
+
+The current-copy replica of case O1 changes biquad2's architecture, so it went to one fresh reviewer with the specification, the datasheet and the change. The reviewer was given it once it was built and sized, while biquad2 was being redrawn, and ran the benches on the schematics at the four corners and at crossings, comparing with the build before the change on the same decks. No mismatch samples, extracted view, function, sampling or model bench were run in that review. The two cases below are minor, and neither makes a row fail. The reviewer also found the supply ramp, wake-up after every disable, overload, HD3, supply step, power-down and noise sound at the cases it ran (figures in the rows above and in the crossings record), every device of the copy but one saturated, and no zero-current state, since every node of the copy is driven from nbias with no loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - biquad2's gain now follows the input common mode. biquad1's tail VDS moves by about 80 mV for 100 mV of input common mode, and the copy's tail does not. Between 1.20 and 1.30 V, biquad2's gain at 1 kHz moved by 0.24 to 0.34 dB over the corners and crossings run (0.004 to 0.010 dB on the build before the change), and its output common mode by up to 18 mV (fast_hot at 1.20 V). Two channels whose preamplifiers differ by 50 mV of common mode would differ by about 0.17 dB of gain. The whole filter's DC gain stayed within -0.65 to -1.66 dB and HD3 within its row.
+     - minor
+     - Left open. A fix needs biquad1's tail voltage in biquad2, to hold the copy's tail at it, which is a new port between the two blocks and a wire that the top level will carry once it is drawn. Lengthening both tails would lower the slope but change biquad1, which is not part of this change.
+     - The crossings at 1.20 and 1.30 V of input common mode (``tt_cm120``, ``tt_cm130`` and the others in ``crossings/crossings.toml``); the datasheet's channel-match section.
+   * - D2
+     - The cascode of the tail copy runs in triode at every 1.62 V corner run (VDS 35 to 76 mV against a VDSAT of 109 to 172 mV), because the replica diode sits only one PMOS VSG under vdd. At ss, 0 C, 1.62 V with passives low the diode (0.263 V) is already under biquad1's tail (0.272 V).
+     - minor
+     - No change. Where the cascode runs in triode the diode itself is near the tail's VDS, so the copy tracks there anyway (biquad2's output common mode within 12 mV of its input common mode at every 1.62 V case run). The comment in the netlist said the cascode holds the copy at 0.31 V at every corner and now says where it does.
+     - Row ``second_output_margin`` and ``second_input_margin``; the crossings record.

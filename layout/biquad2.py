@@ -105,6 +105,10 @@ DEGENERATION_L, DEGENERATION_PITCH = 32.0, 4.0
 SOURCE_W, SOURCE_L, SOURCE_SEGMENTS, SOURCE_PITCH = 1.41, 21.5, 6, 2.2
 SHIFT_W, SHIFT_L, SHIFT_SEGMENTS, SHIFT_PITCH = 0.5, 23.0, 4, 1.2
 
+# x-source copy units by source node, references and copies interleaved around the cascode bias unit
+UNITS = ["sq1", "sc1", "sc2", "sq2", "sb", "sq3", "sc3", "sc4", "sq4"]
+DRAINS = {"q": "pq", "c": "cm", "b": "pb"}
+
 
 def main():
     begin("biquad2")
@@ -151,9 +155,9 @@ def main():
         gate_nets += [devices[name][0]] * 2
     sd_nets += ["vdd"]
     islands = [(sd_nets, gate_nets)]
-    # The cm diode's drain must end a diffusion, so the replica units get an island of their own,
-    # the diode on one side and a dummy on the other to keep the pairs' centroids in place.
-    islands.append((["cm", "vdd", "nx", "vdd", "vdd"], ["cm", "cm", "cm", "tie"]))
+    # The replica island is symmetric, so the pairs' centroids stay in place: the two replica units
+    # between two diode units on each side, a dummy at each end.
+    islands.append((["vdd", "vdd", "cm", "vdd", "nx", "vdd", "cm", "vdd", "vdd"], ["tie"] + ["cm"] * 6 + ["tie"]))
     sd_nets, gate_nets = [], []
     for name in right:
         sd_nets += ["vdd", devices[name][1]]
@@ -187,20 +191,26 @@ def main():
         connect(terminal, lower.get(terminal[2]) or sources[terminal[2]])
     row_end = 16.0 + sum(len(sd) * SD + len(gates) * 1.0 + 0.6 for sd, gates in islands) - 0.6
 
+    # x-source copy buses, between the sources bus and the resistor heads
+    copy = {net: Bus("met2", sink_y - 6.0 - 1.0 * k, 0.5) for k, net in
+            enumerate(["vdd"] + UNITS + ["pq", "cm", "pb", "nbias", "rb"])}
+    heads_top = copy["rb"].y - 1.5
+
     # degeneration resistors: dummies at the ends, the diode string around the two sinks
     names = ["x", "d1", "d2", "d3", "p", "d4", "n", "d5", "d6", "d7", "x"]
     res_x = 18.0
     res_y = sink_y - 8.0 - (DEGENERATION_L + 2 * HEAD)
     heads = [resistor(res_x + DEGENERATION_PITCH * k, res_y, 2.85, DEGENERATION_L) for k in range(len(names))]
     implants(res_x, res_y, res_x + DEGENERATION_PITCH * (len(names) - 1) + 2.85, res_y + DEGENERATION_L + 2 * HEAD)
-    bottom_vss = Bus("met2", res_y - 2.0, 0.5)
+    bottom_vss = Bus("met2", min(res_y, heads_top - SOURCE_L - 2 * HEAD) - 2.0, 0.5)
 
-    def to_source(head, net):
+    def lift(head, bus):
+        """Resistor head up to a bus on third metal, clear of the first-metal straps coming down."""
         x, y = head
         stack(x, y + 0.5, "met1", "met3")
-        box("met3", x - 0.25, y + 0.5, x + 0.25, sources[net].y)
-        via("via2", x, sources[net].y)
-        sources[net].reach(x)
+        box("met3", x - 0.25, y + 0.5, x + 0.25, bus.y)
+        via("via2", x, bus.y)
+        bus.reach(x)
 
     def to_ground(head):
         x, y = head
@@ -211,7 +221,7 @@ def main():
     tops = {"x": "vss", "d1": "sr", "p": "sp", "n": "sn"}
     for name, (bottom, top_head) in zip(names, heads):
         if name in tops:
-            to_source(top_head, tops[name])
+            lift(top_head, sources[tops[name]])
         if name in ("x", "p", "n", "d7"):
             to_ground(bottom)
     for first, second, end in [("d1", "d2", 0), ("d2", "d3", 1), ("d3", "d4", 0),
@@ -222,18 +232,6 @@ def main():
         via("via1", bx, y)
         box("met2", ax, y - 0.3, bx, y + 0.3)
 
-    # buses of the x-source copy, between the sources bus and the resistor heads
-    copy = {net: Bus("met2", sink_y - 6.0 - 1.0 * k, 0.5) for k, net in
-            enumerate(["vdd", "sq", "sc", "sb", "pq", "cm", "pb", "nbias", "rb"])}
-
-    def to_copy(head, net):
-        x, y = head
-        box("met1", x - 0.25, y, x + 0.25, copy[net].y + 0.16)
-        via("via1", x, copy[net].y)
-        copy[net].reach(x)
-
-    heads_top = copy["rb"].y - 1.5
-
     def folded(x, width, length, count, pitch):
         """Segments in series, linked in li at alternate ends; both ends of the string are top heads."""
         heads = [resistor(x + pitch * k, heads_top - length - 2 * HEAD, width, length) for k in range(count)]
@@ -242,31 +240,82 @@ def main():
             box("li", ax, ay - 1.0, bx, ay + 1.0)
         return heads[0][1], heads[-1][1]
 
-    # x-source resistors: the reference between its two copies, a dummy at each end
+    # x-source resistors in the order of their PMOS units, a dummy segment at each end
     source_x = res_x + DEGENERATION_PITCH * (len(names) - 1) + 2.85 + 4.0
     string_pitch = SOURCE_SEGMENTS * SOURCE_PITCH
-    for k, net in enumerate(["sc", "sq", "sb"]):
+    for k, net in enumerate(UNITS):
         supply, device = folded(source_x + SOURCE_PITCH + k * string_pitch, SOURCE_W, SOURCE_L, SOURCE_SEGMENTS, SOURCE_PITCH)
-        to_copy(supply, "vdd")
-        to_copy(device, net)
-    for x in (source_x, source_x + SOURCE_PITCH + 3 * string_pitch):
+        lift(supply, copy["vdd"])
+        lift(device, copy[net])
+    for x in (source_x, source_x + SOURCE_PITCH + len(UNITS) * string_pitch):
         bottom, top_head = resistor(x, heads_top - SOURCE_L - 2 * HEAD, SOURCE_W, SOURCE_L)
-        to_source(top_head, "vss")
+        # dummy: both heads to vss, the top one by a strip over the body
+        box("met1", bottom[0] - 0.3, bottom[1], top_head[0] + 0.3, top_head[1])
         to_ground(bottom)
-    shift_x = source_x + (3 * SOURCE_SEGMENTS + 1) * SOURCE_PITCH + SOURCE_W + 2.0
-    ground, level = folded(shift_x, SHIFT_W, SHIFT_L, SHIFT_SEGMENTS, SHIFT_PITCH)
-    to_source(ground, "vss")
-    to_copy(level, "rb")
+    shift_x = source_x + (len(UNITS) * SOURCE_SEGMENTS + 1) * SOURCE_PITCH + SOURCE_W + 2.0
+    level, ground = folded(shift_x, SHIFT_W, SHIFT_L, SHIFT_SEGMENTS, SHIFT_PITCH)
+    lift(level, copy["rb"])
     shift_right = shift_x + SHIFT_PITCH * (SHIFT_SEGMENTS - 1) + SHIFT_W
     implants(source_x, heads_top - max(SOURCE_L, SHIFT_L) - 2 * HEAD, shift_right, heads_top)
 
-    nring_left, nring_right = 13.0, max(row_end + 2.5, shift_right + 2.5)
+    # x-source copy right of the sink row: the PMOS units in an n-well of their own, then the NMOS
+    # units, all over the copy buses
+    copy_left = row_end + 2.5
+    device_x = copy_left + 2.1
+    pmos_top = nring_top - 1.2
+    pmos_vdd = Bus("met2", pmos_top - 1.5, 0.5)
+    dummy = (["vdd", "vdd"], ["tie"])
+    pmos = [dummy] + [([net, DRAINS[net[1]], net], ["pq", "pq"]) for net in UNITS] + [dummy]
+    for terminal in mos_row(device_x, pmos_top - 8.5, 6.0, 1.0, pmos, "p", flip=True):
+        connect(terminal, pmos_vdd if terminal[2] == "vdd" else copy[terminal[2]])
+    copy_right = device_x + sum(len(sd) * SD + len(gates) * 1.0 + 0.6 for sd, gates in pmos) - 0.6 + 2.1
+    guard_ring(copy_left, pmos_top - 10.5, copy_right, pmos_top, "n")
+    box("nwell", copy_left - 0.2, pmos_top - 10.7, copy_right + 0.2, pmos_top + 0.2)
+    pmos_vdd.reach(copy_left + 0.25, copy_right - 0.25)
+    via("via1", copy_left + 0.25, pmos_vdd.y)
+    via("via1", copy_right - 0.25, pmos_vdd.y)
+
+    # tail and cascode fingers in pairs around the reference fingers, a dummy at each end
+    sd_nets, gate_nets = ["vss", "vss"], ["tie"]
+    for part in "TQTTQT":
+        sd_nets += ["tq", "cm", "tq", "vss"] if part == "T" else ["pq", "vss"]
+        gate_nets += ["nbias", "pb", "pb", "nbias"] if part == "T" else ["nbias", "nbias"]
+    nmos = [(sd_nets + ["vss"], gate_nets + ["tie"]), (["rb", "pb"], ["pb"])]
+    nmos_x, nmos_y = copy_right + 3.5, nring_top - 8.0
+    tail = {"vss": Bus("met2", nmos_y + 6.0, 0.5), "tq": Bus("met2", nmos_y + 5.0, 0.5)}
+    for terminal in mos_row(nmos_x, nmos_y, 4.0, 1.0, nmos, "n", flip=True):
+        connect(terminal, tail.get(terminal[2]) or copy[terminal[2]])
+    nmos_right = nmos_x + sum(len(sd) * SD + len(gates) * 1.0 + 0.6 for sd, gates in nmos) - 0.6
+
+    nring_left, nring_right = 13.0, max(row_end, shift_right, nmos_right) + 2.5
     nring_bottom = bottom_vss.y - 2.0
     guard_ring(nring_left, nring_bottom, nring_right, nring_top, "p")
-    for bus in (sources["vss"], bottom_vss):
-        bus.reach(nring_left + 0.25, nring_right - 0.25)
-        via("via1", nring_left + 0.25, bus.y)
+    sources["vss"].reach(nring_left + 0.25)
+    via("via1", nring_left + 0.25, sources["vss"].y)
+    bottom_vss.reach(nring_left + 0.25, nring_right - 0.25)
+    via("via1", nring_left + 0.25, bottom_vss.y)
+    for bus in (bottom_vss, tail["vss"]):
+        bus.reach(nring_right - 0.25)
         via("via1", nring_right - 0.25, bus.y)
+    # level shift's ground end to the ring beside it
+    box("met1", ground[0] - 0.25, ground[1] - 0.3, nring_right, ground[1] + 0.3)
+
+    # vdd, nbias and cm of the copy
+    vdd_x = copy_left + 1.5
+    box("met3", vdd_x - 0.25, copy["vdd"].y, vdd_x + 0.25, upper["vdd"].y)
+    for bus in (upper["vdd"], pmos_vdd, copy["vdd"]):
+        via("via2", vdd_x, bus.y)
+        bus.reach(vdd_x)
+    nbias_x = copy_right + 1.2
+    for bus in (lower["nbias"], copy["nbias"]):
+        via("via1", nbias_x, bus.y)
+        bus.reach(nbias_x)
+    box("met1", nbias_x - 0.2, copy["nbias"].y, nbias_x + 0.2, lower["nbias"].y)
+    cm_x = copy_right + 2.3
+    box("met3", cm_x - 0.25, copy["cm"].y, cm_x + 0.25, gate_buses["cm"].y)
+    for bus in (gate_buses["cm"], copy["cm"]):
+        via("via2", cm_x, bus.y)
+        bus.reach(cm_x)
 
     # nx: the PMOS replica and the NMOS diode meet on the left
     for bus in (upper["nx"], lower["nx"]):
@@ -275,9 +324,11 @@ def main():
     box("met3", 2.75, lower["nx"].y, 3.25, upper["nx"].y)
 
     # followers, each in its own p-well inside deep n-well
+    # They sit right of the PMOS block, above the NMOS ring, so that their buses from the
+    # top-plate lines stay clear of the copy.
     followers = []
     for k, (gate, out) in enumerate([("xp", "outp"), ("xn", "outn")]):
-        x0, y0 = line_x["vdd"] + 10.0, nring_top - 4.0 - 22.0 * k
+        x0, y0 = line_x["vdd"] + 6.0, ring_top + 0.5 - 21.5 * k
         # two fingers of 5 um (w=10, for the input pair's headroom)
         followers.append(follower(x0, y0, gate, out, finger=5.0))
 
@@ -296,50 +347,6 @@ def main():
             bus.reach(x)
     via("via3", line_x["vdd"], bottom_buses["vdd"].y)
     bottom_buses["vdd"].reach(line_x["vdd"])
-
-    # x-source copy right of the NMOS block: PMOS units over its buses, NMOS units under them
-    copy_left, copy_right = nring_right + 2.7, nring_right + 18.7
-    device_x = copy_left + 2.1
-    pmos_vdd = Bus("met2", nring_top - 1.5, 0.5)
-    pmos = [(["sc", "cm", "sc"], ["pq", "pq"]), (["sq", "pq", "sq"], ["pq", "pq"]), (["sb", "pb", "sb"], ["pq", "pq"])]
-    for terminal in mos_row(device_x, nring_top - 8.5, 6.0, 1.0, pmos, "p", flip=True):
-        connect(terminal, copy[terminal[2]])
-    guard_ring(copy_left, nring_top - 10.5, copy_right, nring_top, "n")
-    box("nwell", copy_left - 0.2, nring_top - 10.7, copy_right + 0.2, nring_top + 0.2)
-
-    # An NMOS strap going up and a PMOS strap coming down often share a column, so the PMOS one
-    # must end on the higher bus. The bus order and the order of the NMOS units are set for that.
-    nmos_top = copy["rb"].y - 1.0
-    tail_y = nmos_top - 6.0
-    tail = {"tq": Bus("met2", tail_y - 1.5, 0.5), "vss": Bus("met2", tail_y - 2.5, 0.5)}
-    nmos = [(["rb", "pb"], ["pb"]), (["vss", "tq", "cm", "tq", "vss"], ["nbias", "pb", "pb", "nbias"]),
-            (["vss", "pq"], ["nbias"])]
-    for terminal in mos_row(device_x, tail_y, 4.0, 1.0, nmos, "n"):
-        connect(terminal, tail.get(terminal[2]) or copy[terminal[2]])
-    guard_ring(copy_left, tail_y - 4.0, copy_right, nmos_top, "p")
-    for bus in (pmos_vdd, tail["vss"]):
-        bus.reach(copy_left + 0.25, copy_right - 0.25)
-        via("via1", copy_left + 0.25, bus.y)
-        via("via1", copy_right - 0.25, bus.y)
-    tail["vss"].reach(nring_right - 0.25)
-    via("via1", nring_right - 0.25, tail["vss"].y)
-
-    # vdd, nbias and cm
-    vdd_x = copy_left + 1.5
-    box("met3", vdd_x - 0.25, copy["vdd"].y, vdd_x + 0.25, upper["vdd"].y)
-    for bus in (upper["vdd"], pmos_vdd, copy["vdd"]):
-        via("via2", vdd_x, bus.y)
-        bus.reach(vdd_x)
-    nbias_x = copy_left - 1.0
-    for bus in (lower["nbias"], copy["nbias"]):
-        via("via1", nbias_x, bus.y)
-        bus.reach(nbias_x)
-    box("met1", nbias_x - 0.2, copy["nbias"].y, nbias_x + 0.2, lower["nbias"].y)
-    cm_x = copy_right - 1.0
-    box("met3", cm_x - 0.25, copy["cm"].y, cm_x + 0.25, gate_buses["cm"].y)
-    for bus in (gate_buses["cm"], copy["cm"]):
-        via("via2", cm_x, bus.y)
-        bus.reach(cm_x)
 
     # ports
     for net, bus in list(trim_buses.items()) + [("inp", gate_buses["inp"]), ("inn", gate_buses["inn"]),

@@ -13,7 +13,7 @@ hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff
  ien ---------> bias: constant-gm beta multiplier on one res_high_po R, start-up, enable
 ```
 
-The second biquad's input pair, feedback pair and sink replica are all one PMOS unit at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8 at every corner. The replica sits on the first biquad's output common mode, averaged by two resistors and filtered by a MOS capacitor to vdd, so the sinks carry no signal.
+The second biquad's input pair, feedback pair and sink replica are all one PMOS unit at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8 at every corner. The replica runs on a DC copy of the first biquad's feedback-branch current, built from nbias, so the sinks carry no signal and the filter forgets an overload burst and a short disable at once.
 
 ## Results
 
