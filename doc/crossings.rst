@@ -24,6 +24,10 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - cm step %
      - cm kick %
      - start us
+     - wake us
+     - burst 3 MHz us
+     - burst 12 MHz us
+     - off nA
      - ramp V
      - out cm V
      - sink margin V
@@ -31,575 +35,731 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - model DR dB
    * - tt
      - 8
-     - 4.96
-     - -1.21
+     - 5.09
+     - -1.29
      - 0.00
-     - -51.8
-     - 46.0
-     - 5.4
-     - 12.2
-     - 1.64
+     - -53.3
+     - 46.2
+     - 1.8
+     - 22.9
+     - 1.38
+     - 1.38
+     - 0.52
+     - 0.33
+     - 0.33
      - 0.001
-     - 1.406
+     - 1.403
      - 0.398
-     - 0.24
-     - 61.2
+     - 0.22
+     - 63.7
    * - slow_cold
-     - 11
-     - 5.22
-     - -1.58
-     - 0.00
-     - -49.4
-     - 46.7
-     - 5.9
-     - 11.1
-     - 1.86
-     - 0.001
-     - 1.270
-     - 0.201
-     - 0.19
-     - 60.1
-   * - slow_hot
-     - 11
-     - 4.81
-     - -1.49
-     - 0.00
-     - -52.5
-     - 48.8
-     - 5.8
-     - 10.4
-     - 1.85
-     - 0.006
-     - 1.199
-     - 0.256
-     - 0.21
-     - 60.4
-   * - fast_hot
-     - 5
-     - 4.84
-     - -0.93
-     - 0.00
-     - -54.5
-     - 43.8
-     - 4.9
-     - 13.4
-     - 1.60
-     - 0.005
-     - 1.519
-     - 0.595
-     - 0.31
-     - 62.9
-   * - ss_cold_low
-     - 4
-     - 5.27
-     - -1.11
-     - 0.00
-     - -52.5
-     - 42.3
-     - 4.6
-     - 15.6
-     - 1.66
-     - 0.004
-     - 1.244
-     - 0.145
-     - 0.25
-     - 63.1
-   * - ff_hot_lv_low
-     - 5
-     - 4.89
-     - -0.97
-     - 0.00
-     - -53.9
-     - 45.3
-     - 5.0
-     - 14.1
-     - 1.55
-     - 0.002
-     - 1.162
-     - 0.238
-     - 0.25
-     - 62.5
-   * - ff_hot_lv_high
-     - 12
-     - 4.94
-     - -1.33
+     - 10
+     - 4.97
+     - -1.54
      - 0.00
      - -50.6
-     - 49.1
-     - 6.1
-     - 8.9
-     - 1.72
-     - 0.000
-     - 1.190
-     - 0.299
-     - 0.21
-     - 59.5
-   * - ff_cold_high
-     - 12
-     - 5.34
-     - -1.35
-     - 0.00
-     - -47.3
-     - 45.6
-     - 6.0
-     - 8.9
-     - 1.71
-     - 0.000
-     - 1.619
-     - 0.601
-     - 0.21
-     - 59.5
-   * - sf_hot_lv
-     - 9
-     - 4.87
-     - -1.06
-     - 0.00
-     - -52.2
-     - 48.0
-     - 5.6
-     - 12.7
-     - 1.70
-     - 0.004
-     - 1.199
-     - 0.219
-     - 0.22
-     - 60.9
-   * - sf_cold_hv
-     - 9
-     - 5.25
-     - -1.03
-     - 0.00
-     - -49.3
-     - 44.6
-     - 5.6
-     - 12.6
-     - 1.66
-     - 0.009
-     - 1.631
-     - 0.525
-     - 0.22
-     - 60.8
-   * - fs_hot_lv
-     - 8
-     - 4.84
-     - -1.43
-     - 0.00
-     - -53.0
-     - 46.4
-     - 5.2
-     - 11.7
-     - 1.70
-     - 0.006
-     - 1.167
-     - 0.283
+     - 48.8
+     - 1.9
+     - 24.3
+     - 1.62
+     - 1.62
+     - 0.69
+     - 0.36
      - 0.24
-     - 61.9
-   * - fs_cold_hv
-     - 8
-     - 5.27
-     - -1.44
+     - 0.003
+     - 1.271
+     - 0.201
+     - 0.17
+     - 61.4
+   * - slow_hot
+     - 10
+     - 4.60
+     - -1.54
      - 0.00
-     - -51.3
-     - 42.6
-     - 5.3
-     - 11.6
-     - 1.59
-     - 0.000
-     - 1.597
-     - 0.588
+     - -53.5
+     - 50.8
+     - 2.0
+     - 24.0
+     - 1.55
+     - 1.55
+     - 0.63
+     - 0.38
+     - 0.61
+     - 0.001
+     - 1.198
+     - 0.256
+     - 0.19
+     - 62.0
+   * - fast_hot
+     - 4
+     - 4.81
+     - -1.12
+     - 0.00
+     - -56.7
+     - 45.1
+     - 1.7
+     - 21.2
+     - 1.34
+     - 1.34
+     - 0.45
+     - 0.32
+     - 1.07
+     - 0.009
+     - 1.512
+     - 0.595
      - 0.26
-     - 61.9
-   * - sf_hot_lv_low
-     - 5
-     - 4.86
-     - -0.88
+     - 67.5
+   * - ss_cold_low
+     - 3
+     - 5.15
+     - -1.02
      - 0.00
      - -53.9
-     - 45.7
-     - 5.0
-     - 14.9
-     - 1.60
-     - 0.002
-     - 1.182
-     - 0.182
-     - 0.26
-     - 62.6
-   * - sf_hot_lv_high
-     - 12
-     - 4.90
-     - -1.23
+     - 43.9
+     - 7.0
+     - 21.1
+     - 1.48
+     - 1.48
+     - 0.49
+     - 0.31
+     - 0.24
+     - 0.005
+     - 1.247
+     - 0.145
+     - 0.22
+     - 64.6
+   * - ff_hot_lv_low
+     - 4
+     - 4.80
+     - -0.96
      - 0.00
-     - -50.5
-     - 49.5
-     - 6.1
-     - 10.2
-     - 1.78
-     - 0.006
-     - 1.211
-     - 0.245
-     - 0.18
-     - 59.5
-   * - sf_cold_hv_low
-     - 5
-     - 5.22
-     - -0.79
+     - -55.5
+     - 46.8
+     - 2.7
+     - 21.5
+     - 1.36
+     - 1.36
+     - 0.48
+     - 0.33
+     - 0.95
+     - 0.008
+     - 1.162
+     - 0.238
+     - 0.21
+     - 64.6
+   * - ff_hot_lv_high
+     - 11
+     - 4.65
+     - -1.28
      - 0.00
      - -51.2
-     - 42.3
-     - 5.1
-     - 14.9
-     - 1.52
-     - 0.011
+     - 51.6
+     - 1.9
+     - 24.4
+     - 1.48
+     - 1.48
+     - 0.67
+     - 0.38
+     - 0.95
+     - 0.005
+     - 1.191
+     - 0.299
+     - 0.21
+     - 60.7
+   * - ff_cold_high
+     - 11
+     - 5.05
+     - -1.34
+     - 0.00
+     - -49.4
+     - 48.0
+     - 1.5
+     - 24.1
+     - 1.38
+     - 1.38
+     - 0.66
+     - 0.35
+     - 0.34
+     - 0.007
+     - 1.619
+     - 0.601
+     - 0.19
+     - 61.2
+   * - sf_hot_lv
+     - 8
+     - 4.67
+     - -0.92
+     - 0.00
+     - -52.5
+     - 49.9
+     - 2.1
+     - 22.9
+     - 1.48
+     - 1.48
+     - 0.57
+     - 0.36
+     - 1.15
+     - 0.007
+     - 1.203
+     - 0.219
+     - 0.17
+     - 61.9
+   * - sf_cold_hv
+     - 8
+     - 5.07
+     - -0.99
+     - 0.00
+     - -51.1
+     - 46.4
+     - 1.6
+     - 22.7
+     - 1.37
+     - 1.37
+     - 0.63
+     - 0.33
+     - 0.34
+     - 0.000
+     - 1.632
+     - 0.525
+     - 0.21
+     - 62.7
+   * - fs_hot_lv
+     - 7
+     - 4.72
+     - -1.60
+     - 0.00
+     - -54.6
+     - 48.1
+     - 2.1
+     - 22.6
+     - 1.44
+     - 1.44
+     - 0.48
+     - 0.34
+     - 0.55
+     - 0.000
+     - 1.161
+     - 0.283
+     - 0.25
+     - 64.4
+   * - fs_cold_hv
+     - 7
+     - 5.16
+     - -1.72
+     - 0.00
+     - -54.0
+     - 44.1
+     - 1.6
+     - 22.5
+     - 1.27
+     - 1.27
+     - 0.47
+     - 0.31
+     - 0.34
+     - 0.009
+     - 1.589
+     - 0.588
+     - 0.24
+     - 67.3
+   * - sf_hot_lv_low
+     - 4
+     - 4.73
+     - -0.72
+     - 0.00
+     - -54.7
+     - 47.4
+     - 5.3
+     - 21.3
+     - 1.41
+     - 1.41
+     - 0.51
+     - 0.34
+     - 1.15
+     - 0.004
+     - 1.187
+     - 0.182
+     - 0.21
+     - 63.8
+   * - sf_hot_lv_high
+     - 12
+     - 4.92
+     - -1.07
+     - 0.00
+     - -50.2
+     - 50.1
+     - 2.0
+     - 24.7
+     - 1.49
+     - 1.49
+     - 0.68
+     - 0.37
+     - 1.15
+     - 0.000
+     - 1.215
+     - 0.245
+     - 0.18
+     - 60.2
+   * - sf_cold_hv_low
+     - 4
+     - 5.13
+     - -0.81
+     - 0.00
+     - -53.6
+     - 43.8
+     - 1.7
+     - 21.3
+     - 1.30
+     - 1.30
+     - 0.52
+     - 0.30
+     - 0.34
+     - 0.006
      - 1.616
      - 0.494
-     - 0.26
-     - 62.4
+     - 0.22
+     - 65.1
    * - sf_cold_hv_high
      - 12
-     - 5.30
-     - -1.24
-     - 0.00
-     - -47.5
-     - 46.1
-     - 6.1
-     - 10.0
-     - 1.75
-     - 0.000
-     - 1.640
-     - 0.548
-     - 0.21
-     - 59.5
-   * - fs_hot_lv_low
-     - 4
-     - 4.82
-     - -1.22
-     - 0.00
-     - -53.9
-     - 44.1
-     - 4.5
-     - 14.2
-     - 1.65
-     - 0.001
-     - 1.150
-     - 0.247
-     - 0.32
-     - 63.7
-   * - fs_hot_lv_high
-     - 11
-     - 4.83
-     - -1.62
-     - 0.00
-     - -51.9
-     - 48.3
-     - 5.7
-     - 9.2
-     - 1.79
-     - 0.000
-     - 1.179
-     - 0.310
-     - 0.22
-     - 60.5
-   * - fs_cold_hv_low
-     - 4
-     - 5.22
-     - -1.17
-     - 0.00
-     - -52.8
-     - 40.4
-     - 4.7
-     - 14.1
-     - 1.50
-     - 0.011
-     - 1.582
-     - 0.557
-     - 0.30
-     - 63.4
-   * - fs_cold_hv_high
-     - 11
-     - 5.27
-     - -1.66
-     - 0.00
-     - -49.8
-     - 44.4
-     - 5.7
-     - 9.2
-     - 1.68
-     - 0.008
-     - 1.607
-     - 0.612
-     - 0.24
-     - 60.6
-   * - tt_cm120
-     - 8
-     - 4.90
-     - -1.16
-     - 0.00
-     - -51.7
-     - 46.1
-     - 5.3
-     - 12.1
-     - 1.64
-     - 0.001
-     - 1.408
-     - 0.400
-     - 0.23
-     - 61.2
-   * - tt_cm130
-     - 8
-     - 5.01
-     - -1.25
-     - 0.00
-     - -51.9
-     - 45.9
-     - 5.6
-     - 12.3
-     - 1.68
-     - 0.001
-     - 1.404
-     - 0.396
-     - 0.21
-     - 61.3
-   * - tt_en0p5
-     - 8
-     - 4.96
-     - -1.21
-     - 0.00
-     - -51.8
-     - 46.0
-     - 5.4
-     - 12.2
-     - 2.13
-     - 0.003
-     - 1.406
-     - 0.398
-     - 0.24
-     - 61.2
-   * - tt_en2
-     - 8
-     - 4.96
-     - -1.21
-     - 0.00
-     - -51.8
-     - 46.0
-     - 5.4
-     - 12.2
-     - 1.40
-     - 0.000
-     - 1.406
-     - 0.398
-     - 0.25
-     - 61.2
-   * - slow_cold_cm120
-     - 11
-     - 5.18
-     - -1.54
-     - 0.00
-     - -49.2
-     - 46.8
-     - 5.7
-     - 11.0
-     - 1.86
-     - 0.001
-     - 1.272
-     - 0.203
-     - 0.20
-     - 60.0
-   * - slow_cold_cm130
-     - 11
-     - 5.27
-     - -1.62
-     - 0.00
-     - -49.5
-     - 46.6
-     - 6.0
-     - 11.2
-     - 1.86
-     - 0.001
-     - 1.268
-     - 0.199
-     - 0.19
-     - 60.2
-   * - slow_cold_en0p5
-     - 11
-     - 5.22
-     - -1.58
-     - 0.00
-     - -49.4
-     - 46.7
-     - 5.9
-     - 11.1
-     - 2.21
-     - 0.003
-     - 1.270
-     - 0.201
-     - 0.19
-     - 60.1
-   * - slow_cold_en2
-     - 11
-     - 5.22
-     - -1.58
-     - 0.00
-     - -49.4
-     - 46.7
-     - 5.9
-     - 11.1
-     - 1.69
-     - 0.001
-     - 1.270
-     - 0.201
-     - 0.19
-     - 60.1
-   * - slow_hot_cm120
-     - 11
-     - 4.76
-     - -1.44
-     - 0.00
-     - -52.5
-     - 48.9
-     - 5.6
-     - 10.3
-     - 1.85
-     - 0.006
-     - 1.202
-     - 0.258
-     - 0.23
-     - 60.4
-   * - slow_hot_cm130
-     - 11
-     - 4.85
-     - -1.54
-     - 0.00
-     - -52.5
-     - 48.6
-     - 5.9
-     - 10.5
-     - 1.84
-     - 0.006
-     - 1.197
-     - 0.254
-     - 0.22
-     - 60.5
-   * - slow_hot_en0p5
-     - 11
-     - 4.81
-     - -1.49
-     - 0.00
-     - -52.5
-     - 48.8
-     - 5.8
-     - 10.4
-     - 2.32
-     - 0.003
-     - 1.199
-     - 0.256
-     - 0.22
-     - 60.4
-   * - slow_hot_en2
-     - 11
-     - 4.81
-     - -1.49
-     - 0.00
-     - -52.5
-     - 48.8
-     - 5.8
-     - 10.4
-     - 1.58
-     - 0.004
-     - 1.199
-     - 0.256
-     - 0.22
-     - 60.4
-   * - fast_hot_cm120
-     - 5
-     - 4.78
-     - -0.88
-     - 0.00
-     - -54.4
-     - 44.0
-     - 4.7
-     - 13.3
-     - 1.60
-     - 0.005
-     - 1.522
-     - 0.598
-     - 0.30
-     - 62.8
-   * - fast_hot_cm130
-     - 4
-     - 4.68
-     - -0.98
-     - 0.00
-     - -55.0
-     - 44.9
-     - 4.8
-     - 13.5
-     - 1.62
-     - 0.005
-     - 1.516
-     - 0.593
-     - 0.28
-     - 62.9
-   * - fast_hot_en0p5
-     - 5
-     - 4.84
-     - -0.93
-     - 0.00
-     - -54.5
-     - 43.8
-     - 4.9
-     - 13.4
-     - 2.16
-     - 0.000
-     - 1.519
-     - 0.595
-     - 0.30
-     - 62.9
-   * - fast_hot_en2
-     - 5
-     - 4.84
-     - -0.93
-     - 0.00
-     - -54.5
-     - 43.8
-     - 4.9
-     - 13.4
-     - 1.34
-     - 0.007
-     - 1.519
-     - 0.595
-     - 0.30
-     - 62.9
-   * - ss_cold_low_cm120
-     - 4
-     - 5.20
-     - -1.06
-     - 0.00
-     - -52.4
-     - 42.5
-     - 4.3
-     - 15.5
-     - 1.66
-     - 0.004
-     - 1.246
-     - 0.147
-     - 0.26
-     - 63.0
-   * - ss_cold_low_cm130
-     - 4
-     - 5.32
+     - 5.35
      - -1.15
      - 0.00
+     - -48.4
+     - 46.5
+     - 1.4
+     - 24.5
+     - 1.38
+     - 1.38
+     - 0.69
+     - 0.34
+     - 0.34
+     - 0.006
+     - 1.643
+     - 0.548
+     - 0.18
+     - 60.8
+   * - fs_hot_lv_low
+     - 3
+     - 4.79
+     - -1.42
+     - 0.00
+     - -55.8
+     - 45.4
+     - 4.2
+     - 21.2
+     - 1.37
+     - 1.37
+     - 0.42
+     - 0.32
+     - 0.55
+     - 0.008
+     - 1.142
+     - 0.247
+     - 0.23
+     - 66.4
+   * - fs_hot_lv_high
+     - 10
+     - 4.65
+     - -1.76
+     - 0.00
+     - -53.2
+     - 50.3
+     - 2.0
+     - 24.0
+     - 1.50
+     - 1.50
+     - 0.53
+     - 0.37
+     - 0.55
+     - 0.006
+     - 1.174
+     - 0.310
+     - 0.19
+     - 62.5
+   * - fs_cold_hv_low
+     - 3
+     - 5.22
+     - -1.52
+     - 0.00
+     - -55.6
+     - 41.4
+     - 1.6
+     - 21.1
+     - 1.21
+     - 1.21
+     - 0.42
+     - 0.29
+     - 0.34
+     - 0.000
+     - 1.571
+     - 0.557
+     - 0.28
+     - 69.1
+   * - fs_cold_hv_high
+     - 10
+     - 5.11
+     - -1.90
+     - 0.00
      - -52.5
-     - 42.2
-     - 4.8
-     - 15.8
-     - 1.66
+     - 46.2
+     - 1.5
+     - 23.8
+     - 1.33
+     - 1.33
+     - 0.51
+     - 0.33
+     - 0.34
+     - 0.000
+     - 1.601
+     - 0.612
+     - 0.20
+     - 64.2
+   * - tt_cm120
+     - 8
+     - 5.07
+     - -1.37
+     - 0.00
+     - -53.6
+     - 46.2
+     - 1.7
+     - 23.0
+     - 1.37
+     - 1.37
+     - 0.52
+     - 0.33
+     - 0.33
+     - 0.001
+     - 1.402
+     - 0.400
+     - 0.22
+     - 64.8
+   * - tt_cm130
+     - 8
+     - 5.10
+     - -1.22
+     - 0.00
+     - -52.9
+     - 46.2
+     - 1.8
+     - 22.8
+     - 1.38
+     - 1.38
+     - 0.52
+     - 0.33
+     - 0.33
+     - 0.001
+     - 1.405
+     - 0.396
+     - 0.21
+     - 63.1
+   * - tt_en0p5
+     - 8
+     - 5.09
+     - -1.29
+     - 0.00
+     - -53.3
+     - 46.2
+     - 1.8
+     - 22.9
+     - 1.83
+     - 1.83
+     - 0.52
+     - 0.33
+     - 0.33
+     - 0.001
+     - 1.403
+     - 0.398
+     - 0.21
+     - 63.7
+   * - tt_en2
+     - 8
+     - 5.09
+     - -1.29
+     - 0.00
+     - -53.3
+     - 46.2
+     - 1.8
+     - 22.9
+     - 1.13
+     - 1.13
+     - 0.52
+     - 0.33
+     - 0.33
+     - 0.006
+     - 1.403
+     - 0.398
+     - 0.22
+     - 63.7
+   * - slow_cold_cm120
+     - 11
+     - 5.27
+     - -1.62
+     - 0.00
+     - -50.7
+     - 47.1
+     - 1.8
+     - 24.8
+     - 1.59
+     - 1.59
+     - 0.66
+     - 0.34
+     - 0.24
+     - 0.003
+     - 1.269
+     - 0.202
+     - 0.17
+     - 61.9
+   * - slow_cold_cm130
+     - 10
+     - 4.98
+     - -1.46
+     - 0.00
+     - -49.9
+     - 48.8
+     - 1.9
+     - 24.2
+     - 1.62
+     - 1.62
+     - 0.69
+     - 0.36
+     - 0.24
+     - 0.003
+     - 1.272
+     - 0.199
+     - 0.17
+     - 61.0
+   * - slow_cold_en0p5
+     - 10
+     - 4.97
+     - -1.54
+     - 0.00
+     - -50.6
+     - 48.8
+     - 1.9
+     - 24.3
+     - 1.96
+     - 1.98
+     - 0.69
+     - 0.36
+     - 0.24
      - 0.004
-     - 1.242
+     - 1.271
+     - 0.201
+     - 0.18
+     - 61.4
+   * - slow_cold_en2
+     - 10
+     - 4.97
+     - -1.54
+     - 0.00
+     - -50.6
+     - 48.8
+     - 1.9
+     - 24.3
+     - 1.45
+     - 1.45
+     - 0.69
+     - 0.36
+     - 0.24
+     - 0.000
+     - 1.271
+     - 0.201
+     - 0.17
+     - 61.4
+   * - slow_hot_cm120
+     - 11
+     - 4.88
+     - -1.62
+     - 0.00
+     - -53.6
+     - 49.1
+     - 1.9
+     - 24.5
+     - 1.52
+     - 1.52
+     - 0.61
+     - 0.36
+     - 0.61
+     - 0.001
+     - 1.196
+     - 0.258
+     - 0.19
+     - 62.6
+   * - slow_hot_cm130
+     - 10
+     - 4.61
+     - -1.47
+     - 0.00
+     - -52.9
+     - 50.8
+     - 2.0
+     - 23.9
+     - 1.55
+     - 1.55
+     - 0.63
+     - 0.38
+     - 0.61
+     - 0.001
+     - 1.199
+     - 0.254
+     - 0.18
+     - 61.5
+   * - slow_hot_en0p5
+     - 10
+     - 4.60
+     - -1.54
+     - 0.00
+     - -53.5
+     - 50.8
+     - 2.0
+     - 24.0
+     - 2.02
+     - 2.02
+     - 0.63
+     - 0.38
+     - 0.61
+     - 0.001
+     - 1.198
+     - 0.256
+     - 0.19
+     - 62.0
+   * - slow_hot_en2
+     - 10
+     - 4.60
+     - -1.54
+     - 0.00
+     - -53.5
+     - 50.8
+     - 2.0
+     - 24.0
+     - 1.29
+     - 1.29
+     - 0.63
+     - 0.38
+     - 0.61
+     - 0.000
+     - 1.198
+     - 0.256
+     - 0.18
+     - 62.0
+   * - fast_hot_cm120
+     - 4
+     - 4.77
+     - -1.20
+     - 0.00
+     - -56.6
+     - 45.1
+     - 1.7
+     - 21.3
+     - 1.34
+     - 1.34
+     - 0.45
+     - 0.31
+     - 1.07
+     - 0.009
+     - 1.510
+     - 0.598
+     - 0.28
+     - 68.2
+   * - fast_hot_cm130
+     - 4
+     - 4.83
+     - -1.05
+     - 0.00
+     - -56.6
+     - 45.1
+     - 1.8
+     - 21.1
+     - 1.34
+     - 1.34
+     - 0.45
+     - 0.32
+     - 1.07
+     - 0.009
+     - 1.514
+     - 0.593
+     - 0.26
+     - 66.1
+   * - fast_hot_en0p5
+     - 4
+     - 4.81
+     - -1.12
+     - 0.00
+     - -56.7
+     - 45.1
+     - 1.7
+     - 21.2
+     - 1.90
+     - 1.90
+     - 0.45
+     - 0.32
+     - 1.07
+     - 0.002
+     - 1.512
+     - 0.595
+     - 0.27
+     - 67.5
+   * - fast_hot_en2
+     - 4
+     - 4.81
+     - -1.12
+     - 0.00
+     - -56.7
+     - 45.1
+     - 1.7
+     - 21.2
+     - 1.08
+     - 1.08
+     - 0.45
+     - 0.32
+     - 1.07
+     - 0.000
+     - 1.512
+     - 0.595
+     - 0.26
+     - 67.5
+   * - ss_cold_low_cm120
+     - 3
+     - 5.12
+     - -1.11
+     - 0.00
+     - -54.6
+     - 43.9
+     - 7.0
+     - 21.2
+     - 1.48
+     - 1.48
+     - 0.49
+     - 0.31
+     - 0.24
+     - 0.005
+     - 1.245
+     - 0.147
+     - 0.22
+     - 65.3
+   * - ss_cold_low_cm130
+     - 3
+     - 5.17
+     - -0.94
+     - 0.00
+     - -53.2
+     - 43.9
+     - 7.0
+     - 21.0
+     - 1.48
+     - 1.48
+     - 0.49
+     - 0.31
+     - 0.24
+     - 0.005
+     - 1.248
      - 0.142
-     - 0.25
-     - 63.2
+     - 0.22
+     - 64.1
    * - tt, 3sigma of 30 samples
+     - --
+     - --
+     - --
+     - --
      - --
      - --
      - --
@@ -621,13 +781,11 @@ Rows held at fewer corners
 These rows are judged only where the specification sets them, so the crossings
 do not move them:
 
-- ``noise`` at slow_hot: 116.12
-- ``power`` at tt: 0.78
-- ``offset`` at tt, 3sigma of 30 samples: -6.32 and 5.98
+- ``noise`` at slow_hot: 118.99
+- ``power`` at tt: 0.90
+- ``offset`` at tt, 3sigma of 30 samples: -7.21 and 6.27
 
 Misses
 ------
 
-The run printed these misses::
-
-    note: stretch row dynamic_range, missed: 59.4696 dB (at least 60) at ff_hot_lv_high; 38 values from 59.47 to 63.651, 4 outside
+The run printed no missed row.

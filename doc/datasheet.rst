@@ -1,7 +1,7 @@
 hydrofilter datasheet
 =====================
 
-hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), and it is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their output common mode without a CMFB loop. A constant-gm bias on one res_high_po resistor sets every transconductance, a 4-bit trim of the integrating capacitors sets the cutoff, and a PMOS source follower drives the ADC. Each biquad inverts and the buffer follows, so the filter as a whole does not invert. It draws 0.78 mW from 1.8 V. All four blocks are drawn, each by its own script, and signed off alone from its extraction; the top level is not drawn yet.
+hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), and it is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their output common mode without a CMFB loop. A constant-gm bias on one res_high_po resistor sets every transconductance, a 4-bit trim of the integrating capacitors sets the cutoff, and a PMOS source follower drives the ADC. Each biquad inverts and the buffer follows, so the filter as a whole does not invert. It draws 0.90 mW from 1.8 V. All four blocks are drawn, each by its own script, and signed off alone from its extraction; the top level is not drawn yet.
 
 Every figure in this datasheet names the run that made it and what was simulated. "Transistors" means the whole filter with all four blocks simulated from their capacitance extractions (Magic), as ``signoff/hydrofilter.toml`` gives them, and only the top level's wires between the blocks estimated (30 fF on each signal net between blocks, 60 fF on nbias and pbias). signoff's own tables label these netlists "configured". "Schematic" means the blocks' hand-written netlists, and a figure from them says so. "Model" means the behavioural model of ``hydrofilter/model.py``, built at each corner from block simulations on the same netlists. The corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors at the kit's high corner) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The limits are the specification's.
 
@@ -32,7 +32,7 @@ biquad1
     The low-Q section. Its input is an NMOS differential pair (44/5 a side) on one 100 uA tail, with a res_high_po resistor from each source to the tail. The pair runs at twice the gm it needs and the resistors take it back to half, which buys HD3 at the same current. Because the pair has a tail, the preamplifier's common mode sets no current. Its feedback pair is six PMOS units (25 uA a side), its x nodes are fed by degenerated PMOS sources, and its follower sinks run at a quarter of the unit density for headroom at the signal's low peak. Drawn: 99 902 um2.
 
 biquad2
-    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica's gate is a diode of four units fed with a DC copy of four fifths of biquad1's feedback-branch current (eight tail units less four x-source units, built from nbias), so the sinks carry no signal, forget an overload at once and need no start-up help. Its followers are w=10 and their sinks six bias units. Drawn: @@AREA@@ um2.
+    The high-Q section. Its input pair (six units), feedback pair (eight units) and sink replica (two units) are one PMOS unit (6/3) at one density, so its DC gain is the unit ratio 6/8 at every corner. The x sinks are mirrored 7:1 from the replica. The replica's gate is a diode of four units fed with a DC copy of four fifths of biquad1's feedback-branch current (eight tail units less four x-source units, built from nbias), so the sinks carry no signal, forget an overload at once and need no start-up help. Its followers are w=10 and their sinks six bias units. Drawn: 93 293 um2.
 
 buffer
     One PMOS source follower per side (four 50/0.35 fingers, body on its source in its own n-well), fed by six 5 uA PMOS units from pbias. It runs in weak inversion, and its output sits about 0.40 V below vdd at tt. Drawn: 2 409 um2.
@@ -58,7 +58,7 @@ With gx and go taken as zero this gives
   w0^2  =  gm2 gm3 / (C1 C2)
   Q     =  sqrt( gm2 C2 / (gm3 C1) ) / n
 
-The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in deep n-well with the body on the source, so n is 1 here too, and the model takes it so. The follower bench measures gs/gm3, the follower's gain from x to out at 1 kHz inverted, which lumps n and go/gm3 together. With n near 1 the Q is set by C2/C1 and gm2/gm3, which is why biquad1 has C1 larger than C2 and biquad2 the other way round. The table gives each biquad's Q and f0 from the tt ac run, and Q and gs/gm3 over the four corners, all on transistors. biquad2's Q in the filter sits 5.5 % under its Butterworth value at tt; alone from its extraction, driven through biquad1's output resistance into the buffer, it reads 1.337 to 1.385 at code 8 (``signoff run signoff/biquad2.toml``). The trim holds the cutoff, and the passband does not peak at any corner.
+The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in deep n-well with the body on the source, so n is 1 here too, and the model takes it so. The follower bench measures gs/gm3, the follower's gain from x to out at 1 kHz inverted, which lumps n and go/gm3 together. With n near 1 the Q is set by C2/C1 and gm2/gm3, which is why biquad1 has C1 larger than C2 and biquad2 the other way round. The table gives each biquad's Q and f0 from the tt ac run, and Q and gs/gm3 over the four corners, all on transistors. biquad2's Q in the filter sits 3.1 % under its Butterworth value at tt; alone from its extraction, driven through biquad1's output resistance into the buffer, it reads 1.223 to 1.282 at code 8 (``signoff run signoff/biquad2.toml``). The trim holds the cutoff, and the passband does not peak at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -71,18 +71,18 @@ The paper's cell has n equal to 1 (its equation (5)). Our followers are NMOS in 
      - gs/gm3, four corners
    * - biquad1
      - 0.541
-     - 0.544
-     - 0.523 to 0.571
-     - 4.84 MHz
-     - 1.027 to 1.029
+     - 0.550
+     - 0.525 to 0.570
+     - 4.85 MHz
+     - 1.015 to 1.016
    * - biquad2
      - 1.307
-     - 1.235
-     - 1.185 to 1.290
-     - 5.77 MHz
+     - 1.267
+     - 1.215 to 1.306
+     - 5.67 MHz
      - 1.015 to 1.017
 
-The DC gains of the two sections in the same run are 1.20 for biquad1 (its gain at f0, 0.653, over its Q) and 0.74 for biquad2 (0.911 over 1.235), close to its unit ratio of 6/8.
+The DC gains of the two sections in the same run are 1.20 for biquad1 (its gain at f0, 0.660, over its Q) and 0.73 for biquad2 (0.926 over 1.267), close to its unit ratio of 6/8.
 
 Common mode without CMFB
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -93,11 +93,11 @@ In biquad1, each M1 drain takes half the tail, the x sources supply part of it a
 
 The 14 unit currents of each x sink come from the replica. Each side of biquad1's feedback pair carries half of biquad1's tail less its five x sources, a DC current that nbias alone sets. biquad2 builds four fifths of it from its own copies of those devices: eight NMOS tail units, held by a cascode at the 0.31 V of VDS that biquad1's tail sits at, less four degenerated PMOS x-source units from a local reference. That current runs a diode of four biquad2 units, so the diode sits at biquad1's output density, and two more units on the diode's gate feed the sinks' mirror. The copy has no filter and so no memory, which is what an overload burst and a short disable need (design failures). It is not a copy of biquad1's actual output common mode, though. Its systematic error leaves biquad2's output common mode a few mV (13 mV at fast_hot, schematic operating point) off its input common mode, and its mismatch moves biquad2's gain from part to part (see Channel match below).
 
-The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.011 % at most for biquad1 and 10.4 to 13.4 % for biquad2 over the four corners, as expected for Qs of 0.54 and 1.24, against 40 % that we hold as the project's own limit.
+The common-mode loop has the same gm2, gm3, C1 and C2 as the differential path, so it settles like that biquad's differential response. The cmkick bench steps 1 uA into both x nodes of one biquad and measures the overshoot of its output common mode. It reads 0.004 % at most for biquad1 and 21.2 to 24.3 % for biquad2 over the four corners, as expected for Qs of 0.55 and 1.27, against 40 % that we hold as the project's own limit. The build before the current-copy replica read 10.4 to 13.4 % for biquad2. That reading was low: its replica filter was still creeping after the first kick when the second came, which moved the settled value that the overshoot is taken against (schematic waveforms, review of the changed replica in the design review record).
 
 The same pseudo-differential devices set the filter's distortion. A square term in one side of M2 or of a follower turns the differential signal into a common-mode second harmonic, and the loop carries it to the output common mode (17 mV at 2 MHz on biquad1's outputs for 500 mVpp in, on the transistors of the first build at tt). The square term then mixes it back into the difference as a third harmonic. Without this path the first behavioural model read -55.3 dBc at 200 mVpp and tt, where the transistors of that build read -52.3 dBc, so the model carries the common mode too.
 
-C1, C2 and pbias all return to vdd. A supply step then moves x, out and the PMOS gates together instead of through the loops. A 50 mV supply step with a 10 ns edge overshoots the output common mode by 4.9 to 5.9 % over the four corners (cmstep bench).
+C1, C2 and pbias all return to vdd. A supply step then moves x, out and the PMOS gates together instead of through the loops. A 50 mV supply step with a 10 ns edge overshoots the output common mode by 1.7 to 2.0 % over the four corners (cmstep bench).
 
 
 Bias and cutoff trim
@@ -117,9 +117,9 @@ The current sourced into ien flows into an NMOS diode. It is mirrored 1:3 agains
 
 A beta multiplier also has a zero-current state, so the bias has a start-up circuit. A copy of the enable current (``xmsn``) feeds a PMOS diode of four units (``xmspa`` to ``xmspd``), and ``xmsu``, half a diode unit, copies an eighth of it onto the node ``kick``. While nbias carries no current, ``kick`` rises and the injector ``xmsi`` pulls current from the mirror gate into nbias. Once the core runs, ``xmsd``, one bias unit on nbias, pulls ``kick`` low and the injector turns off. The pull-up exists only while ien does, so it needs no switch, and every start-up node has a driven path to a rail: nodes held only by long devices in weak inversion were pulled volts below vss by their channel charge while the supply ramped (design review record, case W1). A 35 fF MOS capacitor (``xmsc``) keeps ``kick`` within 0.06 V of vss against the edges of the enable.
 
-With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.006 V of the rails over the four corners, and the output common mode and the core current end within 0.12 mV and 0.0003 % of a normal start-up.
+With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.009 V of the rails over the four corners, and the output common mode and the core current end within 0.017 mV and 0.0003 % of a normal start-up.
 
-After the enable, the bias settles in 0.78 to 0.96 us (bias block alone, extracted, ``signoff run signoff/bias.toml``), and the filter follows it, since biquad2's replica is a DC current copy with no filter of its own. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads @@WAKE@@ over the four corners, both from a full power-down and after the enable current has been taken away for 0.2, 0.5, 1 or 2 us.
+After the enable, the bias settles in 0.78 to 0.96 us (bias block alone, extracted, ``signoff run signoff/bias.toml``), and the filter follows it, since biquad2's replica is a DC current copy with no filter of its own. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads 1.34 to 1.62 us over the four corners, both from a full power-down and after the enable current has been taken away for 0.2, 0.5, 1 or 2 us.
 
 Capacitor trim
 ~~~~~~~~~~~~~~
@@ -151,11 +151,11 @@ C1 and C2 of both biquads are each a fixed MIM part and four binary groups. The 
      - 15 units, 4.75 pF
    * - biquad2 C2
      - 12.5 x 12.5 um
-     - 24
+     - 26
      - 2, 4, 8, 16
-     - 38 units, 12.02 pF
+     - 40 units, 12.65 pF
 
-The values are per side and count the MIM only, at the kit's typical MIM density (see the capacitor sizes below). The extraction adds the wiring and what an open group still couples. The model bench at tt, which takes each node's capacitance from the whole filter's extraction held at its operating point, reads 10.20 and 4.74 pF for biquad1's C1 and C2 and 6.22 and 14.95 pF for biquad2's at code 8. The fixed parts of both biquads were cut to leave room for the wiring, and the extracted filter trims to code 8 at tt.
+The values are per side and count the MIM only, at the kit's typical MIM density (see the capacitor sizes below). The extraction adds the wiring and what an open group still couples. The model bench at tt, which takes each node's capacitance from the whole filter's extraction held at its operating point, reads 10.20 and 4.72 pF for biquad1's C1 and C2 and 6.22 and 15.60 pF for biquad2's at code 8. The fixed parts of both biquads were cut to leave room for the wiring, and the extracted filter trims to code 8 at tt.
 
 Trimming at test
 ~~~~~~~~~~~~~~~~
@@ -165,9 +165,9 @@ The code is found once per part at 1.8 V and 27 C, from the -3 dB point of the d
 1. A successive approximation over the bits 8, 4, 2 and 1 keeps a bit when the cutoff with it is still under 5 MHz. This gives the highest code under 5 MHz.
 2. That code and the next one (at most 15) are measured again, and the one closer to 5 MHz is kept.
 
-In the tt run, for example, code 8 gives 4.95 MHz and is kept, 12 gives 6.36 MHz, 10 gives 5.57 MHz and 9 gives 5.23 MHz, and each of those is dropped. The search then compares 8 with 9 and keeps 8, whose 4.95 MHz is closer. The codes found are 8 at tt, 11 at both slow corners and 5 at fast_hot, and 4 to 12 over the 38 corners of the crossings record. hydrofilter stores no code, so the integrator must hold it on trim0 to trim3 from a register or fuses.
+In the tt run, for example, code 8 gives 5.08 MHz and is dropped, while 4 gives 4.14 MHz, 6 gives 4.56 MHz and 7 gives 4.80 MHz, and each of those is kept. The search then compares 7 with 8 and keeps 8, whose 5.08 MHz is closer. The codes found are 8 at tt, 10 at both slow corners and 4 at fast_hot, and 3 to 12 over the 38 corners of the crossings record. hydrofilter stores no code, so the integrator must hold it on trim0 to trim3 from a register or fuses.
 
-The trim is done at 27 C, and the cutoff still moves with temperature afterwards. Over the crossings it reads 5.18 to 5.34 MHz at 0 C and 4.68 to 4.94 MHz at 70 C.
+The trim is done at 27 C, and the cutoff still moves with temperature afterwards. Over the crossings it reads 4.97 to 5.35 MHz at 0 C and 4.60 to 4.92 MHz at 70 C.
 
 
 Changes from the published cell
@@ -189,25 +189,25 @@ The published filter is a cascade of two of these cells on 0.18 um CMOS. The tab
      - 1.62 to 1.98 V
    * - cutoff and DC gain
      - 10 MHz, 7.5 dB
-     - 5 MHz trimmed, -1.21 dB at tt
+     - 5 MHz trimmed, -1.29 dB at tt
    * - follower factor n
      - 1
-     - 1, body on source (gs/gm3 of 1.015 to 1.029 with the output conductance)
+     - 1, body on source (gs/gm3 of 1.015 to 1.017 with the output conductance)
    * - HD3
      - -40 dB at 140 mVpp, 3 MHz
-     - -51.8 dBc at 200 mVpp, 1 MHz, at tt
+     - -53.3 dBc at 200 mVpp, 1 MHz, at tt
    * - input-referred noise
      - 37.1 uVrms
-     - 99.1 uV at tt, 116.1 uV at slow_hot, 1 kHz to 5 MHz
+     - 100.6 uV at tt, 119.0 uV at slow_hot, 1 kHz to 5 MHz
    * - integrating capacitance
      - 6 pF in all
-     - 85.9 pF of MIM with every trim group in
+     - 87.2 pF of MIM with every trim group in
    * - power
      - 201 uW
-     - 0.781 mW at tt
+     - 0.897 mW at tt
    * - dynamic range at -40 dB HD3
      - 68.5 dB
-     - 61.2 dB at tt, 60.1 dB at worst over the four corners (model, see below)
+     - 63.7 dB at tt, 61.4 dB at worst over the four corners (model, see below)
    * - bias and cutoff setting
      - not described
      - constant-gm bias on one res_high_po resistor, 4-bit capacitor trim
@@ -252,14 +252,14 @@ The capacitors actually used are counted from the netlists at the kit's typical 
      - 6.68 to 3.86 pF
      - 82.4 uV
    * - biquad2
-     - 7.56 pF
-     - 2.38 times
-     - 9.36 to 5.75 pF
-     - 68.8 uV
+     - 7.76 pF
+     - 2.44 times
+     - 9.56 to 5.94 pF
+     - 67.9 uV
 
-At the typical density both biquads are above the minimum at the codes the search lands on, and biquad1 comes closest at the top one (1.21 times at code 12). Together the two give 107.3 uV by equation (10), which integrates over the whole band of each biquad rather than stopping at 5 MHz.
+At the typical density both biquads are above the minimum at the codes the search lands on, and biquad1 comes closest at the top one (1.21 times at code 12). Together the two give 106.8 uV by equation (10), which integrates over the whole band of each biquad rather than stopping at 5 MHz.
 
-We still size above the minimum because the equation leaves out much of the filter's noise: flicker noise, the sinks and sources at x and at the outputs with their degeneration, the buffer and the source resistance. The noise bench takes the differential output noise from 1 kHz to 5 MHz with the 500 ohm sources and 1 pF loads in place, and divides it by the DC gain. It reads 116.1 uV at slow_hot (``signoff run signoff/hydrofilter.toml``, transistors) and 99.1 uV at tt (the same set-up inside the model bench). The model bench splits the same noise by the node where each noise current enters, each block's noise current measured with every node held and shaped by the model's transfer function. At slow_hot it gives the groups below, in uVrms at the input, added in power.
+We still size above the minimum because the equation leaves out much of the filter's noise: flicker noise, the sinks and sources at x and at the outputs with their degeneration, the buffer and the source resistance. The noise bench takes the differential output noise from 1 kHz to 5 MHz with the 500 ohm sources and 1 pF loads in place, and divides it by the DC gain. It reads 119.0 uV at slow_hot (``signoff run signoff/hydrofilter.toml``, transistors) and 100.6 uV at tt (the same set-up inside the model bench). The model bench splits the same noise by the node where each noise current enters, each block's noise current measured with every node held and shaped by the model's transfer function. At slow_hot it gives the groups below, in uVrms at the input, added in power.
 
 .. list-table::
    :header-rows: 1
@@ -267,26 +267,26 @@ We still size above the minimum because the equation leaves out much of the filt
    * - where the noise enters, slow_hot
      - uVrms at the input
    * - biquad1 x (input pair, feedback pair, x sources and their degeneration)
-     - 53.9
-   * - biquad1 output (follower and its sink, biquad2's input resistors)
-     - 61.4
+     - 53.6
+   * - biquad1 output (follower and its sink)
+     - 64.1
    * - biquad2 x (input pair, feedback pair, x sinks, replica)
-     - 63.8
+     - 64.8
    * - biquad2 output (follower and its sink)
-     - 41.9
+     - 44.6
    * - buffer
-     - 30.0
+     - 30.2
    * - source resistance, 2 x 500 ohm
      - 8.9
-   * - total (model), against 116.1 on transistors
-     - 116.1
+   * - total (model), against 119.0 on transistors
+     - 119.0
 
-With the capacitors as built, the noise row holds at slow_hot with 33.9 uV to spare.
+With the capacitors as built, the noise row holds at slow_hot with 31.0 uV to spare.
 
 Bias and trim
 ~~~~~~~~~~~~~
 
-The paper's text describes no bias generator and no way of setting the cutoff. Across the kit's corners res_high_po and cap_mim_m3_1 move independently, so RC spreads with process. We added the constant-gm bias so that all the gms follow one resistor, and the capacitor trim to take out the remaining RC spread. The trim was first placed on the bias resistor. That moved biquad1's gain with the code, because its degeneration resistors were not trimmed with it, and the DC gain left its window where the passives cross the transistors (design review record, case C1). With the trim on the capacitors and a fixed resistor, the DC gain reads -1.66 to -0.79 dB over the 38 corners of the crossings record.
+The paper's text describes no bias generator and no way of setting the cutoff. Across the kit's corners res_high_po and cap_mim_m3_1 move independently, so RC spreads with process. We added the constant-gm bias so that all the gms follow one resistor, and the capacitor trim to take out the remaining RC spread. The trim was first placed on the bias resistor. That moved biquad1's gain with the code, because its degeneration resistors were not trimmed with it, and the DC gain left its window where the passives cross the transistors (design review record, case C1). With the trim on the capacitors and a fixed resistor, the DC gain reads -1.90 to -0.72 dB over the 38 corners of the crossings record.
 
 
 Ports
@@ -372,27 +372,27 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - unit
      - source
    * - -3 dB cutoff, trimmed
-     - 4.81
-     - 4.96
-     - 5.22
+     - 4.60
+     - 5.09
+     - 5.09
      - MHz
      - transistors
    * - -3 dB cutoff at code 8, before trimming
-     - 4.01
-     - 4.96
-     - 5.71
+     - 4.10
+     - 5.09
+     - 5.91
      - MHz
      - transistors
    * - trim code found
-     - 5
+     - 4
      - 8
-     - 11
+     - 10
      -
      - transistors
    * - DC gain, differential
-     - -1.58
-     - -1.21
-     - -0.93
+     - -1.54
+     - -1.29
+     - -1.12
      - dB
      - transistors
    * - passband peaking above the DC gain
@@ -402,93 +402,93 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - dB
      - transistors
    * - Q of biquad1
-     - 0.523
-     - 0.544
-     - 0.571
+     - 0.525
+     - 0.550
+     - 0.570
      -
      - transistors
    * - Q of biquad2 in the filter
-     - 1.185
-     - 1.235
-     - 1.290
+     - 1.215
+     - 1.267
+     - 1.306
      -
      - transistors
    * - Q of biquad1 alone, code 8
-     - 0.533
-     - 0.540
-     - 0.549
+     - 0.539
+     - 0.547
+     - 0.556
      -
      - biquad1 extracted
    * - Q of biquad2 alone, into the buffer, code 8
-     - 1.337
-     - 1.368
-     - 1.385
+     - 1.223
+     - 1.254
+     - 1.282
      -
      - biquad2 extracted
    * - DC gain of biquad2 alone
-     - -2.64
-     - -2.58
-     - -2.52
+     - -2.56
+     - -2.38
+     - -2.28
      - dB
      - biquad2 extracted
    * - 20 MHz rejection against 1 MHz
-     - 43.8
-     - 46.0
-     - 48.8
+     - 45.1
+     - 46.2
+     - 50.8
      - dB
      - transistors
    * - HD3, 200 mVpp differential at 1 MHz
-     - -54.5
-     - -51.8
-     - -49.4
+     - -56.7
+     - -53.3
+     - -50.6
      - dBc
      - transistors
    * - input-referred noise, 1 kHz to 5 MHz
-     - 97.9
-     - 99.1
-     - 116.1
+     - 100.3
+     - 100.6
+     - 119.0
      - uVrms
      - transistors (model bench)
    * - dynamic range, -40 dB HD3 over the input noise
-     - 60.1
-     - 61.2
-     - 62.9
+     - 61.4
+     - 63.7
+     - 67.5
      - dB
      - model
    * - differential output offset, 3 sigma of 30 samples, untrimmed
-     - -6.3
+     - -7.2
      -
-     - +6.0
+     - +6.3
      - mV
      - transistors, tt only
    * - power from vdd
      -
-     - 0.781
+     - 0.897
      -
      - mW
      - transistors, tt only
    * - output common mode
-     - 1.199
-     - 1.406
-     - 1.519
+     - 1.198
+     - 1.403
+     - 1.512
      - V
      - transistors
    * - output common-mode overshoot, 50 mV supply step
-     - 4.9
-     - 5.4
-     - 5.9
+     - 1.7
+     - 1.8
+     - 2.0
      - %
      - transistors
    * - start-up and wake-up, enable to settled output common mode and bias
-     - 1.60
-     - 1.64
-     - 1.86
+     - 1.34
+     - 1.38
+     - 1.62
      - us
      - transistors
    * - inner bias nodes past the rails, supply ramped in 10 us and 1 us
      - 0.001
      - 0.001
-     - 0.006
+     - 0.009
      - V
      - transistors
    * - bias core current
@@ -510,7 +510,7 @@ Minimum, typical (tt) and maximum over the four locked corners, each row from ``
      - dB
      - buffer extracted
 
-The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code; the two figures are the mean less and plus three standard deviations. The dynamic range holds its 60 dB stretch goal at slow_cold by 0.13 dB.
+The noise row of the specification is judged at slow_hot only. The other corners' noise comes from the transistor run inside the model bench, which is the same ``.noise`` set-up. The offset is the differential output offset under the kit's mismatch with 30 fixed seeds, before any trim of the code; the two figures are the mean less and plus three standard deviations. The dynamic range holds its 60 dB stretch goal at every corner, by 1.4 dB at slow_cold.
 
 
 Receive-chain figures
@@ -527,7 +527,90 @@ An ultrasound receive chain is chosen on more than the response. The transmit pu
      - max
      - unit
      - bench
-@@TABLE@@
+   * - recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz
+     - 0.45
+     - 0.52
+     - 0.69
+     - us
+     - overload
+   * - recovery after a 1 us burst of 1.6 Vpp differential at 12 MHz
+     - 0.32
+     - 0.33
+     - 0.38
+     - us
+     - overload
+   * - group delay at 100 kHz
+     - 86.6
+     - 86.6
+     - 96.4
+     - ns
+     - ac
+   * - group delay, largest deviation over 0.1 to 4 MHz
+     - 7.7
+     - 16.7
+     - 30.6
+     - ns
+     - ac
+   * - gain at 1 MHz after the trim, mean less and plus 3 sigma, 30 samples
+     - -2.07
+     - -1.33
+     - -0.59
+     - dB
+     - match, tt
+   * - phase at 1 MHz after the trim, mean less and plus 3 sigma, 30 samples
+     - -33.3
+     - -31.7
+     - -30.1
+     - deg
+     - match, tt
+   * - phase at 2 MHz after the trim, mean less and plus 3 sigma, 30 samples
+     - -66.8
+     - -63.6
+     - -60.4
+     - deg
+     - match, tt
+   * - phase at 3 MHz after the trim, mean less and plus 3 sigma, 30 samples
+     - -101.9
+     - -96.5
+     - -91.2
+     - deg
+     - match, tt
+   * - phase at 3 MHz moved by one trim code
+     - 
+     - 4.25
+     - 
+     - deg
+     - match, tt
+   * - wake-up, first start and after disables of 0.2 to 2 us
+     - 1.34
+     - 1.38
+     - 1.62
+     - us
+     - startup
+   * - supply current with no enable current
+     - 0.24
+     - 0.33
+     - 1.07
+     - nA
+     - powerdown
+   * - output common mode with no enable current, after 20 us
+     - 0.31
+     - 1.07
+     - 1.07
+     - V
+     - powerdown
+   * - inner bias nodes past the rails, supply ramped in 10 us and 1 us
+     - 0.001
+     - 0.001
+     - 0.009
+     - V
+     - ramp
+   * - output common mode after a supply ramp, against a normal start-up
+     - 0.002
+     - 0.002
+     - 0.017
+     - mV
+     - ramp
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
@@ -548,14 +631,14 @@ The ac bench takes the group delay from the phase of the differential response. 
 Channel match
 ~~~~~~~~~~~~~
 
-The match bench trims each of 30 mismatch samples at tt as at test, then prints the differential gain and phase at 1, 2 and 3 MHz. The table gives the mean less and plus three standard deviations. For a beamformer the phase is the figure that counts: @@PHASE@@ of 3-sigma spread at 3 MHz is @@PHASENS@@ of timing there. Part of the spread is the trim itself. A part that lands on the neighbouring code, as the samples here do (codes @@CODES@@), moves its phase at 3 MHz by @@STEP@@ (stretch row ``match_code_step``), because one code moves the cutoff by 3 to 6 %. A beamformer that needs better should trim the channels to a common phase reference rather than each to 5 MHz, or correct the phase digitally.
+The match bench trims each of 30 mismatch samples at tt as at test, then prints the differential gain and phase at 1, 2 and 3 MHz. The table gives the mean less and plus three standard deviations. For a beamformer the phase is the figure that counts: 5.3 degrees of 3-sigma spread at 3 MHz is 4.9 ns of timing there, against a period of 333 ns. Part of the spread is the trim itself. A part that lands on the neighbouring code, as the samples here do (codes 7 to 9, with 24 of the 30 on code 8), moves its phase at 3 MHz by 4.25 degrees (stretch row ``match_code_step``), because one code moves the cutoff by 3 to 6 %. A beamformer that needs better should trim the channels to a common phase reference rather than each to 5 MHz, or correct the phase digitally.
 
-The gain spread is wider than the phase's in relative terms. biquad2's gain is its unit ratio only while its sinks carry exactly what its input and feedback pairs need, and the replica's current copy has its own mismatch, which the feedback pair takes 1.75 times. With the copy at four fifths of biquad1's branch the gain sigma is @@GAINSIGMA@@ at 1 MHz. The build before it, whose replica was a filtered copy of biquad1's actual output common mode, read 0.18 dB in the same bench on its four extractions (design failures).
+The gain spread is wider than the phase's in relative terms. biquad2's gain is its unit ratio only while its sinks carry exactly what its input and feedback pairs need, and the replica's current copy has its own mismatch, which the feedback pair takes 1.75 times. With the copy at four fifths of biquad1's branch the gain sigma is 0.25 dB at 1 MHz on the four extractions. The schematics read 0.34 dB in the same bench, and the reason for the difference was not looked into. The build before it, whose replica was a filtered copy of biquad1's actual output common mode, read 0.18 dB in the same bench on its four extractions (design failures).
 
 Power-down
 ~~~~~~~~~~
 
-With no enable current, nbias is held at vss and pbias at vdd, and the powerdown bench reads @@PD@@ from the supply. The outputs then float, held only by leakage: after 20 us they sit at @@PDCM@@, and lower at the hot corners (the stretch row ``powerdown_cm``). An ADC that samples during power-down must not rely on that level. The first wake-up and a wake-up after a short disable take the same time, as the wake-up row above shows.
+With no enable current, nbias is held at vss and pbias at vdd, and the powerdown bench reads 0.24 to 1.07 nA from the supply. The outputs then float, held only by leakage: after 20 us they sit at 1.07 V at tt and 0.97 V at slow_cold, and lower at the hot corners (0.31 V at slow_hot and 0.52 V at fast_hot, stretch row ``powerdown_cm``). An ADC that samples during power-down must not rely on that level. The first wake-up and a wake-up after a short disable take the same time, as the wake-up row above shows.
 
 Driving a sampling ADC
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -570,9 +653,33 @@ Every locked row loads each output with the specification's fixed 1 pF. A sampli
      - held amplitude, tt
      - over the four corners
      - held common mode, tt
-@@SAMPLING@@
+   * - fixed 1 pF, no switch
+     - continuous
+     - 86.0 mV
+     - 83.6 to 86.7 mV
+     - 1.405 V
+   * - 10 MS/s, reset to 0.9 V
+     - 50 ns
+     - 86.2 mV
+     - 83.6 to 86.8 mV
+     - 1.406 V
+   * - 20 MS/s, reset to 0.9 V
+     - 25 ns
+     - 79.1 mV
+     - 79.1 to 84.3 mV
+     - 1.397 V
+   * - 40 MS/s, reset to 0.9 V
+     - 12.5 ns
+     - 35.8 mV
+     - 34.9 to 84.3 mV
+     - 1.277 V
+   * - 40 MS/s, reset to vdd - 0.4 V
+     - 12.5 ns
+     - 86.0 mV
+     - 83.6 to 86.7 mV
+     - 1.405 V
 
-The buffer's PMOS follower pulls up through its six 5 uA source units, about 30 uA into 1 pF, and it can pull down hard. An ADC that resets its capacitors to 0.9 V therefore needs a track time of @@TRACK@@ or more, which at half-period tracking is 10 MS/s. Reset to 0.4 V under vdd, near the output common mode, the buffer settles within a 12.5 ns track at 40 MS/s at every corner. The ADC must therefore reset its sampling capacitors near vdd - 0.4 V, or track long enough to slew them from its reset level.
+The buffer's PMOS follower pulls up through its six 5 uA source units, about 30 uA into 1 pF, and it can pull down hard. An ADC that resets its capacitors to 0.9 V therefore needs a track time of about 50 ns, which at half-period tracking is 10 MS/s; at 20 MS/s the held amplitude falls 8 % at tt. At the slow corners the output sits lower (1.27 V at slow_cold) and the slew from 0.9 V is shorter, so 40 MS/s still holds 84.3 mV there, while tt and fast_hot lose more than half. Reset to 0.4 V under vdd, near the output common mode, the buffer settles within a 12.5 ns track at 40 MS/s at every corner. The ADC must therefore reset its sampling capacitors near vdd - 0.4 V, or track long enough to slew them from its reset level.
 
 
 Behavioural model
@@ -598,47 +705,47 @@ The table compares the model with the transistors in the same bench run, at each
      - noise, transistors
      - dynamic range, model
    * - tt
-     - 4.970 MHz
-     - 4.958 MHz
-     - 0.24 %
-     - -1.21 dB
-     - -51.5 dBc
-     - -51.8 dBc
-     - 99.1 uV
-     - 99.1 uV
-     - 61.2 dB
+     - 5.097 MHz
+     - 5.086 MHz
+     - 0.22 %
+     - -1.29 dB
+     - -53.2 dBc
+     - -53.3 dBc
+     - 100.6 uV
+     - 100.6 uV
+     - 63.7 dB
    * - slow_cold
-     - 5.235 MHz
-     - 5.225 MHz
-     - 0.19 %
-     - -1.58 dB
-     - -49.0 dBc
-     - -49.4 dBc
-     - 101.6 uV
-     - 101.6 uV
-     - 60.1 dB
+     - 4.980 MHz
+     - 4.971 MHz
+     - 0.17 %
+     - -1.54 dB
+     - -50.3 dBc
+     - -50.6 dBc
+     - 104.4 uV
+     - 104.4 uV
+     - 61.4 dB
    * - slow_hot
-     - 4.816 MHz
-     - 4.806 MHz
-     - 0.21 %
-     - -1.49 dB
-     - -52.5 dBc
-     - -52.5 dBc
-     - 116.1 uV
-     - 116.1 uV
-     - 60.4 dB
+     - 4.609 MHz
+     - 4.600 MHz
+     - 0.19 %
+     - -1.54 dB
+     - -53.6 dBc
+     - -53.5 dBc
+     - 119.0 uV
+     - 119.0 uV
+     - 62.0 dB
    * - fast_hot
-     - 4.859 MHz
-     - 4.844 MHz
-     - 0.31 %
-     - -0.93 dB
-     - -54.7 dBc
-     - -54.5 dBc
-     - 97.9 uV
-     - 97.9 uV
-     - 62.9 dB
+     - 4.818 MHz
+     - 4.806 MHz
+     - 0.26 %
+     - -1.12 dB
+     - -57.4 dBc
+     - -56.7 dBc
+     - 100.3 uV
+     - 100.3 uV
+     - 67.5 dB
 
-The model's cutoff is within 0.31 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (323 mVpp at tt, 292 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 0.13 dB at slow_cold; the design failures record how it was lost and won back while the blocks were drawn. Over amplitude at tt (``make sweeps``, four blocks extracted, tables in ``doc/records/``) the model's HD3 follows the transistors within 0.31 dB from 50 to 200 mVpp, and within 1.4 dB at 500 mVpp and 1.1 dB at 1 Vpp, where both are past -23 dBc.
+The model's cutoff is within 0.26 % of the transistors at every corner, against the specification's 3 %. Its DC gain and noise agree to the printed digits because both come from the same small-signal network. The dynamic range is taken where the model's HD3 rises through -40 dB. A sweep of 50 mVpp to 1 Vpp brackets that swing and scipy's root finder solves the model for it (434 mVpp at tt, 347 mVpp at slow_cold), and the swing's rms over the model's integrated input noise gives the range. It meets the 60 dB stretch goal at every corner, by 1.4 dB at slow_cold. Before biquad2's replica became a DC current copy it held there by 0.13 dB only; the design failures record how it was lost and won back while the blocks were drawn. Over amplitude at tt (``make sweeps``, four blocks extracted, tables in ``doc/records/``) the model's HD3 follows the transistors within 0.24 dB from 50 to 200 mVpp, and within 0.7 dB at 500 mVpp and 2.3 dB at 1 Vpp, where both are past -17 dBc.
 
 The bias block is not part of the model's network: nbias and pbias stay where the operating point left them, so the model says nothing about supply or bias disturbances. The model's HD3 is compared with the transistors at 1 MHz, the specification's frequency, at every corner and over amplitude at tt.
 
@@ -670,6 +777,6 @@ Curves
 Crossings and open items
 ------------------------
 
-``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 1262 s on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.68 to 5.34 MHz, the DC gain -1.66 to -0.79 dB and the HD3 -47.3 dBc at worst (ff, 0 C, 1.98 V, passives high), with trim codes 4 to 12. The 20 MHz rejection holds by the least margin: 40.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz. Wake-up reads 1.34 to 2.32 us, and biquad2's input pair keeps 0.117 V at worst. The model's cutoff stays within 0.32 % of the transistors, and its HD3 within 2.0 dB. The model's dynamic range reads 59.5 to 63.7 dB, and it misses the 60 dB stretch goal at the four crossings of sf and ff with the passives high: sf at 0 C and 1.98 V (59.48 dB), ff at 0 C and 1.98 V (59.47 dB), ff at 70 C and 1.62 V (59.47 dB) and sf at 70 C and 1.62 V (59.48 dB). The stretch goal gates nothing.
+``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 2945 s of sign-off on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.60 to 5.35 MHz, the DC gain -1.90 to -0.72 dB and the HD3 -48.4 dBc at worst (sf, 0 C, 1.98 V, passives high), with trim codes 3 to 12. The 20 MHz rejection still holds by the least margin: 41.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz (design review record). Recovery from the bursts reads 0.42 to 0.69 us at 3 MHz and 0.29 to 0.38 us at 12 MHz, wake-up 1.08 to 2.03 us, and the power-down current 0.24 to 1.15 nA. biquad2's input pair keeps 0.131 V at worst (fs, 70 C, 1.62 V, passives low). The model's cutoff stays within 0.28 % of the transistors, its HD3 within 2.3 dB, and its dynamic range reads 60.2 to 69.1 dB, so the 60 dB stretch goal now holds at every crossing.
 
-``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/``. The design review record keeps two cases open without a change, each with its reason: the DC gain spread over the crossings (V2) and the first biquad's tail margin at 1.20 V of input common mode (V5). The top level is not drawn yet.
+``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/``. The design review record keeps these cases open without a change, each with its reason: the DC gain spread over the crossings (V2), the first biquad's tail margin at 1.20 V of input common mode (V5), biquad2's gain following the input common mode through its replica's copy (D1) and the copy's cascode in triode at 1.62 V (D2). The outputs float in power-down (P2). The top level is not drawn yet.

@@ -70,7 +70,7 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - C2
      - HD3 read -39.9 dBc at 1.30 V of input common mode at ss, 1.62 V, 0 C with res and cap low.
      - serious
-     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. With biquad2 extracted HD3 read -49.5 dBc at that crossing and -48.7 to -54.9 dBc over the 38 corners of ``make crossings``. Updated: with the four blocks extracted it reads -52.5 dBc at that crossing and -55.0 to -47.3 dBc over the 38 (worst at ff, 0 C, 1.98 V, passives high).
+     - The new second biquad first made it worse (-42 dBc at tt) because its sink replica saw the signal and modulated the sinks at 2 MHz. The replica now sits on the input common mode, averaged by two 250 kohm resistors and filtered by a 10 pF MOS capacitor to vdd. With biquad2 extracted HD3 read -49.5 dBc at that crossing and -48.7 to -54.9 dBc over the 38 corners of ``make crossings``. Updated: with the four blocks extracted it reads -52.5 dBc at that crossing and -55.0 to -47.3 dBc over the 38 (worst at ff, 0 C, 1.98 V, passives high). Updated again: the replica is now a DC copy of biquad1's feedback-branch current, which carries no signal either (case O1 below); HD3 reads -56.7 to -48.4 dBc (worst at sf, 0 C, 1.98 V, passives high) over the crossings.
      - Row ``hd3`` at every corner; crossings at 1.20 and 1.30 V in the crossings record.
    * - C3
      - The trim search ended at code 0 or 15 at several crossings.
@@ -95,7 +95,7 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - V2
      - The DC gain spread over the crossings was 1.44 dB (1.37 dB after the changes for V3), close to the 1.5 dB aim, nearly all from the first biquad. Its input pair is not at the bias core's current density, so gm times its degeneration follows R only in part, and its feedback current is still the tail less the x sources.
      - minor
-     - Not changed. The window of -3 to 0 dB holds at every crossing with margin, and a degeneration of gm R of 3 or more would need about twice the tail current and break the power limit. The crossings now include sf and fs with the passives at both ends. Updated: with the four blocks extracted the spread reads 0.87 dB (-1.66 to -0.79 dB).
+     - Not changed. The window of -3 to 0 dB holds at every crossing with margin, and a degeneration of gm R of 3 or more would need about twice the tail current and break the power limit. The crossings now include sf and fs with the passives at both ends. Updated: with the four blocks extracted the spread reads 0.87 dB (-1.66 to -0.79 dB). Updated again: with biquad2's replica a DC current copy (case O1 of the drawn-path review) the spread reads 1.18 dB (-1.90 to -0.72 dB), because the copy's systematic error moves biquad2's gain with process and input common mode (case D1 below).
      - Row ``dc_gain`` at every corner; the crossings record.
    * - V3
      - The first biquad carried 20 fF of estimated wiring per node and nothing under its switched plates, while the drawn biquad2 extracts 0.86 to 0.95 pF on x and out and 0.23 fF/um2 under each switched plate. With such wiring the trim search would run to code 15 at four crossings.
@@ -145,8 +145,8 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - W2
      - Wake-up after the enable had slowed from about 1.5 us on the first build to 7.4 to 8.4 us, because biquad2's replica filter (two 250 kohm resistors and 10 pF, 1.25 us) settles from its off state.
      - serious
-     - While a timer in biquad2 runs (about 1 us after nbias is up), two switches hold the replica node on the first biquad's outputs, so it follows their common mode as that settles; in operation the switches are off and the replica sees no signal. The switches are small (w=0.6, l=0.5), since the charge of larger ones landed on the replica node as they opened and set the settling time (see the design failures). The first crossings run on the four extractions then read 3.04 us at ss, 70 C, 1.62 V, passives high and 0.5 uA of enable current: there the start-up pull-up, a sixteenth of the enable current, raised kick so slowly that the core started 1.8 us after the enable. The pull-up is now an eighth (design failures). Wake-up reads 1.60 to 1.86 us over the four corners and 1.34 to 2.32 us over the crossings.
-     - Row ``wakeup`` (at most 3 us, project's own) on the startup bench's settle time, beside the locked row ``startup``; the crossings record.
+     - While a timer in biquad2 runs (about 1 us after nbias is up), two switches hold the replica node on the first biquad's outputs, so it follows their common mode as that settles; in operation the switches are off and the replica sees no signal. The switches are small (w=0.6, l=0.5), since the charge of larger ones landed on the replica node as they opened and set the settling time (see the design failures). The first crossings run on the four extractions then read 3.04 us at ss, 70 C, 1.62 V, passives high and 0.5 uA of enable current: there the start-up pull-up, a sixteenth of the enable current, raised kick so slowly that the core started 1.8 us after the enable. The pull-up is now an eighth (design failures). Wake-up reads 1.60 to 1.86 us over the four corners and 1.34 to 2.32 us over the crossings. Updated: the replica is now a DC current copy with no filter (case O1 of the drawn-path review below), so the timer and the switches are gone, and wake-up reads 1.34 to 1.62 us over the four corners, after short disables too.
+     - Row ``wakeup`` (at most 3 us, project's own), now the worst of the first start and of four short disables, beside the locked row ``startup``; the crossings record.
    * - W3
      - At ss, 1.62 V, 0 C with passives low and 1.30 V of input common mode, biquad1's follower sinks kept 38 mV of VDS minus VDSAT at the HD3 signal's low peak (case V4).
      - minor
@@ -180,35 +180,35 @@ The filter with all four blocks drawn went to a further review, which ran it at 
    * - O1
      - After a burst of 1.6 Vpp differential in the transition band the output common mode decayed with one time constant of about 1.1 us, and the differential output with it: back within 2 mV and 10 mV after 1.4 to 1.6 us. The new overload bench read 2.35 to 2.44 us after a 1 us burst at 3 MHz on the build before the change.
      - serious
-     - The mechanism was shown with a copy of the overload deck that saved the replica node: 38.8 mV high at the burst's end at tt, the output common mode 97 mV off, both decaying together (design failures). biquad2's replica now runs on a DC copy of biquad1's feedback-branch current, with no filter and no memory, so it carries no signal either. Recovery reads @@O1@@ over the four corners and @@O1X@@ over the crossings. HD3 reads @@HD3@@ over the four corners and the model's dynamic range @@DR@@. The copy costs channel gain match (case O2) and @@POWERUP@@ of supply current.
+     - The mechanism was shown with a copy of the overload deck that saved the replica node: 38.8 mV high at the burst's end at tt, the output common mode 97 mV off, both decaying together (design failures). biquad2's replica now runs on a DC copy of biquad1's feedback-branch current, with no filter and no memory, so it carries no signal either. Recovery reads 0.45 to 0.69 us after the 3 MHz burst and 0.32 to 0.38 us after the 12 MHz burst over the four corners, and 0.42 to 0.69 us and 0.29 to 0.38 us over the crossings. HD3 reads -56.7 to -50.6 dBc over the four corners and the model's dynamic range 61.4 to 67.5 dB. The copy costs channel gain match (case O2) and supply current: 0.897 mW at tt against 0.818 mW with the first, one-fifth copy and 0.781 mW before the change.
      - Rows ``overload_3mhz`` and ``overload_12mhz`` (at most 1.0 us, project's own, bench ``overload``) at every corner; the crossings record.
    * - R1
      - With the enable current removed for 0.3 to 1.3 us and restored, the replica's pre-charge timer was not re-armed in time and wake-up took 5.7 to 5.8 us against the 3 us row.
      - serious
-     - The startup bench's second run takes the enable current away for 0.2, 0.5, 1 and 2 us. On the build before the change (schematics, tt) the output had not settled 5.5 and 6 us after the 0.5 and 1 us disables. The replica of O1 needs no pre-charge, so the timer, its inverters and the switches are gone. Wake-up, the worst of the first start and the four disables, reads @@WAKE@@ over the four corners and @@WAKEX@@ over the crossings.
+     - The startup bench's second run takes the enable current away for 0.2, 0.5, 1 and 2 us. On the build before the change (schematics, tt) the output had not settled 5.5 and 6 us after the 0.5 and 1 us disables. The replica of O1 needs no pre-charge, so the timer, its inverters and the switches are gone. Wake-up, the worst of the first start and the four disables, reads 1.34 to 1.62 us over the four corners and 1.08 to 2.03 us (slowest at ss, 70 C, 1.62 V, passives high, 0.5 uA of enable current) over the crossings.
      - Row ``wakeup`` (at most 3 us, project's own) on ``startup.wakeup_us`` at every corner; the crossings record.
    * - O2
      - The datasheet gave no overload recovery, group delay, channel match or power-down figure.
      - minor
-     - A section "Receive-chain figures" in the datasheet, with minimum, typical and maximum over the corners and the bench for each. The ac bench prints the group delay at 100 kHz and its largest deviation over 0.1 to 4 MHz; the match bench prints gain and phase at 1, 2 and 3 MHz after the trim over 30 mismatch samples, and the phase that one trim code moves. The match bench also showed what the replica's copy costs: a gain sigma of 0.49 dB at 1 MHz with a one-fifth copy against 0.18 dB on the build before it, and @@GAINSIGMA@@ with the copy at four fifths (design failures).
+     - A section "Receive-chain figures" in the datasheet, with minimum, typical and maximum over the corners and the bench for each. The ac bench prints the group delay at 100 kHz and its largest deviation over 0.1 to 4 MHz; the match bench prints gain and phase at 1, 2 and 3 MHz after the trim over 30 mismatch samples, and the phase that one trim code moves. The match bench also showed what the replica's copy costs: a gain sigma of 0.49 dB at 1 MHz with a one-fifth copy against 0.18 dB on the build before it, and 0.25 dB with the copy at four fifths (design failures).
      - Stretch rows ``group_delay``, ``group_delay_deviation``, ``match_gain_*``, ``match_phase_*`` and ``match_code_step``.
    * - B1
      - The buffer was judged only into a fixed 1 pF. Sampled at 40 MS/s with a 12.5 ns track onto 1 pF reset to 0.9 V, the held amplitude was 35.7 mV against 87 mV.
      - minor
-     - The sampling bench samples through a transmission gate onto 1 pF that is reset between samples, at 10, 20 and 40 MS/s with reset to 0.9 V and at 40 MS/s with reset to 0.4 V under vdd. It reads @@B1@@. The datasheet states that an ADC must reset near the output common mode or track long enough, and the fixed 1 pF stays the load of every locked row.
+     - The sampling bench samples through a transmission gate onto 1 pF that is reset between samples, at 10, 20 and 40 MS/s with reset to 0.9 V and at 40 MS/s with reset to 0.4 V under vdd. At tt it reads 86.2, 79.1 and 35.8 mV against 86.0 mV into the fixed 1 pF with reset to 0.9 V, and 86.0 mV at 40 MS/s with reset to 0.4 V under vdd, which holds at every corner. The datasheet states that an ADC must reset near the output common mode or track long enough, and the fixed 1 pF stays the load of every locked row.
      - Stretch rows ``sampling_*`` at the four locked corners.
    * - P2
      - In power-down the outputs float, at about 1.07 V at tt and 0.52 V at ff, 70 C.
      - minor
-     - Stated in the datasheet, with no circuit change: the buffer has no control line of its own, and a pull-down driven from pbias would conduct in operation. The powerdown bench reads the floating level, @@PDCM@@, and the supply current, @@PD@@.
+     - Stated in the datasheet, with no circuit change: the buffer has no control line of its own, and a pull-down driven from pbias would conduct in operation. The powerdown bench reads the floating level, 0.31 to 1.07 V after 20 us, and the supply current, 0.24 to 1.07 nA.
      - Row ``powerdown`` (at most 10 nA, project's own) and stretch row ``powerdown_cm``, bench ``powerdown``, every corner.
    * - O3
      - ``make filter`` took 5 min 9 s with one core busy, because its benches ran one after another.
      - minor
-     - The benches run side by side, one run folder each under ``build/filter/``, and one table of their rows is printed at the end. With the overload bench added it takes @@FILTERTIME@@ on 8 cores (README).
+     - The benches run side by side, one run folder each under ``build/filter/``, and one table of their rows is printed at the end. With the overload bench added it takes about 2 minutes (1 min 48 s measured) on this 8-core machine once the blocks are drawn (README).
      - The README's timing.
 
-The same review found the 20 MHz rejection 0.4 dB from its 40 dB row at one crossing (fs, 0 C, 1.98 V, passives low). @@REJECTION@@
+The same review found the 20 MHz rejection 0.4 dB from its 40 dB row at one crossing (fs, 0 C, 1.98 V, passives low). What sets it is the trim: the code is found at 1.8 V and 27 C, and at 0 C and 1.98 V that part's cutoff has risen to 5.22 MHz, the highest of the fs crossings. An ideal fourth-order response at that cutoff keeps about 47 dB at 20 MHz, and the filter reads about 5 dB less; that difference was not broken down. The mended design reads 41.4 dB there (code 3), 1.0 dB better than before, and 41.4 to 51.6 dB over the 38 corners of ``make crossings``. It is still the row with the least margin. The row ``function`` holds it at every corner and the crossings record at every crossing.
 
 Review of the changed replica
 -----------------------------

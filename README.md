@@ -21,34 +21,38 @@ The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run
 
 | figure | tt | over the four corners | limit |
 |---|---|---|---|
-| -3 dB cutoff | 4.96 MHz | 4.81 (slow_hot) to 5.22 MHz (slow_cold) | 4.0 to 6.0 MHz |
-| DC gain | -1.21 dB | -1.58 dB (slow_cold) to -0.93 dB (fast_hot) | -3 to 0 dB |
+| -3 dB cutoff | 5.09 MHz | 4.60 (slow_hot) to 5.09 MHz (tt) | 4.0 to 6.0 MHz |
+| DC gain | -1.29 dB | -1.54 dB (slow_cold) to -1.12 dB (fast_hot) | -3 to 0 dB |
 | passband peaking | 0.00 dB | 0.00 dB | at most 1 dB |
-| Q of biquad1, biquad2 | 0.544, 1.235 | 0.523 to 0.571, 1.185 to 1.290 | shown |
-| HD3, 200 mVpp differential at 1 MHz | -51.8 dBc | -49.4 dBc (slow_cold) | at most -40 dBc |
-| input-referred noise, 1 kHz to 5 MHz | 99.1 uV (model bench's transistor run) | 116.1 uV (slow_hot, the row's corner) | at most 150 uV |
-| output offset, 3 sigma of 30 samples | -6.3 to +6.0 mV | tt only | within 10 mV |
-| power | 0.781 mW | tt only | at most 1.0 mW |
-| 20 MHz rejection against 1 MHz | 46.0 dB | 43.8 dB (fast_hot) | at least 40 dB |
-| output common-mode overshoot, 50 mV supply step | 5.4 % | 5.9 % (slow_cold) | at most 40 % |
-| start-up and wake-up from the enable current | 1.64 us | 1.86 us (slow_cold) | at most 20 us; at most 3 us (project's own) |
-| inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.006 V (slow_hot) | at most 0.1 V (project's own) |
-| output common mode | 1.406 V | 1.199 to 1.519 V | shown |
-| trim code | 8 | 5 (fast_hot) to 11 (slow corners) | shown |
-| model cutoff against the transistors | 0.24 % | 0.31 % (fast_hot) | at most 3 % |
-| model dynamic range, HD3 of -40 dB over the input noise | 61.2 dB | 60.1 dB (slow_cold) | at least 60 dB (stretch) |
-| model HD3 at 200 mVpp, beside the transistors' | -51.5 dBc | -49.0 dBc (slow_cold) | shown |
-| model input noise, beside the transistors' | 99.1 uV | 116.1 uV (slow_hot) | shown |
+| Q of biquad1, biquad2 | 0.550, 1.267 | 0.525 to 0.570, 1.215 to 1.306 | shown |
+| HD3, 200 mVpp differential at 1 MHz | -53.3 dBc | -50.6 dBc (slow_cold) | at most -40 dBc |
+| input-referred noise, 1 kHz to 5 MHz | 100.6 uV (model bench's transistor run) | 119.0 uV (slow_hot, the row's corner) | at most 150 uV |
+| output offset, 3 sigma of 30 samples | -7.2 to +6.3 mV | tt only | within 10 mV |
+| power | 0.897 mW | tt only | at most 1.0 mW |
+| 20 MHz rejection against 1 MHz | 46.2 dB | 45.1 dB (fast_hot) | at least 40 dB |
+| output common-mode overshoot, 50 mV supply step | 1.8 % | 2.0 % (slow_hot) | at most 40 % |
+| start-up and wake-up from the enable current, also after disables of 0.2 to 2 us | 1.38 us | 1.62 us (slow_cold) | at most 20 us; at most 3 us (project's own) |
+| recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz, at 12 MHz | 0.52 us, 0.33 us | 0.69 us (slow_cold), 0.38 us (slow_hot) | at most 1.0 us (project's own) |
+| supply current with no enable current | 0.33 nA | 1.07 nA (fast_hot) | at most 10 nA (project's own) |
+| group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown |
+| channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB, +-5.3 degrees | tt only | shown |
+| inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.009 V (fast_hot) | at most 0.1 V (project's own) |
+| output common mode | 1.403 V | 1.198 to 1.512 V | shown |
+| trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown |
+| model cutoff against the transistors | 0.22 % | 0.26 % (fast_hot) | at most 3 % |
+| model dynamic range, HD3 of -40 dB over the input noise | 63.7 dB | 61.4 dB (slow_cold) | at least 60 dB (stretch) |
+| model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown |
+| model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown |
 
-The dynamic range holds its stretch goal at slow_cold by 0.13 dB. It had fallen to 58.2 dB there once the first biquad's follower sinks were given more headroom and the blocks were drawn; the design failures record the loss of HD3 behind it and the tries that won it back.
+The second biquad's replica became a DC copy of the first biquad's feedback-branch current so that the filter recovers from an overload burst within 1 us (it took 2.4 us) and wakes within 3 us after a short disable. The copy carries more mismatch than the filtered replica that it replaced, so the channel gain spread is wider (sigma 0.25 dB against 0.18 dB), and it draws 0.12 mW more than the build before it; the datasheet's receive-chain section gives both.
 
 Each block is also signed off alone from its extraction, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in Netgen, by its own configuration in `signoff/`. The areas are signoff's figures `NAME.area_um2`; each block row is the project's own.
 
 | block | area | block row on the extraction, four corners | limit |
 |---|---|---|---|
 | bias | 10 705 um2 | one unit sink on nbias, 1 uA enable: 4.21 to 6.17 uA | 3.7 to 6.9 uA |
-| biquad1 | 99 902 um2 | Q from the 500 ohm source into biquad2 and the buffer, code 8: 0.533 to 0.549 | 0.45 to 0.65 |
-| biquad2 | 96 639 um2 | Q through biquad1's output resistance into the buffer, code 8: 1.337 to 1.385 | 1.2 to 1.5 |
+| biquad1 | 99 902 um2 | Q from the 500 ohm source into biquad2 and the buffer, code 8: 0.539 to 0.556 | 0.45 to 0.65 |
+| biquad2 | 93 293 um2 | Q through biquad1's output resistance into the buffer, code 8: 1.223 to 1.282 | 1.2 to 1.5 |
 | buffer | 2 409 um2 | gain into 1 pF from biquad2's output level: -0.156 to -0.146 dB | -0.3 to 0 dB |
 
 The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` on the same four extractions and recorded in `doc/crossings.rst`. `signoff/pending` lists every open item, and CI prints it; it is empty.
@@ -85,11 +89,11 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 
 | command | what it does |
 |---|---|
-| `make filter` | installs the Python packages, then simulates the whole filter at tt (ac, hd3, noise, startup, function) and builds the behavioural model beside it, and prints their figures |
+| `make filter` | installs the Python packages and draws the blocks, then simulates the whole filter at tt (ac, hd3, noise, startup, function, overload) and builds the behavioural model beside it, each bench in its own run folder under `build/filter/` and all side by side, and prints one table of their rows (about 2 minutes (1 min 48 s measured) on this 8-core machine once the blocks are drawn) |
 | `make test` | installs the Python packages, runs the unit tests, draws the four blocks, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer) |
-| `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 25 minutes on 8 cores) and writes `doc/crossings.rst` |
-| `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model (outside CI, about 3 minutes), into `doc/records/` and the plots in `doc/` |
+| `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 50 minutes on 8 cores) and writes `doc/crossings.rst` |
+| `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model (outside CI, about 5 minutes), into `doc/records/` and the plots in `doc/` |
 
 `signoff sim signoff/hydrofilter.toml BENCH --corner CORNER` runs one bench at one corner while designing. The runs and their logs are left under `build/`.
 
