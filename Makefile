@@ -1,10 +1,10 @@
 # hydrofilter
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.part.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac hd3 noise startup function overload model
 
-.PHONY: all setup filter test pytest signoff layout crossings sweeps clean
+.PHONY: all setup filter test pytest signoff layout benches crossings crossings6 sweeps clean
 
 all: filter
 
@@ -12,7 +12,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # whole filter at the typical corner, every block from its extraction, one run folder a bench
-filter: setup layout
+filter: setup layout benches
 	@rm -rf build/filter && mkdir -p build/filter
 	@pids=""; for bench in $(MAIN_BENCHES); do \
 		$(SIGNOFF) sim signoff/hydrofilter.toml $$bench --corner tt --out build/filter/$$bench \
@@ -28,7 +28,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout benches
 	@for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -44,18 +44,35 @@ layout:
 		klayout -zz -r $$script || exit 1; \
 	done
 
+# whole-filter decks written out for each top level
+benches:
+	$(PYTHON) -m hydrofilter.benches build/benches
+
 # every row at the crossings of the specification's ranges, outside CI
-crossings: setup layout
+crossings: setup layout benches
 	@mkdir -p build
 	$(SIGNOFF) run crossings/crossings.toml --only spec 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/table.py build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.rst
 
-# HD3 against amplitude, noise density and start-up at tt, transistors and model, outside CI
+# the sixth order at the same crossings, outside CI
+crossings6: setup layout benches
+	@mkdir -p build
+	$(SIGNOFF) run crossings/crossings6.toml --only spec 2>&1 | tee build/crossings6.log
+	$(PYTHON) crossings/table.py build/signoff/crossings6/spec/values.csv build/crossings6.log doc/crossings6.rst crossings/crossings6.toml
+
+# HD3 against amplitude, noise density and start-up at tt, transistors and model, and the two-tone
+# intermodulation of both versions at tt and slow_cold, outside CI
 SWEEP_BENCHES := hd3_sweep noise_density startup_wave model
-sweeps: setup layout
+sweeps: setup layout benches
 	@for bench in $(SWEEP_BENCHES); do \
 		$(SIGNOFF) sim sweeps/sweeps.toml $$bench --corner tt --out build/sweeps/$$bench || exit 1; \
 	done
+	@pids=""; for config in sweeps sweeps6; do for corner in tt slow_cold; do \
+		$(SIGNOFF) sim sweeps/$$config.toml imd_sweep --corner $$corner --out build/sweeps/imd_$${config}_$$corner \
+			> build/sweeps/imd_$${config}_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	[ $$status -eq 0 ] || { echo "a two-tone run failed; its log is in build/sweeps/" >&2; exit 1; }
 	$(PYTHON) sweeps/records.py
 
 clean:

@@ -1,5 +1,4 @@
 hydrofilter ac response
-.include design/hydrofilter.spice
 .include benches/harness.inc
 .include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5
@@ -30,21 +29,25 @@ echo "group_delay_ns = $&group_delay_ns"
 echo "group_delay_deviation_ns = $&group_delay_deviation_ns"
 wrdata ac_group_delay.txt group_delay
 
-* biquad Q from the frequency where each stage is 90 degrees off its DC phase
-let first = (v(xdut.mid_p) - v(xdut.mid_n)) / (v(inp) - v(inn))
-let second = (v(xdut.pre_p) - v(xdut.pre_n)) / (v(xdut.mid_p) - v(xdut.mid_n))
-let first_real = real(first)
-let second_real = real(second)
-let first_mag = mag(first)
-let second_mag = mag(second)
-meas ac f0_first when first_real=0
-meas ac f0_second when second_real=0
-meas ac peak_first find first_mag at=f0_first
-meas ac peak_second find second_mag at=f0_second
-let q1 = peak_first / first_mag[0]
-let q2 = peak_second / second_mag[0]
-echo "q1 = $&q1"
-echo "q2 = $&q2"
+* each section's f0, where it is 90 degrees off its DC phase, and its Q from its gain there
+set outputs = ( mid pre )
+if $filter_sections = 3
+  set outputs = ( mid mid2 pre )
+end
+let previous = v(inp) - v(inn)
+set k = 1
+foreach output $outputs
+  let stage = (v(xdut.{$output}_p) - v(xdut.{$output}_n)) / previous
+  let stage_real = real(stage)
+  let stage_mag = mag(stage)
+  meas ac f0_$k when stage_real=0
+  meas ac peak_$k find stage_mag at=f0_$k
+  let section_q = peak_$k / stage_mag[0]
+  echo "q$k = $&section_q"
+  let previous = v(xdut.{$output}_p) - v(xdut.{$output}_n)
+  let next = $k + 1
+  set k = "$&next"
+end
 
 * bias core at this operating point, seven diode fingers
 let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
@@ -60,5 +63,30 @@ let relative = db(v(outp) - v(outn)) - db(v(outp)[0] - v(outn)[0])
 meas ac f3db_untrimmed when relative=-3
 let f3db_untrimmed_mhz = f3db_untrimmed / 1e6
 echo "f3db_untrimmed_mhz = $&f3db_untrimmed_mhz"
+* sixth order: the high-Q section's f0 against the other two, at every code
+if $filter_sections = 3
+  set spread = 0
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter vtrim0 dc = $corner_vdd * ($code % 2)
+    alter vtrim1 dc = $corner_vdd * (floor($code / 2) % 2)
+    alter vtrim2 dc = $corner_vdd * (floor($code / 4) % 2)
+    alter vtrim3 dc = $corner_vdd * floor($code / 8)
+    ac dec 200 1e6 2e7
+    let previous = v(inp) - v(inn)
+    set k = 1
+    foreach output $outputs
+      let stage_real = real((v(xdut.{$output}_p) - v(xdut.{$output}_n)) / previous)
+      meas ac section_f0_$k when stage_real=0
+      let previous = v(xdut.{$output}_p) - v(xdut.{$output}_n)
+      let next = $k + 1
+      set k = "$&next"
+    end
+    let against_first = 100 * abs(section_f0_2 / section_f0_1 - 1)
+    let against_third = 100 * abs(section_f0_2 / section_f0_3 - 1)
+    let worst = max($spread, max(against_first, against_third))
+    set spread = "$&worst"
+  end
+  echo "f0_spread_pct = $spread"
+end
 .endc
 .end

@@ -1,36 +1,47 @@
 hydrofilter common-mode loops kicked by a current step into each biquad's x nodes
-.include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180
 ienable vdd ien dc {enable_current}
 vstep supply_step 0 0
 
-* 1 uA into both x nodes of the first biquad at 2 us, of the second at 6 us
-ikickfirstp 0 xdut.xbq1.xp dc 0 pwl(0 0 2u 0 2.01u 1u)
-ikickfirstn 0 xdut.xbq1.xn dc 0 pwl(0 0 2u 0 2.01u 1u)
-ikicksecondp 0 xdut.xbq2.xp dc 0 pwl(0 0 6u 0 6.01u 1u)
-ikicksecondn 0 xdut.xbq2.xn dc 0 pwl(0 0 6u 0 6.01u 1u)
+* 1 uA into both x nodes of each section in turn, every 4 us from 2 us
+vkick1 kick1 0 dc 0 pwl(0 0 2u 0 2.01u 1u)
+vkick2 kick2 0 dc 0 pwl(0 0 6u 0 6.01u 1u)
+vkick3 kick3 0 dc 0 pwl(0 0 10u 0 10.01u 1u)
 .include benches/trim.inc
 
 .control
-save xdut.mid_p xdut.mid_n xdut.pre_p xdut.pre_n
-tran 2n 10u 0 2n
-let first = (v(xdut.mid_p) + v(xdut.mid_n)) / 2
-let second = (v(xdut.pre_p) + v(xdut.pre_n)) / 2
+set outputs = ( mid pre )
+set names = ( first second )
+set stop = 10u
+if $filter_sections = 3
+  set outputs = ( mid mid2 pre )
+  set names = ( first second third )
+  set stop = 14u
+end
+foreach output $outputs
+  save xdut.{$output}_p xdut.{$output}_n
+end
+tran 2n $stop 0 2n
 
-meas tran first_before avg first from=1.5u to=2u
-meas tran first_after avg first from=5.5u to=6u
-let excess = (first_after - first_before) / abs(first_after - first_before) * (first - first_after)
-meas tran first_peak max excess from=2u to=6u
-let overshoot_first_pct = max(0, 100 * first_peak / abs(first_after - first_before))
-
-meas tran second_before avg second from=5.5u to=6u
-meas tran second_after avg second from=9.5u to=10u
-let excess = (second_after - second_before) / abs(second_after - second_before) * (second - second_after)
-meas tran second_peak max excess from=6u to=10u
-let overshoot_second_pct = max(0, 100 * second_peak / abs(second_after - second_before))
-echo "overshoot_first_pct = $&overshoot_first_pct"
-echo "overshoot_second_pct = $&overshoot_second_pct"
+* each section's output common mode against its level before and after its own kick
+set k = 0
+foreach output $outputs
+  let common = (v(xdut.{$output}_p) + v(xdut.{$output}_n)) / 2
+  let kick = 2e-6 + 4e-6 * $k
+  let settled = kick - 0.5e-6
+  let late = kick + 3.5e-6
+  let next_kick = kick + 4e-6
+  meas tran before avg common from=$&settled to=$&kick
+  meas tran after avg common from=$&late to=$&next_kick
+  let excess = (after - before) / abs(after - before) * (common - after)
+  meas tran peak max excess from=$&kick to=$&next_kick
+  let overshoot = max(0, 100 * peak / abs(after - before))
+  let next = $k + 1
+  set k = "$&next"
+  set name = $names[$k]
+  echo "overshoot_{$name}_pct = $&overshoot"
+end
 .endc
 .end

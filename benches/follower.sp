@@ -1,5 +1,4 @@
 hydrofilter follower body factor n = gs / gm3, from the follower's own gain
-.include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180
@@ -11,10 +10,20 @@ vstep supply_step 0 0
 * gm3 over the whole conductance at its output, 1/n. Node voltages only, since the drawn
 * biquad's devices are renamed by the extraction.
 .control
+set outputs = ( mid pre )
+set names = ( first second )
+if $filter_sections = 3
+  set outputs = ( mid mid2 pre )
+  set names = ( first second third )
+end
 ac lin 1 1e3 1e3
-let n_first = mag((v(xdut.xbq1.xp) - v(xdut.xbq1.xn)) / (v(xdut.mid_p) - v(xdut.mid_n)))
-let n_second = mag((v(xdut.xbq2.xp) - v(xdut.xbq2.xn)) / (v(xdut.pre_p) - v(xdut.pre_n)))
-echo "n_first = $&n_first"
-echo "n_second = $&n_second"
+set k = 1
+foreach output $outputs
+  let n = mag((v(xdut.xbq{$k}.xp) - v(xdut.xbq{$k}.xn)) / (v(xdut.{$output}_p) - v(xdut.{$output}_n)))
+  set name = $names[$k]
+  echo "n_$name = $&n"
+  let next = $k + 1
+  set k = "$&next"
+end
 .endc
 .end

@@ -1,5 +1,4 @@
 hydrofilter passes 1 MHz and rejects 20 MHz, from enable
-.include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p tone_p dc 0 ac 0.5 sin(0 25m 1e6)
 vinn source_n tone_n dc 0 ac 0.5 180 sin(0 -25m 1e6)

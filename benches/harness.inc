@@ -10,7 +10,8 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}
 rsourcep source_p inp 500
 rsourcen source_n inn 500
-xdut vdd 0 inp inn outp outn ien trim0 trim1 trim2 trim3 hydrofilter
+* The filter itself (xdut) and its section probes come from the configuration's top-level
+* file in benches/top, so every bench serves the fourth and the sixth order alike.
 csamplep outp 0 1p
 csamplen outn 0 1p
 

@@ -1,5 +1,4 @@
 hydrofilter channel gain and phase after the trim, for matching across channels
-.include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p 0 dc {input_cm} ac 0.5
 vinn source_n 0 dc {input_cm} ac 0.5 180

@@ -1,5 +1,4 @@
 hydrofilter input-referred noise, 1 kHz to 5 MHz
-.include design/hydrofilter.spice
 .include benches/harness.inc
 .include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5

@@ -1,5 +1,4 @@
 hydrofilter recovery after a full-scale burst, against a run without it
-.include design/hydrofilter.spice
 .include benches/harness.inc
 
 * small 1 MHz tone, 20 mVpp differential, with a 1 us burst of 1.6 Vpp differential on top

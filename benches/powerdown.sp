@@ -1,5 +1,4 @@
 hydrofilter supply current and output level with no enable current
-.include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p 0 dc {input_cm}
 vinn source_n 0 dc {input_cm}

@@ -1,22 +1,15 @@
 hydrofilter power-up with the enable current present from time zero
-.include design/hydrofilter.spice
-.param input_cm = 1.25
-.param enable_current = 1u
+.include benches/harness.inc
 
-* supply ramps from 0 at 1 us, code 8 on the pins: trim3 tied to the supply, the rest to vss
+* supply ramps from 0 at 1 us, code 8 on the pins
 * With reference = 1 the supply is up from the start and the enable steps at 1 us instead,
 * which is the normal start-up that the ramps are compared with.
 .param reference = 1
 .param ramp = 10u
-vsup vdd 0 pwl(0 {vdd * reference} 1u {vdd * reference} {1u + ramp} {vdd})
-rsourcep source_p inp 500
-rsourcen source_n inn 500
+vstep supply_step 0 pwl(0 {vdd * (reference - 1)} 1u {vdd * (reference - 1)} {1u + ramp} 0)
 vinp source_p 0 dc {input_cm}
 vinn source_n 0 dc {input_cm}
 ienable vdd ien pwl(0 {enable_current * (1 - reference)} 1u {enable_current * (1 - reference)} 1.1u {enable_current})
-xdut vdd 0 inp inn outp outn ien 0 0 0 vdd hydrofilter
-csamplep outp 0 1p
-csamplen outn 0 1p
 .include benches/core_probe.inc
 
 .control

@@ -1,5 +1,4 @@
 hydrofilter into a sampling ADC that resets its 1 pF between samples
-.include design/hydrofilter.spice
 .include benches/harness.inc
 vinp source_p 0 dc {input_cm} ac 0.5 sin({input_cm} 0.05 1e6)
 vinn source_n 0 dc {input_cm} ac 0.5 180 sin({input_cm} -0.05 1e6)

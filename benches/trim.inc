@@ -5,6 +5,8 @@
 * vectors made with let vanish when the next analysis opens a new plot.
 .control
 op
+let filter_sections = v(sections)
+set filter_sections = "$&filter_sections"
 let corner_vdd = v(vdd)
 let corner_temp = v(thermometer)
 set corner_vdd = "$&corner_vdd"

@@ -3,6 +3,7 @@
 import csv
 import pathlib
 import sys
+import tomllib
 from collections import defaultdict
 
 COLUMNS = [
@@ -14,6 +15,8 @@ COLUMNS = [
     ("function", "reject dB", "{:.1f}"),
     ("cm_stability", "cm step %", "{:.1f}"),
     ("cm_loop_second", "cm kick %", "{:.1f}"),
+    ("cm_loop_third", "cm kick 3 %", "{:.1f}"),
+    ("section_f0", "f0 spread %", "{:.2f}"),
     ("startup", "start us", "{:.2f}"),
     ("wakeup", "wake us", "{:.2f}"),
     ("overload_3mhz", "burst 3 MHz us", "{:.2f}"),
@@ -64,8 +67,10 @@ def netlist_sources(folder):
     return sources
 
 
-def main(values_path, log_path, output_path):
+def main(values_path, log_path, output_path, config="crossings/crossings.toml"):
     table, netlists = read_values(values_path)
+    columns = [column for column in COLUMNS if any(column[0] in rows for rows in table.values())]
+    version = tomllib.loads(pathlib.Path(config).read_text())["include"][0]
     sources = netlist_sources(pathlib.Path(values_path).parent.parent / "netlists")
     log = open(log_path).read().splitlines()
     verdict = next((line for line in reversed(log) if line.startswith("SIGNOFF")), "no verdict line")
@@ -77,10 +82,10 @@ def main(values_path, log_path, output_path):
         "Crossings",
         "=========",
         "",
-        "This file is written by ``crossings/table.py`` from ``make crossings``, which runs",
-        "``signoff run crossings/crossings.toml --only spec``: every row of",
-        "``signoff/hydrofilter.toml`` at the four locked corners and at the crossings of the",
-        "specification's ranges listed in ``crossings/crossings.toml``. The netlists it",
+        f"This file is written by ``crossings/table.py`` from ``make {pathlib.Path(config).stem}``, which runs",
+        f"``signoff run {config} --only spec``: every row of",
+        f"``{version}`` at the four locked corners and at the crossings of the",
+        "specification's ranges listed in ``crossings/corners.toml``. The netlists it",
         "simulated: " + ", ".join(sources) + ". signoff's own table labels this mix "
         + " and ".join(f"``{name}``" for name in sorted(netlists)) + ".",
         "Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then",
@@ -93,10 +98,10 @@ def main(values_path, log_path, output_path):
         "",
         "   * - corner",
     ]
-    lines += [f"     - {title}" for _, title, _ in COLUMNS]
+    lines += [f"     - {title}" for _, title, _ in columns]
     for corner in corners:
         lines.append(f"   * - {corner}")
-        for key, _, form in COLUMNS:
+        for key, _, form in columns:
             lines.append(f"     - {cell(table[corner].get(key), form)}")
     lines += ["", "Rows held at fewer corners", "--------------------------", "",
               "These rows are judged only where the specification sets them, so the crossings",
@@ -115,6 +120,6 @@ def main(values_path, log_path, output_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: table.py VALUES_CSV RUN_LOG OUTPUT_RST")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: table.py VALUES_CSV RUN_LOG OUTPUT_RST [CONFIG]")
     main(*sys.argv[1:])

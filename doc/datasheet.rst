@@ -117,7 +117,7 @@ The current sourced into ien flows into an NMOS diode. It is mirrored 1:3 agains
 
 A beta multiplier also has a zero-current state, so the bias has a start-up circuit. A copy of the enable current (``xmsn``) feeds a PMOS diode of four units (``xmspa`` to ``xmspd``), and ``xmsu``, half a diode unit, copies an eighth of it onto the node ``kick``. While nbias carries no current, ``kick`` rises and the injector ``xmsi`` pulls current from the mirror gate into nbias. Once the core runs, ``xmsd``, one bias unit on nbias, pulls ``kick`` low and the injector turns off. The pull-up exists only while ien does, so it needs no switch, and every start-up node has a driven path to a rail: nodes held only by long devices in weak inversion were pulled volts below vss by their channel charge while the supply ramped (design review record, case W1). A 35 fF MOS capacitor (``xmsc``) keeps ``kick`` within 0.06 V of vss against the edges of the enable.
 
-With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.009 V of the rails over the four corners, and the output common mode and the core current end within 0.017 mV and 0.0003 % of a normal start-up.
+With the enable present while vdd ramps from 0 in 10 us or in 1 us, the ramp bench reads every inner bias node within 0.009 V of the rails over the four corners, and the output common mode and the core current end within 0.021 mV and 0.0003 % of a normal start-up.
 
 After the enable, the bias settles in 0.78 to 0.96 us (bias block alone, extracted, ``signoff run signoff/bias.toml``), and the filter follows it, since biquad2's replica is a DC current copy with no filter of its own. Wake-up, from the enable to the output common mode within 2 mV and the core current within 1 %, reads 1.34 to 1.62 us over the four corners, both from a full power-down and after the enable current has been taken away for 0.2, 0.5, 1 or 2 us.
 
@@ -779,4 +779,220 @@ Crossings and open items
 
 ``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 2945 s of sign-off on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.60 to 5.35 MHz, the DC gain -1.90 to -0.72 dB and the HD3 -48.4 dBc at worst (sf, 0 C, 1.98 V, passives high), with trim codes 3 to 12. The 20 MHz rejection still holds by the least margin: 41.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz (design review record). Recovery from the bursts reads 0.42 to 0.69 us at 3 MHz and 0.29 to 0.38 us at 12 MHz, wake-up 1.08 to 2.03 us, and the power-down current 0.24 to 1.15 nA. biquad2's input pair keeps 0.131 V at worst (fs, 70 C, 1.62 V, passives low). The model's cutoff stays within 0.28 % of the transistors, its HD3 within 2.3 dB, and its dynamic range reads 60.2 to 69.1 dB, so the 60 dB stretch goal now holds at every crossing.
 
-``signoff/pending`` is empty: every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/``. The design review record keeps these cases open without a change, each with its reason: the DC gain spread over the crossings (V2), the first biquad's tail margin at 1.20 V of input common mode (V5), biquad2's gain following the input common mode through its replica's copy (D1) and the copy's cascode in triode at 1.62 V (D2). The outputs float in power-down (P2). The top level is not drawn yet.
+Every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/`` but the sixth order's (next section), whose open rows are the only ones in ``signoff/pending``. The design review record keeps these cases open without a change, each with its reason: the DC gain spread over the crossings (V2), the first biquad's tail margin at 1.20 V of input common mode (V5), biquad2's gain following the input common mode through its replica's copy (D1) and the copy's cascode in triode at 1.62 V (D2). The outputs float in power-down (P2). The top level is not drawn yet.
+
+Sixth-order version
+-------------------
+
+The sixth-order version, ``hydrofilter6`` (``design/hydrofilter6.spice``), has the fourth order's ports, bias and buffer and three mixed-integrator sections at 5 MHz in place of two. It buys anti-alias rejection: an ideal sixth-order Butterworth at 5 MHz rejects 20 MHz by 72 dB against 48 dB for the fourth order. It is held to every locked row of the specification at the four corners and 30 seeds by ``signoff/hydrofilter6.toml``, and to rows of the project's own: 20 MHz rejection of at least 66 dB, the high-Q section's f0 within 3 % of each of the other two at every code, each section's common-mode kick under 40 %, and the sink and input margins of the fourth order. It is a first cut. Its sections are not drawn, so they are simulated from their schematics with the fourth order's estimated wire loads, while the bias and the buffer are the drawn cells, simulated from their extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 10 22 24
+
+   * - section
+     - topology
+     - Q
+     - input common mode
+     - changes from its fourth-order parent
+   * - biquad6a
+     - biquad1's (NMOS pair, PMOS feedback pair, x sources)
+     - 0.518
+     - 1.25 V from the preamplifier
+     - the second biquad's capacitor law (8 + 15 units of C1, 26 + 30 of C2 in binary groups), with 13 fixed C2 units since the next section's input pair loads its output
+   * - biquad6b
+     - biquad2's (PMOS input, feedback and replica units, x sinks)
+     - 1.932
+     - biquad6a's output
+     - input pair of 7 units (gain 7/8), 15 sink units, replica at one fifth of the first section's branch, follower on 10 sink units with w=6
+   * - biquad6c
+     - biquad2's
+     - 0.707
+     - biquad6b's output
+     - input pair of 7 units, 15 sink units, replica at one fifth
+
+The high-Q section comes second. Placed last, its own noise and the third section's are referred to the input through the other sections' loss near the band edge. The budget below reads 184.7 uV at the fourth order's currents in that order against 157.2 uV with it second. Two PMOS sections at the second biquad's 6/8 would leave the DC gain under -3 dB, so both run at 7/8. All three sections use one capacitor law, so their f0s move together with the trim code, and the ac bench prints each section's f0 and Q and the high-Q section's largest f0 distance from the other two over the 16 codes.
+
+Budget from the model
+~~~~~~~~~~~~~~~~~~~~~
+
+The budget was made with ``python3 -m hydrofilter.budget build/signoff/hydrofilter/spec/model/slow_hot`` before the sections were sized. It reads the fourth order's model bench at slow_hot (four blocks extracted, from the ``signoff run signoff/hydrofilter.toml`` of the release build), rebuilds the three sections from the fourth order's characterised symbols with C1 and C2 solved for 5 MHz and each section's Q, and takes each node group's noise current from the block deck. The supply current of each group is the fourth order's at tt, from a one-off operating point of the four schematics with each block on its own supply source (the first biquad's x group 110 uA and its followers 34 uA, the second biquad's x group 140 uA, its followers 50 uA and its replica copy 75 uA, the bias 38 uA and the buffer 58 uA). Scaling a group's units by k scales its noise power by k and its transimpedance by 1/k, so its input-referred noise power goes as 1/k. The split of the current left after the fixed parts that gives the least noise then has k in proportion to the group's noise over the square root of its current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - node group
+     - noise at the fourth order's currents (uV)
+     - current at tt (uA)
+   * - first section, x
+     - 56.9
+     - 110
+   * - first section, output
+     - 65.6
+     - 34
+   * - high-Q section, x
+     - 68.1
+     - 140
+   * - high-Q section, output
+     - 29.8
+     - 50
+   * - third section, x
+     - 69.6
+     - 140
+   * - third section, output
+     - 70.8
+     - 50
+   * - buffer
+     - 41.1
+     - 58
+   * - total, with the source
+     - 157.2
+     - 620, and each PMOS section's replica
+
+Within 1.0 mW at 1.8 V (556 uA), the least noise is 193.4 uV with the fourth order's replica copy (75 uA a section) and 171.4 uV with a copy at one fifth (30 uA a section), in both cases over the 150 uV limit. The budget therefore finds no split that meets both the noise and the power limit. It is an estimate: it treats every group as scaling with its units and leaves out the third section's output loading. The first cut below keeps the noise limit with 11 uV to spare and leaves the power row unmet, and both rows are written in ``signoff/pending``.
+
+Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/hydrofilter6.toml``: the three sections on their schematics, the bias and buffer extracted, and the fourth order's estimated wire loads. Minimum and maximum are over the four locked corners, and typical is tt. Offset is 3 sigma of 30 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 16 14
+
+   * - figure
+     - min
+     - typ
+     - max
+     - limit
+     - state
+   * - -3 dB cutoff (MHz)
+     - 4.60
+     - 4.97
+     - 4.98
+     - 4 to 6
+     - met
+   * - DC gain (dB)
+     - -1.55
+     - -1.04
+     - -0.69
+     - -3 to 0
+     - met
+   * - passband peaking (dB)
+     - 0.00
+     - 0.00
+     - 0.63
+     - at most 1
+     - met
+   * - Q of the three sections
+     - 0.491, 1.861, 0.682
+     - 0.516, 1.928, 0.719
+     - 0.542, 1.970, 0.753
+     - shown
+     -
+   * - high-Q section's f0 from the other two, worst code (%)
+     - 2.07
+     - 2.11
+     - 2.91
+     - at most 3 (project's own)
+     - met
+   * - HD3, 200 mVpp at 1 MHz (dBc)
+     - -40.9
+     - -38.7
+     - -37.0
+     - at most -40
+     - unmet at tt, slow_cold and slow_hot
+   * - input-referred noise, slow_hot (uV)
+     -
+     - 139.1
+     -
+     - at most 150
+     - met
+   * - output offset, 3 sigma (mV)
+     -
+     - 7.09
+     -
+     - within 10
+     - met
+   * - power at tt (mW)
+     -
+     - 1.31
+     -
+     - at most 1.0
+     - unmet
+   * - 20 MHz rejection against 1 MHz (dB)
+     - 70.9
+     - 72.2
+     - 77.5
+     - at least 66 (project's own), 40 (specification)
+     - met
+   * - start-up from the enable (us)
+     - 1.66
+     - 1.72
+     - 1.85
+     - at most 20
+     - met
+   * - common-mode overshoot, supply step (%)
+     - 0.72
+     - 0.72
+     - 1.75
+     - at most 40
+     - met
+   * - common-mode kick, first, high-Q, third section (%)
+     - 0.0, 38.8, 2.4
+     - 0.0, 40.0, 3.5
+     - 0.1, 40.9, 4.7
+     - at most 40 (project's own)
+     - unmet for the high-Q section at tt, slow_cold and slow_hot
+   * - PMOS sections' input pair margin (V)
+     - 0.102
+     - 0.163
+     - 0.194
+     - at least 0.1 (project's own)
+     - met
+   * - model cutoff against the transistors (%)
+     - 0.10
+     - 0.12
+     - 0.15
+     - at most 3
+     - met
+   * - model dynamic range (dB)
+     - 53.7
+     - 55.0
+     - 56.4
+     - at least 60 (stretch)
+     - missed
+   * - group delay at 100 kHz (ns)
+     - 127.5
+     - 128.8
+     - 138.2
+     - shown
+     -
+
+.. figure:: sixth_response.png
+
+   Differential response of the fourth order at tt (four blocks extracted) and of the sixth order at the four corners (sections on their schematics, bias and buffer extracted), from the ac runs of ``signoff run signoff/hydrofilter.toml`` and ``signoff run signoff/hydrofilter6.toml`` (drawn by ``doc/plot_response.py``).
+
+Two-tone intermodulation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's HD3 row looks at one tone at 1 MHz, while the followers' current through C2 grows with frequency. ``make sweeps`` therefore drives both versions with two tones 200 kHz apart at 100 mVpp differential each, centred from 1 to 4 MHz, and reads the larger third-order product (at twice one tone less the other) against the tones over the last 10 us of a 15 us run. The records are ``doc/records/imd_fourth.csv`` and ``doc/records/imd_sixth.csv``.
+
+.. figure:: imd_sweep.png
+
+   Larger IM3 product against the tones' centre at tt and slow_cold, from ``signoff sim sweeps/sweeps.toml imd_sweep`` (fourth order, four blocks extracted) and ``signoff sim sweeps/sweeps6.toml imd_sweep`` (sixth order, sections on their schematics, bias and buffer extracted), drawn by ``sweeps/records.py``.
+
+The fourth order reads -52.0 to -39.8 dBc at tt and -49.6 to -35.4 dBc at slow_cold from 1 to 4 MHz. The sixth order's first cut holds -47 dBc up to 1.5 MHz and then falls away much faster, to -24.7 dBc at tt and -18.5 dBc at slow_cold at 4 MHz. That is the high-Q section's follower of case N5: near the band edge its C2 current is a large part of its bias even after the raise to ten sink units, and the same common-mode path that sets HD3 at 1 MHz carries it back.
+
+Crossings
+~~~~~~~~~
+
+``make crossings6`` runs every row of the sixth order at the four locked corners and the 34 crossings of the fourth order's record, and writes ``doc/crossings6.rst`` (905 s of sign-off on 8 cores, sections on their schematics). Beside the rows already unmet at the corners, three more miss at crossings: HD3 reads -34.2 dBc at worst (sf, 0 C, 1.98 V, passives high) and misses at 27 of 38 corners, the high-Q section's f0 is 4.67 % from the others at the same crossing (8 outside 3 %), and the PMOS sections' input pair keeps only 0.021 V at fs, 70 C, 1.62 V with passives low (4 outside 0.1 V), since the high-Q section's narrower follower runs at a higher VGS. The common-mode kick reads up to 41.8 % (21 outside). The cutoff, DC gain, peaking, rejection, start-up and noise hold at every crossing.
+
+What stays open
+~~~~~~~~~~~~~~~
+
+Three rows are unmet at the corners and stand in ``signoff/pending`` with their best figures, and the crossings add three more. HD3 reads -37.0 dBc at worst at the corners against -40 dBc. The model bench agrees with the transistors to 0.7 dB, and with the model's common-mode network removed HD3 falls to -57 dBc at slow_cold. So the third harmonic comes back through the common mode, and taking out the third section's input-pair curve moves it most (to -47 dBc): that pair mixes the signal with the common-mode second harmonic at its input, which the high-Q section's weakly damped common-mode loop leaves there (its kick overshoots by 40 %, against 23 % in the fourth order's second biquad). Raising the high-Q section's follower current (case N5) gained 1.0 dB at tt, and a third section with fewer feedback units (4/5 at a smaller C1, schematic run at slow_cold, not adopted) gained 0.5 dB (design failures). The power is 1.31 mW against 1.0 mW, which the budget above finds out of reach at 150 uV. The high-Q section's common-mode kick reads 40.9 % against 40 %.
+
+Not built yet: the high-Q follower's current swing at 5 MHz as a figure at every corner (case N5) and the drawn sections. Each stands as a row in ``signoff/pending``.

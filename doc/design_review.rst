@@ -90,7 +90,7 @@ The plan was reviewed before any design work, a second set of cases was raised l
    * - V1
      - With biquad2 simulated from its extraction, the hd3 and follower benches read transistors by their schematic names, which the extraction renames, so ngspice stopped and the hd3 row could not be measured.
      - serious
-     - The whole-filter benches read only nets of biquad2. Saturation margins come from probe devices biased by voltage copies of the nets (``benches/probes.inc``), and the follower's n from its gain at 1 kHz.
+     - The whole-filter benches read only nets of biquad2. Saturation margins come from probe devices biased by voltage copies of the nets (now in each top level's own file in ``benches/top/``), and the follower's n from its gain at 1 kHz.
      - Rows ``hd3``, ``second_input_margin``, ``follower_n_first``, ``follower_n_second``, measured with biquad2 extracted.
    * - V2
      - The DC gain spread over the crossings was 1.44 dB (1.37 dB after the changes for V3), close to the 1.5 dB aim, nearly all from the first biquad. Its input pair is not at the bias core's current density, so gm times its degeneration follows R only in part, and its feedback current is still the tail less the x sources.
@@ -234,3 +234,33 @@ The current-copy replica of case O1 changes biquad2's architecture, so it went t
      - minor
      - No change. Where the cascode runs in triode the diode itself is near the tail's VDS, so the copy tracks there anyway (biquad2's output common mode within 12 mV of its input common mode at every 1.62 V case run). The comment in the netlist said the cascode holds the copy at 0.31 V at every corner and now says where it does.
      - Row ``second_output_margin`` and ``second_input_margin``; the crossings record.
+
+Review of the plan for the sixth order
+--------------------------------------
+
+The plan for the sixth-order version was reviewed before it was built. Cases N2 and N3 of that review are in the first table. The three below are answered by ``signoff run signoff/hydrofilter6.toml`` on the first cut (sections on their schematics, bias and buffer extracted) and by the model's budget, both in the datasheet's section on the sixth order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - With the high-Q section last, at the fourth order's currents, noise and power cannot both hold. The section is referred through the others' loss near the band edge.
+     - serious
+     - The high-Q section is second. The model's budget (``hydrofilter/budget.py`` on the fourth order's model bench at slow_hot) reads 157.2 uV with it second and 184.7 uV with it last at the fourth order's currents, and finds no split of 1.0 mW under 150 uV (171.4 uV at best). The first cut reads 139.1 uV at slow_hot and 1.31 mW at tt, so the power row is unmet and in ``signoff/pending``.
+     - Rows ``noise`` and ``power`` of ``signoff/hydrofilter6.toml``; the budget table in the datasheet.
+   * - N4
+     - The high-Q section's f0 was not budgeted. With its f0 8 % below the other two and its Q 10 % high, the passband peaks by 1.06 dB.
+     - serious
+     - All three sections use one capacitor law, and biquad6a's fixed C2 allows for the next section's input gate capacitance. The ac bench prints each section's f0 and Q and the high-Q section's largest distance from the other two over the 16 codes: 2.07 to 2.91 % over the corners, but up to 4.67 % at 8 of the 38 corners of ``make crossings6``, which stands in ``signoff/pending``. Peaking reads 0 to 0.63 dB.
+     - Row ``section_f0`` (at most 3 %, project's own) and row ``peaking`` at every corner; ``doc/crossings6.rst``.
+   * - N5
+     - The high-Q follower nearly cuts off at the band edge: at full scale and 5 MHz its C2 current is about 88 % of its bias.
+     - minor
+     - The high-Q section's followers run on ten sink units with w=6 (42 uA against 25 uA). The figure of C2's current against the bias at 5 MHz is not built yet and stands in ``signoff/pending``. HD3 at 1 MHz gained 1.0 dB at tt with the change and still misses its row (design failures), and the two-tone record of ``make sweeps`` shows IM3 of the sixth order falling to -24.7 dBc at tt and -18.5 dBc at slow_cold at 4 MHz, against -39.8 and -35.4 dBc for the fourth order.
+     - Row ``hd3`` of ``signoff/hydrofilter6.toml``; the two-tone record (``doc/records/imd_sixth.csv``); the pending row for the 5 MHz figure.

@@ -53,6 +53,20 @@ def hd3_dbc(time, value, fundamental, start, periods):
     return 20 * np.log10(max(third, 1e-30) / first)
 
 
+def imd3_dbc(time, value, low, high, start, duration):
+    """Larger third-order product of two equal tones, 2 low - high or 2 high - low, against the tones."""
+    spacing = high - low
+    if spacing <= 0 or low - spacing <= 0:
+        raise MeasurementError("the tones must be positive and the lower product above zero")
+    points = int(np.ceil(64 * (high + spacing) / (low - spacing)))
+    tones = [tone_amplitude(time, value, frequency, start, duration, points) for frequency in (low, high)]
+    products = [tone_amplitude(time, value, frequency, start, duration, points)
+                for frequency in (low - spacing, high + spacing)]
+    if min(tones) <= 0:
+        raise MeasurementError("a tone vanished at the output")
+    return 20 * np.log10(max(max(products), 1e-30) / np.mean(tones))
+
+
 def rejection_db(time, value, passband, stopband, start, duration):
     """Output of the passband tone over the stopband tone, for equal input tones."""
     ratio = stopband / passband
@@ -137,6 +151,14 @@ def main(argv=None):
     hd3.add_argument("--periods", type=int, required=True)
     hd3.add_argument("--name", default="hd3_dbc")
 
+    imd = commands.add_parser("imd")
+    imd.add_argument("data")
+    imd.add_argument("--low", type=float, required=True)
+    imd.add_argument("--high", type=float, required=True)
+    imd.add_argument("--start", type=float, required=True)
+    imd.add_argument("--duration", type=float, required=True)
+    imd.add_argument("--name", default="imd3_dbc")
+
     rejection = commands.add_parser("rejection")
     rejection.add_argument("data")
     rejection.add_argument("--passband", type=float, required=True)
@@ -176,6 +198,8 @@ def main(argv=None):
         time, value = read_wrdata(arguments.data)
         if arguments.command == "hd3":
             figure = hd3_dbc(time, value, arguments.frequency, arguments.start, arguments.periods)
+        elif arguments.command == "imd":
+            figure = imd3_dbc(time, value, arguments.low, arguments.high, arguments.start, arguments.duration)
         else:
             figure = rejection_db(time, value, arguments.passband, arguments.stopband,
                                   arguments.start, arguments.duration)

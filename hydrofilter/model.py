@@ -1,4 +1,4 @@
-"""Behavioural model of the filter: two mixed-integrator biquads, the buffer and the source.
+"""Behavioural model of the filter: a cascade of mixed-integrator biquads, the buffer and the source.
 
 Node voltages and currents are those of one side: half the differential value, and in the
 common-mode network the value of each side.
@@ -13,6 +13,7 @@ from hydrofilter import measure
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
+ORDINALS = ("first", "second", "third", "fourth", "fifth", "sixth", "seventh", "eighth")
 
 
 class ModelError(Exception):
@@ -69,14 +70,29 @@ class Curve:
         return float(np.linalg.lstsq(powers, odd, rcond=None)[0][1])
 
 
+def node_names(sections):
+    """u1, then x and y of each section in turn, then out."""
+    names = ["u1"]
+    for number in range(1, sections + 1):
+        names += [f"x{number}", f"y{number}"]
+    return tuple(names + ["out"])
+
+
 @dataclass
 class CommonMode:
-    """Common-mode network per side on u1, x1, y1, x2, y2, out, and the second biquad's replica
-    gate cm2 (its own whole current), with the replica's curve from cm2 into each side of x2."""
+    """Common-mode network per side on the filter's nodes, then one replica gate per section that
+    has one (cm2 for section 2, cm3 for section 3, its own whole current).
+
+    replicas maps a section's number to the curve of its replica from the gate into each side of
+    that section's x, or to None. The gates follow the nodes in the order of their sections.
+    """
 
     conductance: np.ndarray
     capacitance: np.ndarray
-    curves: dict = field(default_factory=dict)
+    replicas: dict = field(default_factory=dict)
+
+    def gates(self):
+        return tuple(f"cm{number}" for number in sorted(self.replicas))
 
 
 @dataclass
@@ -161,10 +177,10 @@ class Buffer:
 
 @dataclass
 class Filter:
-    """Source resistance, first biquad, second biquad and buffer on the nodes u1, x1, y1, x2, y2, out."""
+    """Source resistance, biquad sections in cascade and the buffer, on the nodes
+    u1, x1, y1, ..., xN, yN, out. Section k takes y(k-1) as its input, the first takes u1."""
 
-    first: Biquad
-    second: Biquad
+    sections: list
     buffer: Buffer
     source_ohms: float = 500.0
     Cin: float = 0.0
@@ -172,15 +188,32 @@ class Filter:
     temperature: float = 27.0
     common: CommonMode = None
 
-    NODES = ("u1", "x1", "y1", "x2", "y2", "out")
+    def __post_init__(self):
+        self.sections = list(self.sections)
+        if not self.sections:
+            raise ModelError("a filter needs at least one biquad section")
+
+    @property
+    def nodes(self):
+        return node_names(len(self.sections))
+
+    def section_names(self):
+        """first, second, third ... for the sections in figure names."""
+        return [ORDINALS[index] if index < len(ORDINALS) else f"section{index + 1}"
+                for index in range(len(self.sections))]
+
+    def places(self):
+        """Each section with the positions of its input, x and y nodes."""
+        return [(biquad, (2 * index, 2 * index + 1, 2 * index + 2)) for index, biquad in enumerate(self.sections)]
 
     def matrices(self):
         """G and C of the nodal equations G v + C dv/dt = i, the source as a Norton current into u1."""
-        conductance = np.zeros((6, 6))
-        capacitance = np.zeros((6, 6))
+        size = len(self.nodes)
+        conductance = np.zeros((size, size))
+        capacitance = np.zeros((size, size))
         conductance[0, 0] = 1.0 / self.source_ohms + self.gin
         capacitance[0, 0] = self.Cin
-        for biquad, (u, x, y) in ((self.first, (0, 1, 2)), (self.second, (2, 3, 4))):
+        for biquad, (u, x, y) in self.places():
             conductance[x, u] += biquad.gm1
             conductance[x, x] += biquad.gx
             conductance[x, y] += biquad.gm2
@@ -192,11 +225,12 @@ class Filter:
             capacitance[u, x] -= biquad.Cxu
             capacitance[x, y] -= biquad.Cxy
             capacitance[y, x] -= biquad.Cyx
-        conductance[5, 4] -= self.buffer.gm
-        conductance[5, 5] += self.buffer.gm + self.buffer.g
-        capacitance[5, 5] += self.buffer.C
-        capacitance[5, 4] -= self.buffer.Cgs
-        capacitance[4, 5] -= self.buffer.Csg
+        y, out = size - 2, size - 1
+        conductance[out, y] -= self.buffer.gm
+        conductance[out, out] += self.buffer.gm + self.buffer.g
+        capacitance[out, out] += self.buffer.C
+        capacitance[out, y] -= self.buffer.Cgs
+        capacitance[y, out] -= self.buffer.Csg
         return conductance, capacitance
 
     def admittance(self, frequency, matrices=None):
@@ -204,7 +238,7 @@ class Filter:
         conductance, capacitance = matrices if matrices is not None else self.matrices()
         s = 2j * np.pi * frequency
         matrix = conductance + s * capacitance
-        for biquad, (x, y) in ((self.first, (1, 2)), (self.second, (3, 4))):
+        for biquad, (_, x, y) in self.places():
             matrix[x, x] += s * biquad.C1 / (1 + s * biquad.C1 * biquad.r1) - s * biquad.C1
             matrix[y, y] += s * biquad.C2 / (1 + s * biquad.C2 * biquad.r2) - s * biquad.C2
         return matrix
@@ -212,10 +246,10 @@ class Filter:
     def node_responses(self, frequency, node):
         """Voltage at every node for 1 A injected at one node, at each frequency."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-        injection = np.zeros(6)
-        injection[self.NODES.index(node)] = 1.0
+        injection = np.zeros(len(self.nodes))
+        injection[self.nodes.index(node)] = 1.0
         matrices = self.matrices()
-        responses = np.empty((frequency.size, 6), complex)
+        responses = np.empty((frequency.size, len(self.nodes)), complex)
         for index, value in enumerate(frequency):
             responses[index] = np.linalg.solve(self.admittance(value, matrices), injection)
         return responses
@@ -223,10 +257,10 @@ class Filter:
     def output_responses(self, frequency):
         """Output voltage for 1 A injected at each node in turn, at each frequency."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-        output = np.zeros(6)
-        output[5] = 1.0
+        output = np.zeros(len(self.nodes))
+        output[-1] = 1.0
         matrices = self.matrices()
-        responses = np.empty((frequency.size, 6), complex)
+        responses = np.empty((frequency.size, len(self.nodes)), complex)
         for index, value in enumerate(frequency):
             # row of the inverse, so one solve of the transpose serves every node
             responses[index] = np.linalg.solve(self.admittance(value, matrices).T, output)
@@ -234,7 +268,7 @@ class Filter:
 
     def transfer(self, frequency):
         """Output over source voltage."""
-        return self.node_responses(frequency, "u1")[:, 5] / self.source_ohms
+        return self.node_responses(frequency, "u1")[:, -1] / self.source_ohms
 
     def dc_gain_db(self):
         return 20 * np.log10(abs(self.transfer(0.0)[0]))
@@ -274,12 +308,12 @@ class Filter:
         source = 2 * 4 * BOLTZMANN * kelvin / self.source_ohms
         power += np.abs(transimpedance[:, 0]) ** 2 * source
         for node, (measured_frequency, density) in densities.items():
-            if node not in self.NODES:
+            if node not in self.nodes:
                 raise ModelError(f"noise density for an unknown node {node}")
             if measured_frequency[0] > frequency[0] * 1.0001 or measured_frequency[-1] < frequency[-1] * 0.9999:
                 raise ModelError(f"noise density of {node} does not span {frequency[0]:g} to {frequency[-1]:g} Hz")
             logarithm = np.interp(np.log(frequency), np.log(measured_frequency), np.log(density))
-            power += np.abs(transimpedance[:, self.NODES.index(node)]) ** 2 * np.exp(logarithm) ** 2
+            power += np.abs(transimpedance[:, self.nodes.index(node)]) ** 2 * np.exp(logarithm) ** 2
         return np.sqrt(power)
 
     # distortion
@@ -287,63 +321,82 @@ class Filter:
     def nonlinear_terms(self):
         """(node, control vector, curve) of every transconductor, in drawn current."""
         terms = []
+        size = len(self.nodes)
 
         def add(node, pairs, curve):
             if curve is not None:
-                control = np.zeros(7)
+                control = np.zeros(size)
                 for position, weight in pairs:
                     control[position] += weight
                 terms.append((node, control, curve))
 
-        for biquad, (u, x, y) in ((self.first, (0, 1, 2)), (self.second, (2, 3, 4))):
+        for biquad, (u, x, y) in self.places():
             add(x, [(u, 1)], biquad.curves.get("input"))
             add(x, [(y, 1)], biquad.curves.get("feedback"))
             add(x, [(x, 1)], biquad.curves.get("x"))
             add(y, [(x, 1), (y, -1)], biquad.curves.get("follower"))
             add(y, [(y, 1)], biquad.curves.get("output"))
-        add(5, [(4, 1), (5, -1)], self.buffer.curves.get("follower"))
-        add(5, [(5, 1)], self.buffer.curves.get("output"))
+        y, out = size - 2, size - 1
+        add(out, [(y, 1), (out, -1)], self.buffer.curves.get("follower"))
+        add(out, [(out, 1)], self.buffer.curves.get("output"))
         return terms
 
     def static_currents(self, state, conductance, terms):
         """Current drawn at each node, differential then common mode, and its Jacobian."""
-        differential = state[:6]
+        size = len(self.nodes)
+        differential = state[:size]
         current = np.zeros(state.size)
         jacobian = np.zeros((state.size, state.size))
-        current[:6] = conductance @ differential
-        jacobian[:6, :6] = conductance
+        current[:size] = conductance @ differential
+        jacobian[:size, :size] = conductance
         common = None
         if self.common is not None:
-            common = state[6:]
-            current[6:] = self.common.conductance @ common
-            jacobian[6:, 6:] = self.common.conductance
+            common = state[size:]
+            current[size:] = self.common.conductance @ common
+            jacobian[size:, size:] = self.common.conductance
+        differential_nodes = slice(0, size)
+        common_nodes = slice(size, 2 * size)
         for node, control, curve in terms:
-            drive = control[:6] @ differential
-            level = 0.0 if common is None else control @ common
+            drive = control @ differential
+            level = 0.0 if common is None else control @ common[differential_nodes]
             plus, plus_slope = curve(level + drive)
             minus, minus_slope = curve(level - drive)
             current[node] += (plus - minus) / 2
-            jacobian[node, :6] += (plus_slope + minus_slope) / 2 * control[:6]
+            jacobian[node, differential_nodes] += (plus_slope + minus_slope) / 2 * control
             if common is None:
                 continue
-            jacobian[node, 6:] += (plus_slope - minus_slope) / 2 * control
-            current[6 + node] += (plus + minus) / 2
-            jacobian[6 + node, :6] += (plus_slope - minus_slope) / 2 * control[:6]
-            jacobian[6 + node, 6:] += (plus_slope + minus_slope) / 2 * control
-        if common is not None and self.common.curves.get("replica") is not None:
-            value, slope = self.common.curves["replica"](common[6])
-            current[6 + 3] += value
-            jacobian[6 + 3, 6 + 6] += slope
+            jacobian[node, common_nodes] += (plus_slope - minus_slope) / 2 * control
+            current[size + node] += (plus + minus) / 2
+            jacobian[size + node, differential_nodes] += (plus_slope - minus_slope) / 2 * control
+            jacobian[size + node, common_nodes] += (plus_slope + minus_slope) / 2 * control
+
+        # each replica from its gate into its own section's x
+        if common is not None:
+            for gate, number in enumerate(sorted(self.common.replicas), start=size):
+                curve = self.common.replicas[number]
+                if curve is None:
+                    continue
+                x = size + 2 * number - 1
+                value, slope = curve(common[gate])
+                current[x] += value
+                jacobian[x, size + gate] += slope
         return current, jacobian
 
     def tone_response(self, amplitude_vpp, frequency=1e6, settle_periods=2, periods=4, node="out"):
         """Time and differential voltage at a node for a differential sine at the source."""
         conductance, capacitance = self.matrices()
+        size = len(self.nodes)
         if self.common is not None:
-            size = 6 + self.common.capacitance.shape[0]
-            mass = np.zeros((size, size))
-            mass[:6, :6] = capacitance
-            mass[6:, 6:] = self.common.capacitance
+            expected = size + len(self.common.replicas)
+            if any(number not in range(1, len(self.sections) + 1) for number in self.common.replicas):
+                raise ModelError("a replica gate belongs to a section that the filter does not have")
+            for matrix in (self.common.conductance, self.common.capacitance):
+                if matrix.shape != (expected, expected):
+                    raise ModelError(f"the common-mode network is {matrix.shape[0]} nodes, expected {size} "
+                                     f"and {len(self.common.replicas)} replica gates")
+            mass = np.zeros((size + expected, size + expected))
+            mass[:size, :size] = capacitance
+            mass[size:, size:] = self.common.capacitance
         else:
             mass = capacitance
         if np.linalg.cond(mass) > 1e12:
@@ -369,7 +422,7 @@ class Filter:
         if not solution.success:
             raise ModelError(f"state equations did not integrate: {solution.message}")
         time = np.linspace(0.0, end, int((settle_periods + periods) * 512) + 1)
-        return time, 2 * solution.sol(time)[self.NODES.index(node)]
+        return time, 2 * solution.sol(time)[self.nodes.index(node)]
 
     def hd3_dbc(self, amplitude_vpp, frequency=1e6, settle_periods=2, periods=4, node="out"):
         time, output = self.tone_response(amplitude_vpp, frequency, settle_periods, periods, node)

@@ -1,5 +1,4 @@
 hydrofilter HD3 at 1 MHz against the input amplitude
-.include design/hydrofilter.spice
 .include benches/harness.inc
 .csparam input_cm = {input_cm}
 vinp source_p 0 dc {input_cm} ac 0.5 sin({input_cm} 0.0125 1e6)

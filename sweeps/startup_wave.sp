@@ -1,5 +1,4 @@
 hydrofilter start-up from the enable current, with its waveform
-.include design/hydrofilter.spice
 .include benches/harness.inc
 .include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5

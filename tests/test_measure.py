@@ -163,3 +163,20 @@ def test_sampled_command_reads_both_vectors(tmp_path, capsys):
     one_vector = tmp_path / "one.txt"
     np.savetxt(one_vector, np.column_stack([time, differential]))
     assert measure.main(["sampled", str(one_vector)] + arguments[2:]) == 1
+
+
+def test_imd3_of_two_tones_through_a_cubic():
+    time = np.linspace(0, 15e-6, 30001)
+    low, high = 2.9e6, 3.1e6
+    tones = 0.05 * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
+    output = tones - 2.0 * tones**3
+    # a cubic k x^3 on two tones of amplitude A puts 3 k A^3 / 4 at 2 f1 - f2 and 2 f2 - f1
+    expected = 20 * np.log10(0.75 * 2.0 * 0.05**3 / (0.05 - 2.0 * 2.25 * 0.05**3))
+    assert measure.imd3_dbc(time, output, low, high, 5e-6, 10e-6) == pytest.approx(expected, abs=0.05)
+
+
+def test_imd3_refuses_a_window_of_no_whole_periods():
+    time = np.linspace(0, 15e-6, 30001)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(measure.MeasurementError):
+        measure.imd3_dbc(time, value, 0.95e6, 1.05e6, 5e-6, 10.3e-6)

@@ -1,5 +1,4 @@
 hydrofilter on transistors beside the behavioural model: response, operating point, noise, HD3
-.include design/hydrofilter.spice
 .include benches/harness.inc
 .include benches/core_probe.inc
 vinp source_p 0 dc {input_cm} ac 0.5 sin({input_cm} 0.05 1e6)
@@ -20,20 +19,11 @@ vstep supply_step 0 0
 option reltol=1e-5 vntol=1e-9 abstol=1e-15
 op
 let bias_core_ua = 7e6 * @m.xprobe_core.msky130_fd_pr__nfet_01v8[id]
-let op_u1p = v(inp)
-let op_u1n = v(inn)
-let op_x1p = v(xdut.xbq1.xp)
-let op_x1n = v(xdut.xbq1.xn)
-let op_y1p = v(xdut.mid_p)
-let op_y1n = v(xdut.mid_n)
-let op_x2p = v(xdut.xbq2.xp)
-let op_x2n = v(xdut.xbq2.xn)
-let op_y2p = v(xdut.pre_p)
-let op_y2n = v(xdut.pre_n)
-let op_outp = v(outp)
-let op_outn = v(outn)
-let op_cm2 = v(xdut.xbq2.cm)
-print bias_core_ua op_u1p op_u1n op_x1p op_x1n op_y1p op_y1n op_x2p op_x2n op_y2p op_y2n op_outp op_outn op_cm2
+print bias_core_ua
+
+* every node voltage, so the holds serve any number of sections
+set filetype=ascii
+write operating_point.raw
 
 * response
 ac dec 100 1e3 1e8

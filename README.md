@@ -13,36 +13,46 @@ hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff
  ien ---------> bias: constant-gm beta multiplier on one res_high_po R, start-up, enable
 ```
 
+The sixth-order version, `hydrofilter6`, has the same ports, bias and buffer and three sections, the high-Q one second. It is a first cut, its sections not drawn yet, and three of its rows are still unmet (see the last column of the results).
+
+```
+            +-----------+        +-----------+        +-----------+        +---------+
+ inp, inn ->| biquad6a  |------->| biquad6b  |------->| biquad6c  |------->| buffer  |-> outp, outn
+ (500 ohm)  | Q 0.518   | mid_p  | Q 1.932   | mid2_p | Q 0.707   | pre_p  | PMOS SF |   (1 pF each)
+            | NMOS in   | mid_n  | PMOS in   | mid2_n | PMOS in   | pre_n  |         |
+            +-----------+        +-----------+        +-----------+        +---------+
+```
+
 The second biquad's input pair, feedback pair and sink replica are all one PMOS unit at one density, and its sinks are mirrored 7:1 from the replica, so its gain is the unit ratio 6/8 at every corner. The replica runs on a DC copy of the first biquad's feedback-branch current, built from nbias, so the sinks carry no signal and the filter forgets an overload burst and a short disable at once.
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). Only the top level's few wires between the blocks are estimated, in `design/hydrofilter.spice`: 30 fF on each signal net between the blocks and 60 fF on nbias and pbias. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's.
+The datasheet is `doc/datasheet.rst`. Every figure below but the last column comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). Only the top level's few wires between the blocks are estimated, in `design/hydrofilter.spice`: 30 fF on each signal net between the blocks and 60 fF on nbias and pbias. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's. The last column is the sixth-order version's first cut, from `signoff run signoff/hydrofilter6.toml`, with its three sections on their schematics and the bias and buffer extracted; "not run" marks a bench that its configuration does not run.
 
-| figure | tt | over the four corners | limit |
-|---|---|---|---|
-| -3 dB cutoff | 5.09 MHz | 4.60 (slow_hot) to 5.09 MHz (tt) | 4.0 to 6.0 MHz |
-| DC gain | -1.29 dB | -1.54 dB (slow_cold) to -1.12 dB (fast_hot) | -3 to 0 dB |
-| passband peaking | 0.00 dB | 0.00 dB | at most 1 dB |
-| Q of biquad1, biquad2 | 0.550, 1.267 | 0.525 to 0.570, 1.215 to 1.306 | shown |
-| HD3, 200 mVpp differential at 1 MHz | -53.3 dBc | -50.6 dBc (slow_cold) | at most -40 dBc |
-| input-referred noise, 1 kHz to 5 MHz | 100.6 uV (model bench's transistor run) | 119.0 uV (slow_hot, the row's corner) | at most 150 uV |
-| output offset, 3 sigma of 30 samples | -7.2 to +6.3 mV | tt only | within 10 mV |
-| power | 0.897 mW | tt only | at most 1.0 mW |
-| 20 MHz rejection against 1 MHz | 46.2 dB | 45.1 dB (fast_hot) | at least 40 dB |
-| output common-mode overshoot, 50 mV supply step | 1.8 % | 2.0 % (slow_hot) | at most 40 % |
-| start-up and wake-up from the enable current, also after disables of 0.2 to 2 us | 1.38 us | 1.62 us (slow_cold) | at most 20 us; at most 3 us (project's own) |
-| recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz, at 12 MHz | 0.52 us, 0.33 us | 0.69 us (slow_cold), 0.38 us (slow_hot) | at most 1.0 us (project's own) |
-| supply current with no enable current | 0.33 nA | 1.07 nA (fast_hot) | at most 10 nA (project's own) |
-| group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown |
-| channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB, +-5.3 degrees | tt only | shown |
-| inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.009 V (fast_hot) | at most 0.1 V (project's own) |
-| output common mode | 1.403 V | 1.198 to 1.512 V | shown |
-| trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown |
-| model cutoff against the transistors | 0.22 % | 0.26 % (fast_hot) | at most 3 % |
-| model dynamic range, HD3 of -40 dB over the input noise | 63.7 dB | 61.4 dB (slow_cold) | at least 60 dB (stretch) |
-| model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown |
-| model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown |
+| figure | tt | over the four corners | limit | sixth order, over the four corners |
+|---|---|---|---|---|
+| -3 dB cutoff | 5.09 MHz | 4.60 (slow_hot) to 5.09 MHz (tt) | 4.0 to 6.0 MHz | 4.60 to 4.98 MHz |
+| DC gain | -1.29 dB | -1.54 dB (slow_cold) to -1.12 dB (fast_hot) | -3 to 0 dB | -1.55 to -0.69 dB |
+| passband peaking | 0.00 dB | 0.00 dB | at most 1 dB | 0.00 to 0.63 dB |
+| Q of biquad1, biquad2 | 0.550, 1.267 | 0.525 to 0.570, 1.215 to 1.306 | shown | three sections: 0.49 to 0.54, 1.86 to 1.97, 0.68 to 0.75 |
+| HD3, 200 mVpp differential at 1 MHz | -53.3 dBc | -50.6 dBc (slow_cold) | at most -40 dBc | -37.0 dBc (slow_cold), unmet |
+| input-referred noise, 1 kHz to 5 MHz | 100.6 uV (model bench's transistor run) | 119.0 uV (slow_hot, the row's corner) | at most 150 uV | 139.1 uV (slow_hot) |
+| output offset, 3 sigma of 30 samples | -7.2 to +6.3 mV | tt only | within 10 mV | +-7.1 mV |
+| power | 0.897 mW | tt only | at most 1.0 mW | 1.31 mW, unmet |
+| 20 MHz rejection against 1 MHz | 46.2 dB | 45.1 dB (fast_hot) | at least 40 dB | 70.9 dB (fast_hot); at least 66 dB (project's own) |
+| output common-mode overshoot, 50 mV supply step | 1.8 % | 2.0 % (slow_hot) | at most 40 % | 1.75 % (slow_hot) |
+| start-up and wake-up from the enable current, also after disables of 0.2 to 2 us | 1.38 us | 1.62 us (slow_cold) | at most 20 us; at most 3 us (project's own) | 1.85 us (slow_cold), first start |
+| recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz, at 12 MHz | 0.52 us, 0.33 us | 0.69 us (slow_cold), 0.38 us (slow_hot) | at most 1.0 us (project's own) | not run |
+| supply current with no enable current | 0.33 nA | 1.07 nA (fast_hot) | at most 10 nA (project's own) | not run |
+| group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown | 127.5 to 138.2 ns, 39.7 to 92.8 ns |
+| channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB, +-5.3 degrees | tt only | shown | not run |
+| inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.009 V (fast_hot) | at most 0.1 V (project's own) | not run |
+| output common mode | 1.403 V | 1.198 to 1.512 V | shown | 1.197 to 1.526 V |
+| trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown | 5 (fast_hot) to 10 |
+| model cutoff against the transistors | 0.22 % | 0.26 % (fast_hot) | at most 3 % | 0.15 % (fast_hot) |
+| model dynamic range, HD3 of -40 dB over the input noise | 63.7 dB | 61.4 dB (slow_cold) | at least 60 dB (stretch) | 53.7 dB (slow_cold), missed |
+| model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown | -37.1 dBc (slow_cold) |
+| model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown | 139.2 uV (slow_hot) |
 
 The second biquad's replica became a DC copy of the first biquad's feedback-branch current so that the filter recovers from an overload burst within 1 us (it took 2.4 us) and wakes within 3 us after a short disable. The copy carries more mismatch than the filtered replica that it replaced, so the channel gain spread is wider (sigma 0.25 dB against 0.18 dB), and it draws 0.12 mW more than the build before it; the datasheet's receive-chain section gives both.
 
@@ -55,7 +65,7 @@ Each block is also signed off alone from its extraction, with zero DRC errors in
 | biquad2 | 93 293 um2 | Q through biquad1's output resistance into the buffer, code 8: 1.223 to 1.282 | 1.2 to 1.5 |
 | buffer | 2 409 um2 | gain into 1 pF from biquad2's output level: -0.156 to -0.146 dB | -0.3 to 0 dB |
 
-The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` on the same four extractions and recorded in `doc/crossings.rst`. `signoff/pending` lists every open item, and CI prints it; it is empty.
+The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` on the same four extractions and recorded in `doc/crossings.rst`. `signoff/pending` lists every open item, and CI prints it; it holds the sixth order's open rows only.
 
 ![Differential response at the four corners](doc/response.png)
 
@@ -78,6 +88,8 @@ The four blocks as drawn by their scripts in `layout/`, at one scale, rendered b
 | biquad2 | `design/biquad2.spice` | `layout/biquad2.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad2_block.sp` (`signoff/biquad2.toml`) |
 | buffer | `design/buffer.spice` | `layout/buffer.py` | `Buffer` in `hydrofilter/model.py` | `benches/buffer_block.sp` (`signoff/buffer.toml`) |
 | hydrofilter | `design/hydrofilter.spice` | not drawn yet | `Filter` in `hydrofilter/model.py` | every bench in `benches/` (`signoff/hydrofilter.toml`) |
+| biquad6a, biquad6b, biquad6c | `design/biquad6a.spice`, `design/biquad6b.spice`, `design/biquad6c.spice` | not drawn yet | `Biquad` in `hydrofilter/model.py` | in the whole sixth-order filter only |
+| hydrofilter6 | `design/hydrofilter6.spice` | not drawn yet | `Filter` in `hydrofilter/model.py`, three sections | the whole-filter benches in `benches/` (`signoff/hydrofilter6.toml`) |
 
 ## The behavioural model
 
@@ -92,8 +104,10 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | `make filter` | installs the Python packages and draws the blocks, then simulates the whole filter at tt (ac, hd3, noise, startup, function, overload) and builds the behavioural model beside it, each bench in its own run folder under `build/filter/` and all side by side, and prints one table of their rows (about 2 minutes (1 min 48 s measured) on this 8-core machine once the blocks are drawn) |
 | `make test` | installs the Python packages, runs the unit tests, draws the four blocks, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer) |
+| `make benches` | writes the whole-filter decks for each top level into `build/benches/TOP/` (every other target that simulates does this first) |
 | `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 50 minutes on 8 cores) and writes `doc/crossings.rst` |
-| `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model (outside CI, about 5 minutes), into `doc/records/` and the plots in `doc/` |
+| `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model, and the two-tone intermodulation of both versions at tt and slow_cold (outside CI, about 10 minutes), into `doc/records/` and the plots in `doc/` |
+| `make crossings6` | runs every row of the sixth order at the same crossings (outside CI, about 15 minutes on 8 cores) and writes `doc/crossings6.rst` |
 
 `signoff sim signoff/hydrofilter.toml BENCH --corner CORNER` runs one bench at one corner while designing. The runs and their logs are left under `build/`.
 
@@ -111,11 +125,11 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 
 | path | contents |
 |---|---|
-| `design/` | one hand-written SPICE subcircuit for each block and the top level `hydrofilter.spice` |
+| `design/` | one hand-written SPICE subcircuit for each block, the top level `hydrofilter.spice` and the sixth order's top level `hydrofilter6.spice` with its sections `biquad6a` to `biquad6c` |
 | `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks and device rows that they share (`sky130.py`), and the script that renders their pictures |
 | `crossings/` | the crossings configuration, kept out of `signoff/` so that CI does not run it, and the script that writes its record |
-| `benches/` | ngspice testbenches, the shared harness (`harness.inc`) and the trim search (`trim.inc`) |
-| `hydrofilter/` | the behavioural model, its characterisation bench, and the measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
+| `benches/` | ngspice testbenches, the shared harness (`harness.inc`), the trim search (`trim.inc`) and each top level's own file (`top/`) |
+| `hydrofilter/` | the behavioural model, its characterisation bench, the sixth order's budget (`budget.py`), the writer of the decks for each top level (`benches.py`), and the measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
 | `sweeps/` | the records too long for CI and the script that writes their tables and plots |
 | `tests/` | pytest tests of that code, and in `tests/cases/faults/` the patches of the planted faults |
 | `signoff/` | the sign-off configurations (the whole filter, and each drawn block alone), the locked limits copy and the pending list |
@@ -123,6 +137,8 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 
 ## How the benches work
 
-Every bench drives the filter through 500 ohm per side from a 1.25 V common mode (the parameter `input_cm`, which the crossings move to 1.20 and 1.30 V), loads each output with 1 pF and starts the bias from the current into `ien`. Before it measures, each bench trims the part the way it would be trimmed at test: it searches the 4-bit code at 1.8 V and 27 C on the corner's own process and passives for the cutoff closest to 5 MHz, then returns to the corner's supply and temperature and keeps that code. So every row at a corner is measured on one part at one code. The ac bench also prints the untrimmed cutoff at code 8. Inner devices of every block are renamed by its extraction, so the benches read only nets: saturation margins come from probe devices biased by voltage copies of those nets (`benches/probes.inc`), the bias core current from a probe device on a copy of nbias (`benches/core_probe.inc`), and the buffer's gm and gds from its port voltages.
+Every bench drives the filter through 500 ohm per side from a 1.25 V common mode (the parameter `input_cm`, which the crossings move to 1.20 and 1.30 V), loads each output with 1 pF and starts the bias from the current into `ien`. Before it measures, each bench trims the part the way it would be trimmed at test: it searches the 4-bit code at 1.8 V and 27 C on the corner's own process and passives for the cutoff closest to 5 MHz, then returns to the corner's supply and temperature and keeps that code. So every row at a corner is measured on one part at one code. The ac bench also prints the untrimmed cutoff at code 8. Inner devices of every block are renamed by its extraction, so the benches read only nets: saturation margins come from probe devices biased by voltage copies of those nets and fed from a copy of vdd, the bias core current from a probe device on a copy of nbias (`benches/core_probe.inc`), and the buffer's gm and gds from its port voltages.
+
+The decks in `benches/` and `sweeps/` are the same for the fourth and the sixth order. A deck on the harness does not place the filter itself: `make benches` (`hydrofilter/benches.py`) writes each such deck to `build/benches/TOP/` with the top level's own file from `benches/top/` included after its title line. That file places the filter as `xdut`, with its section probes and the common-mode kick inputs, and sets `filter_sections`, from which the trim search sets a variable that the ac, hd3, cmkick and follower benches read to loop over the sections. Each configuration picks its top level with `[vars] top`, and the benches and rows that both versions share are in `signoff/filter.part.toml`, which both configurations include. The section outputs are `mid` and `pre` in the fourth order and `mid`, `mid2` and `pre` in the sixth.
 
 Settled values (offset, output common mode, power) come from transients that start with the bias off and enable it at 1 us. The ac and noise benches print the bias core current at their operating point, and a row of the project's own fails them when it is under about half its design value.
