@@ -4,7 +4,7 @@ Crossings
 This file is written by ``crossings/table.py`` from ``make crossings``, which runs
 ``signoff run crossings/crossings.toml --only spec``: every row of
 ``signoff/hydrofilter.toml`` at the four locked corners and at the crossings of the
-specification's ranges listed in ``crossings/crossings.toml``. The netlists it
+specification's ranges listed in ``crossings/corners.toml``. The netlists it
 simulated: bias.spice (bias, extracted by Magic), biquad1.spice (biquad1, extracted by Magic), biquad2.spice (biquad2, extracted by Magic), buffer.spice (buffer, extracted by Magic). signoff's own table labels this mix ``configured``.
 Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then
 measured at its own supply and temperature.
@@ -69,7 +69,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.003
      - 1.271
      - 0.201
-     - 0.17
+     - 0.18
      - 61.4
    * - slow_hot
      - 10
@@ -145,7 +145,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.008
      - 1.162
      - 0.238
-     - 0.21
+     - 0.22
      - 64.6
    * - ff_hot_lv_high
      - 11
@@ -164,7 +164,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.005
      - 1.191
      - 0.299
-     - 0.21
+     - 0.18
      - 60.7
    * - ff_cold_high
      - 11
@@ -230,7 +230,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -54.6
      - 48.1
-     - 2.1
+     - 2.0
      - 22.6
      - 1.44
      - 1.44
@@ -240,7 +240,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.161
      - 0.283
-     - 0.25
+     - 0.26
      - 64.4
    * - fs_cold_hv
      - 7
@@ -278,7 +278,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.004
      - 1.187
      - 0.182
-     - 0.21
+     - 0.22
      - 63.8
    * - sf_hot_lv_high
      - 12
@@ -297,7 +297,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.215
      - 0.245
-     - 0.18
+     - 0.19
      - 60.2
    * - sf_cold_hv_low
      - 4
@@ -468,7 +468,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.403
      - 0.398
-     - 0.21
+     - 0.22
      - 63.7
    * - tt_en2
      - 8
@@ -582,7 +582,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.196
      - 0.258
-     - 0.19
+     - 0.20
      - 62.6
    * - slow_hot_cm130
      - 10
@@ -601,7 +601,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.001
      - 1.199
      - 0.254
-     - 0.18
+     - 0.19
      - 61.5
    * - slow_hot_en0p5
      - 10
@@ -612,15 +612,15 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 50.8
      - 2.0
      - 24.0
-     - 2.02
-     - 2.02
+     - 2.03
+     - 2.03
      - 0.63
      - 0.38
      - 0.61
      - 0.001
      - 1.198
      - 0.256
-     - 0.19
+     - 0.20
      - 62.0
    * - slow_hot_en2
      - 10
@@ -658,7 +658,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.009
      - 1.510
      - 0.598
-     - 0.28
+     - 0.26
      - 68.2
    * - fast_hot_cm130
      - 4
@@ -693,10 +693,10 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.45
      - 0.32
      - 1.07
-     - 0.002
+     - 0.003
      - 1.512
      - 0.595
-     - 0.27
+     - 0.26
      - 67.5
    * - fast_hot_en2
      - 4

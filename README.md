@@ -127,10 +127,10 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 |---|---|
 | `design/` | one hand-written SPICE subcircuit for each block, the top level `hydrofilter.spice` and the sixth order's top level `hydrofilter6.spice` with its sections `biquad6a` to `biquad6c` |
 | `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks and device rows that they share (`sky130.py`), and the script that renders their pictures |
-| `crossings/` | the crossings configuration, kept out of `signoff/` so that CI does not run it, and the script that writes its record |
+| `crossings/` | the crossings configurations of both versions and the corners they share (`corners.toml`), kept out of `signoff/` so that CI does not run them, and the script that writes their records |
 | `benches/` | ngspice testbenches, the shared harness (`harness.inc`), the trim search (`trim.inc`) and each top level's own file (`top/`) |
 | `hydrofilter/` | the behavioural model, its characterisation bench, the sixth order's budget (`budget.py`), the writer of the decks for each top level (`benches.py`), and the measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
-| `sweeps/` | the records too long for CI and the script that writes their tables and plots |
+| `sweeps/` | the records too long for CI, their configurations for both versions, and the script that writes their tables and plots |
 | `tests/` | pytest tests of that code, and in `tests/cases/faults/` the patches of the planted faults |
 | `signoff/` | the sign-off configurations (the whole filter, and each drawn block alone), the locked limits copy and the pending list |
 | `doc/` | datasheet, design review record, design failures, crossings record, plots, the records' tables and their generators |
