@@ -30,10 +30,7 @@ echo "group_delay_deviation_ns = $&group_delay_deviation_ns"
 wrdata ac_group_delay.txt group_delay
 
 * each section's f0, where it is 90 degrees off its DC phase, and its Q from its gain there
-set outputs = ( mid pre )
-if $filter_sections = 3
-  set outputs = ( mid mid2 pre )
-end
+set outputs = ( $section_outputs )
 let previous = v(inp) - v(inn)
 set k = 1
 foreach output $outputs

@@ -12,12 +12,10 @@ vkick3 kick3 0 dc 0 pwl(0 0 10u 0 10.01u 1u)
 .include benches/trim.inc
 
 .control
-set outputs = ( mid pre )
-set names = ( first second )
+set outputs = ( $section_outputs )
+set names = ( $section_names )
 set stop = 10u
 if $filter_sections = 3
-  set outputs = ( mid mid2 pre )
-  set names = ( first second third )
   set stop = 14u
 end
 foreach output $outputs

@@ -10,12 +10,8 @@ vstep supply_step 0 0
 * gm3 over the whole conductance at its output, 1/n. Node voltages only, since the drawn
 * biquad's devices are renamed by the extraction.
 .control
-set outputs = ( mid pre )
-set names = ( first second )
-if $filter_sections = 3
-  set outputs = ( mid mid2 pre )
-  set names = ( first second third )
-end
+set outputs = ( $section_outputs )
+set names = ( $section_names )
 ac lin 1 1e3 1e3
 set k = 1
 foreach output $outputs

@@ -7,16 +7,10 @@ vstep supply_step 0 0
 .include benches/trim.inc
 
 .control
-* sections in the second biquad's topology
-set pmos_sections = ( 2 )
-if $filter_sections = 3
-  set pmos_sections = ( 2 3 )
-end
-
 save outp outn vdd probe_out1p probe_out1n
 save @m.xprobe_sink1p.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_sink1n.msky130_fd_pr__nfet_01v8[vdsat]
 foreach k $pmos_sections
-  save probe_x{$k}p probe_x{$k}n probe_out{$k}p probe_out{$k}n
+  save probe_x{$k}p probe_x{$k}n probe_out{$k}p probe_out{$k}n probe_src{$k}p probe_src{$k}n
   save @m.xprobe_input{$k}p.msky130_fd_pr__pfet_01v8[vdsat] @m.xprobe_input{$k}n.msky130_fd_pr__pfet_01v8[vdsat]
   save @m.xprobe_sink{$k}p.msky130_fd_pr__nfet_01v8[vdsat] @m.xprobe_sink{$k}n.msky130_fd_pr__nfet_01v8[vdsat]
 end
@@ -35,8 +29,8 @@ let first_sink_margin_v = min(first_low_p, first_low_n)
 let m1_margin_v = 1e3
 let second_sink_margin_v = 1e3
 foreach k $pmos_sections
-  let margin_p = v(vdd) - v(probe_x{$k}p) - abs(@m.xprobe_input{$k}p.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_n = v(vdd) - v(probe_x{$k}n) - abs(@m.xprobe_input{$k}n.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_p = v(probe_src{$k}p) - v(probe_x{$k}p) - abs(@m.xprobe_input{$k}p.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_n = v(probe_src{$k}n) - v(probe_x{$k}n) - abs(@m.xprobe_input{$k}n.msky130_fd_pr__pfet_01v8[vdsat])
   meas tran low_p min margin_p from=2u to=6u
   meas tran low_n min margin_n from=2u to=6u
   let m1_margin_v = min(m1_margin_v, min(low_p, low_n))

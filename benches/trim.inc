@@ -7,6 +7,16 @@
 op
 let filter_sections = v(sections)
 set filter_sections = "$&filter_sections"
+
+* the sections' output nets and names, and the sections in the second biquad's topology
+set section_outputs = ( mid pre )
+set section_names = ( first second )
+set pmos_sections = ( 2 )
+if $filter_sections = 3
+  set section_outputs = ( mid mid2 pre )
+  set section_names = ( first second third )
+  set pmos_sections = ( 2 3 )
+end
 let corner_vdd = v(vdd)
 let corner_temp = v(thermometer)
 set corner_vdd = "$&corner_vdd"

@@ -73,44 +73,49 @@ xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=11.6 as=11.6 p
 * C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 26 fixed units and 2, 4, 8, 16 switched,
 * the second biquad's law in all three sections, so their f0s move together with the code.
 * Unit lengths set f0 and Q on the schematic with the estimated wire loads. C2 is large
-* for Q 1.932.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.677 $ 8 units
-xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=11.460 $ 1 unit
-xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=22.919 $ 2 units
-xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=45.839 $ 4 units
-xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.677 $ 8 units
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.677 $ 8 units
-xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=11.460 $ 1 unit
-xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=22.919 $ 2 units
-xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=45.839 $ 4 units
-xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.677 $ 8 units
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=780.889 $ 26 units
-xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=60.068 $ 2 units
-xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=120.137 $ 4 units
-xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=240.273 $ 8 units
-xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=480.547 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=780.889 $ 26 units
-xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=60.068 $ 2 units
-xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=120.137 $ 4 units
-xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=240.273 $ 8 units
-xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=480.547 $ 16 units
+* for Q 1.932. Its fixed part is one capacitor of 11.7 units between the two outputs: the
+* signal sees it as 23.4 units at each output, and the common mode does not see it, so the
+* common-mode loop runs at about half the differential Q and its kick overshoots by 19 to
+* 25 % rather than 41 %, with no common-mode feedback and a quarter of the MIM area.
+* 23.4 units rather than the law's 26 keep the fixed share equal to the other sections'
+* once the feedback units' gate capacitance at the outputs is counted, so the f0s move
+* together over the codes.
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.310 $ 8 units
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=11.414 $ 1 unit
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=22.827 $ 2 units
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=45.656 $ 4 units
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.310 $ 8 units
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.310 $ 8 units
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=11.414 $ 1 unit
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=22.827 $ 2 units
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=45.656 $ 4 units
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=91.310 $ 8 units
+xc2f outp outn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=376.069 $ 11.7 units, floating
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=64.285 $ 2 units
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=128.571 $ 4 units
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=257.140 $ 8 units
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=514.281 $ 16 units
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=64.285 $ 2 units
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=128.571 $ 4 units
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=257.140 $ 8 units
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=514.281 $ 16 units
 
 * trim switches, PMOS from each switched bottom plate to vdd, width in step with the units
-xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.42 l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-xs1p1 c1p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.83 l=0.15 ad=1.401 as=1.401 pd=10.24 ps=10.24
-xs1p2 c1p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.67 l=0.15 ad=2.804 as=2.804 pd=19.92 ps=19.92
-xs1p3 c1p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=19.33 l=0.15 ad=5.606 as=5.606 pd=39.24 ps=39.24
-xs1n0 c1n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.42 l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42
-xs1n1 c1n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.83 l=0.15 ad=1.401 as=1.401 pd=10.24 ps=10.24
-xs1n2 c1n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.67 l=0.15 ad=2.804 as=2.804 pd=19.92 ps=19.92
-xs1n3 c1n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=19.33 l=0.15 ad=5.606 as=5.606 pd=39.24 ps=39.24
-xs2p0 c2p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.07 l=0.15 ad=3.21 as=3.21 pd=22.72 ps=22.72
-xs2p1 c2p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=22.15 l=0.15 ad=6.423 as=6.423 pd=44.88 ps=44.88
-xs2p2 c2p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=44.29 l=0.15 ad=12.844 as=12.844 pd=89.16 ps=89.16
-xs2p3 c2p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=88.59 l=0.15 ad=25.691 as=25.691 pd=177.76 ps=177.76
-xs2n0 c2n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.07 l=0.15 ad=3.21 as=3.21 pd=22.72 ps=22.72
-xs2n1 c2n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=22.15 l=0.15 ad=6.423 as=6.423 pd=44.88 ps=44.88
-xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=44.29 l=0.15 ad=12.844 as=12.844 pd=89.16 ps=89.16
-xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=88.59 l=0.15 ad=25.691 as=25.691 pd=177.76 ps=177.76
+xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.41 l=0.15 ad=0.699 as=0.699 pd=5.4 ps=5.4
+xs1p1 c1p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.81 l=0.15 ad=1.395 as=1.395 pd=10.2 ps=10.2
+xs1p2 c1p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.63 l=0.15 ad=2.793 as=2.793 pd=19.84 ps=19.84
+xs1p3 c1p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
+xs1n0 c1n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.41 l=0.15 ad=0.699 as=0.699 pd=5.4 ps=5.4
+xs1n1 c1n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.81 l=0.15 ad=1.395 as=1.395 pd=10.2 ps=10.2
+xs1n2 c1n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.63 l=0.15 ad=2.793 as=2.793 pd=19.84 ps=19.84
+xs1n3 c1n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=19.25 l=0.15 ad=5.582 as=5.582 pd=39.08 ps=39.08
+xs2p0 c2p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.85 l=0.15 ad=3.436 as=3.436 pd=24.28 ps=24.28
+xs2p1 c2p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.7 l=0.15 ad=6.873 as=6.873 pd=47.98 ps=47.98
+xs2p2 c2p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=47.4 l=0.15 ad=13.746 as=13.746 pd=95.38 ps=95.38
+xs2p3 c2p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=94.81 l=0.15 ad=27.495 as=27.495 pd=190.2 ps=190.2
+xs2n0 c2n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=11.85 l=0.15 ad=3.436 as=3.436 pd=24.28 ps=24.28
+xs2n1 c2n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=23.7 l=0.15 ad=6.873 as=6.873 pd=47.98 ps=47.98
+xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=47.4 l=0.15 ad=13.746 as=13.746 pd=95.38 ps=95.38
+xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=94.81 l=0.15 ad=27.495 as=27.495 pd=190.2 ps=190.2
 
 .ends biquad6b

@@ -1,16 +1,23 @@
 * sixth order, third section, Q 0.707: the second biquad's PMOS sections at a lower C2 to C1
 .subckt biquad6c vdd vss inp inn outp outn nbias trim0 trim1 trim2 trim3
 
-* PMOS unit w=6 l=3 at the first biquad's feedback pair density
-* The input pair, the feedback pair and the sink replica are all whole units at one
-* density, so the gain is the unit ratio 7/8 at every corner. Two sections at 6/8 would
-* leave the sixth order's DC gain under the -3 dB bound. The first biquad's six units
-* of w=5 for its 25 uA lowered that density, and w=6 gives these units their 5 uA again.
-* 126 and 144 um2 a side keep the pairs' offset in budget.
-xm1p xp inp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=3 nf=7 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 7 units, gain 7/8
-xm1n xn inn vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=3 nf=7 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 7 units
-xm2p xp outp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8 units
-xm2n xn outn vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=3 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 8 units
+* PMOS unit w=6 l=3 at the first biquad's feedback pair density, degenerated
+* The third section's pairs were the filter's main source of HD3: each pair's even-order
+* current sets up a common-mode second harmonic at the section's output, and the feedback
+* pair mixes it with the signal. A source segment under each pair cuts both (gm R near 1,
+* about 80 mV across each segment). At a given input level a degenerated unit carries
+* less current, so there are 30 units on the 15 sink units' current rather than 15, which
+* also keeps the output common mode on the input's, as in the undegenerated sections.
+* The DC gain then lies between the unit ratio 14/16 and the segments' ratio 16/17.1
+* (about -1.05 dB at tt), and the filter's stays within -1.46 to -0.52 dB over the corners.
+xm1p xp inp s1p vdd sky130_fd_pr__pfet_01v8 w=84 l=3 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 14 units
+xm1n xn inn s1n vdd sky130_fd_pr__pfet_01v8 w=84 l=3 nf=14 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 14 units
+xm2p xp outp s2p vdd sky130_fd_pr__pfet_01v8 w=96 l=3 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 16 units
+xm2n xn outn s2n vdd sky130_fd_pr__pfet_01v8 w=96 l=3 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 16 units
+xrd1p vdd s1p vss sky130_fd_pr__res_high_po w=2.85 l=17.1 $ about 2.1 kohm, the sink segment's width
+xrd1n vdd s1n vss sky130_fd_pr__res_high_po w=2.85 l=17.1
+xrd2p vdd s2p vss sky130_fd_pr__res_high_po w=2.85 l=16 $ about 2.0 kohm, one sink segment
+xrd2n vdd s2n vss sky130_fd_pr__res_high_po w=2.85 l=16
 
 * sink replica, one unit on a copy of the first section's feedback-branch current
 * As in the second biquad, but at one fifth of that branch rather than four fifths: the
@@ -73,44 +80,46 @@ xmfn outn nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd
 * C1 is 8 fixed units and 1, 2, 4, 8 switched, C2 26 fixed units and 2, 4, 8, 16 switched,
 * the second biquad's law in all three sections, so their f0s move together with the code.
 * Unit lengths set f0 and Q on the schematic with the estimated wire loads. C1 is large
-* for Q 0.707.
-xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=252.818 $ 8 units
-xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=31.602 $ 1 unit
-xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=63.205 $ 2 units
-xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=126.409 $ 4 units
-xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=252.818 $ 8 units
-xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=252.818 $ 8 units
-xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=31.602 $ 1 unit
-xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=63.205 $ 2 units
-xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=126.409 $ 4 units
-xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=252.818 $ 8 units
-xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=237.888 $ 26 units
-xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=18.299 $ 2 units
-xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=36.598 $ 4 units
-xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=73.196 $ 8 units
-xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=146.392 $ 16 units
-xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=237.888 $ 26 units
-xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=18.299 $ 2 units
-xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=36.598 $ 4 units
-xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=73.196 $ 8 units
-xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=146.392 $ 16 units
+* for Q 0.707. C2's fixed part is 19 units rather than 26: the gate capacitance of the 16
+* feedback units, about 1.7 pF at the output, stands for the other 7, so the fixed share
+* is the other sections' and the three f0s move together over the 16 codes.
+xc1p xp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=184.557 $ 8 units
+xc1p0 xp c1p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=23.069 $ 1 unit
+xc1p1 xp c1p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=46.140 $ 2 units
+xc1p2 xp c1p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=92.279 $ 4 units
+xc1p3 xp c1p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=184.557 $ 8 units
+xc1n xn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=184.557 $ 8 units
+xc1n0 xn c1n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=23.069 $ 1 unit
+xc1n1 xn c1n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=46.140 $ 2 units
+xc1n2 xn c1n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=92.279 $ 4 units
+xc1n3 xn c1n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=184.557 $ 8 units
+xc2p outp vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=185.641 $ 19 units
+xc2p0 outp c2p0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=19.562 $ 2 units
+xc2p1 outp c2p1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=39.123 $ 4 units
+xc2p2 outp c2p2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=78.247 $ 8 units
+xc2p3 outp c2p3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=156.493 $ 16 units
+xc2n outn vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=185.641 $ 19 units
+xc2n0 outn c2n0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=19.562 $ 2 units
+xc2n1 outn c2n1 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=39.123 $ 4 units
+xc2n2 outn c2n2 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=78.247 $ 8 units
+xc2n3 outn c2n3 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=156.493 $ 16 units
 
 * trim switches, PMOS from each switched bottom plate to vdd, width in step with the units
-xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.66 l=0.15 ad=1.931 as=1.931 pd=13.9 ps=13.9
-xs1p1 c1p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=13.33 l=0.15 ad=3.866 as=3.866 pd=27.24 ps=27.24
-xs1p2 c1p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.66 l=0.15 ad=7.731 as=7.731 pd=53.9 ps=53.9
-xs1p3 c1p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=53.32 l=0.15 ad=15.463 as=15.463 pd=107.22 ps=107.22
-xs1n0 c1n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.66 l=0.15 ad=1.931 as=1.931 pd=13.9 ps=13.9
-xs1n1 c1n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=13.33 l=0.15 ad=3.866 as=3.866 pd=27.24 ps=27.24
-xs1n2 c1n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.66 l=0.15 ad=7.731 as=7.731 pd=53.9 ps=53.9
-xs1n3 c1n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=53.32 l=0.15 ad=15.463 as=15.463 pd=107.22 ps=107.22
-xs2p0 c2p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.86 l=0.15 ad=1.119 as=1.119 pd=8.3 ps=8.3
-xs2p1 c2p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.72 l=0.15 ad=2.239 as=2.239 pd=16.02 ps=16.02
-xs2p2 c2p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.44 l=0.15 ad=4.478 as=4.478 pd=31.46 ps=31.46
-xs2p3 c2p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=30.87 l=0.15 ad=8.952 as=8.952 pd=62.32 ps=62.32
-xs2n0 c2n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.86 l=0.15 ad=1.119 as=1.119 pd=8.3 ps=8.3
-xs2n1 c2n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.72 l=0.15 ad=2.239 as=2.239 pd=16.02 ps=16.02
-xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=15.44 l=0.15 ad=4.478 as=4.478 pd=31.46 ps=31.46
-xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=30.87 l=0.15 ad=8.952 as=8.952 pd=62.32 ps=62.32
+xs1p0 c1p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.86 l=0.15 ad=1.409 as=1.409 pd=10.3 ps=10.3
+xs1p1 c1p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.73 l=0.15 ad=2.822 as=2.822 pd=20.04 ps=20.04
+xs1p2 c1p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=19.46 l=0.15 ad=5.643 as=5.643 pd=39.5 ps=39.5
+xs1p3 c1p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=38.92 l=0.15 ad=11.287 as=11.287 pd=78.42 ps=78.42
+xs1n0 c1n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.86 l=0.15 ad=1.409 as=1.409 pd=10.3 ps=10.3
+xs1n1 c1n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.73 l=0.15 ad=2.822 as=2.822 pd=20.04 ps=20.04
+xs1n2 c1n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=19.46 l=0.15 ad=5.643 as=5.643 pd=39.5 ps=39.5
+xs1n3 c1n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=38.92 l=0.15 ad=11.287 as=11.287 pd=78.42 ps=78.42
+xs2p0 c2p0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.13 l=0.15 ad=1.198 as=1.198 pd=8.84 ps=8.84
+xs2p1 c2p1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.392 as=2.392 pd=17.08 ps=17.08
+xs2p2 c2p2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=16.51 l=0.15 ad=4.788 as=4.788 pd=33.6 ps=33.6
+xs2p3 c2p3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=33.0 l=0.15 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xs2n0 c2n0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=4.13 l=0.15 ad=1.198 as=1.198 pd=8.84 ps=8.84
+xs2n1 c2n1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.392 as=2.392 pd=17.08 ps=17.08
+xs2n2 c2n2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=16.51 l=0.15 ad=4.788 as=4.788 pd=33.6 ps=33.6
+xs2n3 c2n3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=33.0 l=0.15 ad=9.57 as=9.57 pd=66.58 ps=66.58
 
 .ends biquad6c

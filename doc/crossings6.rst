@@ -9,7 +9,7 @@ simulated: bias.spice (bias, extracted by Magic), biquad6a.schematic.spice (biqu
 Each corner is trimmed at 1.8 V and 27 C on its own process and passives, then
 measured at its own supply and temperature.
 
-Verdict of the run: ``SIGNOFF FAIL crossings6 (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults``
+Verdict of the run: ``SIGNOFF PARTIAL crossings6 (not signed off): 0 passed; open: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults``
 
 .. list-table::
    :header-rows: 1
@@ -32,612 +32,612 @@ Verdict of the run: ``SIGNOFF FAIL crossings6 (not signed off): 0 passed; failed
      - model DR dB
    * - tt
      - 8
-     - 4.97
-     - -1.04
+     - 4.98
+     - -0.93
      - 0.00
-     - -38.7
-     - 72.2
-     - 0.7
-     - 40.0
-     - 3.5
-     - 2.11
-     - 1.72
-     - 1.408
+     - -46.5
+     - 71.7
+     - 0.1
+     - 22.5
+     - 2.6
+     - 0.98
+     - 1.33
+     - 1.396
      - 0.398
-     - 0.12
-     - 55.0
+     - 0.19
+     - 58.6
    * - slow_cold
      - 10
-     - 4.98
-     - -1.55
-     - 0.63
-     - -37.0
-     - 74.2
-     - 1.7
-     - 40.9
-     - 4.7
-     - 2.07
-     - 1.85
-     - 1.267
+     - 4.93
+     - -1.46
+     - 0.24
+     - -46.3
+     - 73.8
+     - 0.1
+     - 19.3
+     - 2.8
+     - 1.59
+     - 1.58
+     - 1.243
      - 0.198
-     - 0.10
-     - 53.7
+     - 0.17
+     - 57.9
    * - slow_hot
      - 10
-     - 4.60
-     - -1.49
-     - 0.38
-     - -38.9
-     - 77.5
-     - 1.8
-     - 40.4
-     - 4.5
-     - 2.91
-     - 1.79
-     - 1.197
+     - 4.56
+     - -1.41
+     - 0.06
+     - -46.8
+     - 77.0
+     - 0.1
+     - 19.3
+     - 2.8
+     - 1.52
+     - 1.44
+     - 1.174
      - 0.252
-     - 0.10
-     - 53.9
+     - 0.15
+     - 57.8
    * - fast_hot
      - 5
-     - 4.81
-     - -0.69
+     - 4.91
+     - -0.52
      - 0.00
-     - -40.9
-     - 70.9
-     - 0.9
-     - 38.8
-     - 2.4
-     - 2.23
-     - 1.66
-     - 1.526
+     - -46.4
+     - 70.3
+     - 0.2
+     - 25.3
+     - 2.2
+     - 2.59
+     - 1.31
+     - 1.527
      - 0.599
-     - 0.15
-     - 56.4
+     - 0.20
+     - 59.0
    * - ss_cold_low
      - 4
-     - 5.17
-     - -1.08
-     - 0.00
-     - -40.6
-     - 68.6
-     - 2.1
-     - 38.4
-     - 2.8
-     - 2.71
-     - 1.66
-     - 1.241
-     - 0.141
-     - 0.13
-     - 57.0
-   * - ff_hot_lv_low
-     - 5
-     - 4.75
+     - 5.19
      - -0.77
      - 0.00
-     - -40.2
-     - 72.9
+     - -47.2
+     - 68.3
      - 1.8
-     - 38.7
-     - 2.9
-     - 1.78
-     - 1.56
-     - 1.168
+     - 25.4
+     - 2.3
+     - 2.88
+     - 1.51
+     - 1.230
+     - 0.141
+     - 0.18
+     - 59.8
+   * - ff_hot_lv_low
+     - 5
+     - 4.83
+     - -0.43
+     - 0.00
+     - -45.8
+     - 72.4
+     - 0.2
+     - 25.2
+     - 2.7
+     - 3.17
+     - 1.34
+     - 1.172
      - 0.242
-     - 0.15
-     - 55.9
+     - 0.18
+     - 58.6
    * - ff_hot_lv_high
      - 11
      - 4.64
-     - -1.07
-     - 0.48
-     - -36.4
-     - 78.2
-     - 0.9
-     - 40.9
-     - 4.9
-     - 3.55
-     - 1.75
-     - 1.196
+     - -0.91
+     - 0.23
+     - -45.0
+     - 77.3
+     - 0.1
+     - 17.2
+     - 3.3
+     - 1.92
+     - 1.36
+     - 1.187
      - 0.303
-     - 0.12
-     - 52.6
+     - 0.21
+     - 56.8
    * - ff_cold_high
      - 11
-     - 5.05
-     - -0.97
-     - 0.17
-     - -34.6
-     - 73.1
-     - 0.7
-     - 41.1
-     - 4.3
-     - 4.65
-     - 1.78
-     - 1.626
+     - 5.04
+     - -0.95
+     - 0.00
+     - -43.6
+     - 72.3
+     - 0.1
+     - 17.1
+     - 2.8
+     - 3.38
+     - 1.29
+     - 1.614
      - 0.604
-     - 0.11
-     - 52.9
+     - 0.20
+     - 57.1
    * - sf_hot_lv
      - 9
-     - 4.79
-     - -0.73
-     - 0.08
-     - -38.3
-     - 75.1
-     - 1.7
-     - 40.3
-     - 4.0
-     - 2.48
-     - 1.67
+     - 4.82
+     - -0.42
+     - 0.04
+     - -45.8
+     - 74.3
+     - 0.1
+     - 21.1
+     - 3.2
+     - 1.00
+     - 1.40
      - 1.210
      - 0.227
-     - 0.10
-     - 54.1
+     - 0.16
+     - 57.7
    * - sf_cold_hv
      - 9
-     - 5.19
-     - -0.58
+     - 5.23
+     - -0.44
      - 0.00
-     - -36.0
-     - 70.1
-     - 0.7
-     - 40.4
-     - 3.5
-     - 3.99
-     - 1.71
-     - 1.643
+     - -43.8
+     - 69.4
+     - 0.1
+     - 21.1
+     - 2.8
+     - 1.94
+     - 1.26
+     - 1.639
      - 0.533
-     - 0.13
-     - 54.3
+     - 0.18
+     - 57.8
    * - fs_hot_lv
      - 7
-     - 4.61
-     - -1.58
+     - 4.59
+     - -1.50
      - 0.00
-     - -38.7
-     - 75.1
-     - 1.7
-     - 38.3
-     - 3.4
+     - -42.8
+     - 74.7
+     - 0.2
+     - 23.1
+     - 2.4
      - 1.05
-     - 1.66
-     - 1.160
+     - 1.36
+     - 1.138
      - 0.275
-     - 0.14
-     - 55.0
+     - 0.18
+     - 57.3
    * - fs_cold_hv
      - 7
-     - 5.16
-     - -1.48
+     - 5.12
+     - -1.55
      - 0.00
-     - -39.7
-     - 69.2
-     - 0.7
-     - 39.5
-     - 3.1
-     - 1.53
-     - 1.67
-     - 1.590
+     - -47.4
+     - 68.9
+     - 0.1
+     - 23.4
+     - 2.0
+     - 1.96
+     - 1.26
+     - 1.563
      - 0.580
-     - 0.13
-     - 56.1
+     - 0.19
+     - 59.6
    * - sf_hot_lv_low
      - 5
-     - 4.66
-     - -0.58
+     - 4.74
+     - -0.14
      - 0.00
-     - -40.4
-     - 74.0
-     - 2.0
-     - 38.8
-     - 2.9
-     - 1.16
-     - 1.61
-     - 1.193
+     - -46.6
+     - 73.4
+     - 0.7
+     - 25.1
+     - 2.7
+     - 2.96
+     - 1.39
+     - 1.201
      - 0.191
-     - 0.12
-     - 55.9
+     - 0.18
+     - 58.8
    * - sf_hot_lv_high
      - 12
-     - 4.94
-     - -0.86
-     - 0.81
-     - -36.5
-     - 75.5
-     - 1.3
-     - 41.7
-     - 5.3
-     - 3.42
-     - 1.72
-     - 1.222
+     - 4.95
+     - -0.64
+     - 0.56
+     - -44.9
+     - 74.5
+     - 0.1
+     - 14.7
+     - 3.6
+     - 1.27
+     - 1.38
+     - 1.217
      - 0.254
-     - 0.11
-     - 52.5
+     - 0.18
+     - 56.6
    * - sf_cold_hv_low
      - 5
-     - 5.05
-     - -0.38
+     - 5.16
+     - -0.16
      - 0.00
-     - -38.2
-     - 68.9
-     - 0.7
-     - 39.3
-     - 2.5
-     - 3.13
-     - 1.64
-     - 1.628
+     - -45.1
+     - 68.3
+     - 0.2
+     - 25.3
+     - 2.4
+     - 2.70
+     - 1.22
+     - 1.630
      - 0.503
-     - 0.15
-     - 56.1
+     - 0.20
+     - 59.1
    * - sf_cold_hv_high
      - 12
-     - 5.36
-     - -0.75
-     - 0.43
-     - -34.2
-     - 70.6
-     - 0.7
-     - 41.8
-     - 4.7
-     - 4.67
-     - 1.76
-     - 1.652
+     - 5.38
+     - -0.69
+     - 0.19
+     - -42.6
+     - 69.6
+     - 0.1
+     - 14.6
+     - 3.2
+     - 2.89
+     - 1.25
+     - 1.644
      - 0.556
-     - 0.09
-     - 52.8
+     - 0.18
+     - 56.6
    * - fs_hot_lv_low
      - 3
-     - 4.54
-     - -1.41
+     - 4.58
+     - -1.23
      - 0.00
-     - -39.5
-     - 73.3
+     - -42.1
+     - 73.0
+     - 1.3
+     - 25.7
      - 2.1
-     - 36.9
-     - 2.5
-     - 2.14
-     - 1.59
-     - 1.143
+     - 2.69
+     - 1.38
+     - 1.130
      - 0.238
-     - 0.16
-     - 56.4
+     - 0.18
+     - 57.9
    * - fs_hot_lv_high
      - 10
-     - 4.67
+     - 4.61
      - -1.74
-     - 0.30
-     - -37.7
-     - 76.5
-     - 1.3
-     - 39.5
-     - 4.4
-     - 1.95
-     - 1.73
-     - 1.172
+     - 0.00
+     - -43.2
+     - 76.0
+     - 0.1
+     - 19.0
+     - 2.6
+     - 1.26
+     - 1.39
+     - 1.144
      - 0.302
-     - 0.08
-     - 53.7
+     - 0.19
+     - 56.8
    * - fs_cold_hv_low
      - 3
-     - 5.11
-     - -1.22
+     - 5.14
+     - -1.23
      - 0.00
-     - -41.4
-     - 67.4
-     - 0.9
-     - 38.6
-     - 2.2
-     - 1.07
-     - 1.59
-     - 1.575
+     - -48.0
+     - 67.2
+     - 0.2
+     - 26.6
+     - 1.8
+     - 2.51
+     - 1.29
+     - 1.555
      - 0.548
-     - 0.14
-     - 57.7
+     - 0.19
+     - 60.6
    * - fs_cold_hv_high
      - 10
-     - 5.22
-     - -1.69
-     - 0.11
-     - -38.3
-     - 70.5
-     - 0.7
-     - 40.5
-     - 4.0
-     - 2.46
-     - 1.73
-     - 1.601
+     - 5.14
+     - -1.83
+     - 0.00
+     - -46.9
+     - 70.1
+     - 0.1
+     - 19.2
+     - 2.2
+     - 2.97
+     - 1.29
+     - 1.569
      - 0.604
-     - 0.11
-     - 54.7
+     - 0.18
+     - 58.7
    * - tt_cm120
      - 8
-     - 4.96
-     - -1.01
+     - 4.97
+     - -0.97
      - 0.00
-     - -38.7
-     - 72.3
-     - 0.7
-     - 40.2
-     - 3.5
-     - 2.76
-     - 1.72
-     - 1.410
+     - -46.5
+     - 71.7
+     - 0.1
+     - 22.6
+     - 2.6
+     - 1.73
+     - 1.32
+     - 1.397
      - 0.400
-     - 0.13
-     - 55.0
+     - 0.19
+     - 58.6
    * - tt_cm130
      - 8
      - 4.99
-     - -1.07
+     - -0.90
      - 0.00
-     - -38.7
-     - 72.2
-     - 0.7
-     - 39.9
-     - 3.6
-     - 1.52
-     - 1.71
-     - 1.406
+     - -46.5
+     - 71.7
+     - 0.1
+     - 22.3
+     - 2.6
+     - 1.11
+     - 1.33
+     - 1.394
      - 0.396
-     - 0.11
-     - 54.9
+     - 0.17
+     - 58.5
    * - tt_en0p5
      - 8
-     - 4.97
-     - -1.04
+     - 4.98
+     - -0.93
      - 0.00
-     - -38.7
-     - 72.2
-     - 0.7
-     - 40.0
-     - 3.5
-     - 2.11
-     - 2.17
-     - 1.408
+     - -46.5
+     - 71.7
+     - 0.1
+     - 22.5
+     - 2.6
+     - 0.96
+     - 1.78
+     - 1.396
      - 0.398
-     - 0.12
-     - 55.0
+     - 0.19
+     - 58.6
    * - tt_en2
      - 8
-     - 4.97
-     - -1.04
+     - 4.98
+     - -0.93
      - 0.00
-     - -38.7
-     - 72.2
-     - 0.7
-     - 40.0
-     - 3.5
-     - 2.12
-     - 1.47
-     - 1.408
+     - -46.5
+     - 71.7
+     - 0.1
+     - 22.5
+     - 2.6
+     - 0.96
+     - 1.08
+     - 1.396
      - 0.398
-     - 0.12
-     - 55.0
+     - 0.18
+     - 58.6
    * - slow_cold_cm120
      - 10
-     - 4.97
-     - -1.52
-     - 0.52
-     - -37.1
-     - 74.2
-     - 1.7
-     - 41.0
-     - 4.6
-     - 1.97
-     - 1.86
-     - 1.269
+     - 4.92
+     - -1.51
+     - 0.16
+     - -46.5
+     - 73.8
+     - 0.1
+     - 19.4
+     - 2.8
+     - 2.07
+     - 1.57
+     - 1.245
      - 0.199
-     - 0.10
-     - 53.8
+     - 0.17
+     - 58.0
    * - slow_cold_cm130
      - 10
-     - 4.99
-     - -1.57
-     - 0.72
-     - -36.9
-     - 74.1
-     - 1.7
-     - 40.7
-     - 4.8
-     - 2.71
-     - 1.85
-     - 1.266
+     - 4.93
+     - -1.43
+     - 0.32
+     - -46.0
+     - 73.8
+     - 0.1
+     - 19.2
+     - 2.9
+     - 1.40
+     - 1.58
+     - 1.242
      - 0.196
-     - 0.09
-     - 53.7
+     - 0.17
+     - 57.7
    * - slow_cold_en0p5
      - 10
-     - 4.98
-     - -1.55
-     - 0.63
-     - -37.0
-     - 74.2
-     - 1.7
-     - 40.9
-     - 4.7
-     - 2.08
-     - 2.20
-     - 1.267
+     - 4.93
+     - -1.46
+     - 0.24
+     - -46.3
+     - 73.8
+     - 0.1
+     - 19.3
+     - 2.8
+     - 1.60
+     - 1.92
+     - 1.243
      - 0.198
-     - 0.10
-     - 53.7
+     - 0.17
+     - 57.9
    * - slow_cold_en2
      - 10
-     - 4.98
-     - -1.55
-     - 0.63
-     - -37.0
-     - 74.2
-     - 1.7
-     - 40.9
-     - 4.7
-     - 2.07
-     - 1.69
-     - 1.267
+     - 4.93
+     - -1.46
+     - 0.24
+     - -46.3
+     - 73.8
+     - 0.1
+     - 19.3
+     - 2.8
+     - 1.59
+     - 1.41
+     - 1.243
      - 0.198
-     - 0.10
-     - 53.7
+     - 0.17
+     - 57.9
    * - slow_hot_cm120
      - 10
-     - 4.59
+     - 4.56
      - -1.45
-     - 0.28
-     - -39.1
-     - 77.6
-     - 1.8
-     - 40.6
-     - 4.4
-     - 2.17
-     - 1.80
-     - 1.199
+     - 0.00
+     - -47.1
+     - 77.0
+     - 0.1
+     - 19.4
+     - 2.7
+     - 0.91
+     - 1.44
+     - 1.176
      - 0.255
-     - 0.10
-     - 53.9
+     - 0.16
+     - 57.9
    * - slow_hot_cm130
      - 10
-     - 4.61
-     - -1.52
-     - 0.47
-     - -38.7
-     - 77.5
-     - 1.7
-     - 40.3
-     - 4.6
-     - 3.53
-     - 1.79
-     - 1.195
+     - 4.56
+     - -1.39
+     - 0.13
+     - -46.5
+     - 77.0
+     - 0.1
+     - 19.2
+     - 2.8
+     - 2.17
+     - 1.44
+     - 1.172
      - 0.251
-     - 0.10
-     - 53.8
+     - 0.15
+     - 57.6
    * - slow_hot_en0p5
      - 10
-     - 4.60
-     - -1.49
-     - 0.38
-     - -38.9
-     - 77.5
-     - 1.8
-     - 40.4
-     - 4.5
-     - 2.91
-     - 2.27
-     - 1.197
+     - 4.56
+     - -1.41
+     - 0.06
+     - -46.8
+     - 77.0
+     - 0.1
+     - 19.3
+     - 2.8
+     - 1.52
+     - 1.92
+     - 1.174
      - 0.252
-     - 0.10
-     - 53.9
+     - 0.15
+     - 57.8
    * - slow_hot_en2
      - 10
-     - 4.60
-     - -1.49
-     - 0.38
-     - -38.9
-     - 77.5
-     - 1.8
-     - 40.4
-     - 4.5
-     - 2.91
-     - 1.53
-     - 1.197
+     - 4.56
+     - -1.41
+     - 0.06
+     - -46.8
+     - 77.0
+     - 0.1
+     - 19.3
+     - 2.8
+     - 1.52
+     - 1.18
+     - 1.174
      - 0.252
-     - 0.10
-     - 53.9
+     - 0.15
+     - 57.8
    * - fast_hot_cm120
      - 5
-     - 4.78
-     - -0.66
+     - 4.89
+     - -0.54
      - 0.00
-     - -40.9
-     - 70.9
-     - 0.9
-     - 39.0
-     - 2.3
-     - 2.88
-     - 1.67
-     - 1.528
+     - -46.4
+     - 70.3
+     - 0.2
+     - 25.4
+     - 2.2
+     - 3.39
+     - 1.31
+     - 1.529
      - 0.602
-     - 0.15
-     - 56.4
+     - 0.21
+     - 59.0
    * - fast_hot_cm130
      - 5
-     - 4.83
-     - -0.73
+     - 4.92
+     - -0.49
      - 0.00
-     - -40.9
-     - 70.8
-     - 0.8
-     - 38.7
-     - 2.5
-     - 1.60
-     - 1.66
+     - -46.4
+     - 70.3
+     - 0.2
+     - 25.2
+     - 2.3
+     - 1.92
+     - 1.31
      - 1.525
      - 0.597
-     - 0.16
-     - 56.4
+     - 0.20
+     - 59.0
    * - fast_hot_en0p5
      - 5
-     - 4.81
-     - -0.69
+     - 4.91
+     - -0.52
      - 0.00
-     - -40.9
-     - 70.9
-     - 0.9
-     - 38.8
-     - 2.4
-     - 2.18
-     - 2.23
-     - 1.526
+     - -46.4
+     - 70.3
+     - 0.2
+     - 25.3
+     - 2.2
+     - 2.61
+     - 1.87
+     - 1.527
      - 0.599
-     - 0.16
-     - 56.4
+     - 0.19
+     - 59.0
    * - fast_hot_en2
      - 5
-     - 4.81
-     - -0.69
+     - 4.91
+     - -0.52
      - 0.00
-     - -40.9
-     - 70.9
-     - 0.9
-     - 38.8
-     - 2.4
-     - 2.21
-     - 1.40
-     - 1.526
+     - -46.4
+     - 70.3
+     - 0.2
+     - 25.3
+     - 2.2
+     - 2.56
+     - 1.05
+     - 1.527
      - 0.599
-     - 0.16
-     - 56.4
+     - 0.20
+     - 59.0
    * - ss_cold_low_cm120
      - 4
-     - 5.15
-     - -1.05
-     - 0.00
-     - -40.7
-     - 68.6
-     - 2.2
-     - 38.5
-     - 2.7
-     - 1.96
-     - 1.67
-     - 1.243
-     - 0.144
-     - 0.12
-     - 57.1
-   * - ss_cold_low_cm130
-     - 4
      - 5.18
-     - -1.11
+     - -0.81
      - 0.00
-     - -40.6
-     - 68.5
-     - 2.1
-     - 38.3
-     - 2.8
-     - 3.32
-     - 1.66
-     - 1.239
+     - -47.4
+     - 68.3
+     - 1.8
+     - 25.6
+     - 2.2
+     - 2.54
+     - 1.51
+     - 1.232
+     - 0.144
+     - 0.19
+     - 60.0
+   * - ss_cold_low_cm130
+     - 3
+     - 4.93
+     - -0.73
+     - 0.00
+     - -46.9
+     - 70.6
+     - 2.0
+     - 25.9
+     - 2.2
+     - 3.33
+     - 1.55
+     - 1.228
      - 0.139
-     - 0.13
-     - 57.0
+     - 0.17
+     - 59.6
    * - tt, 3sigma of 30 samples
      - --
      - --
@@ -661,18 +661,17 @@ Rows held at fewer corners
 These rows are judged only where the specification sets them, so the crossings
 do not move them:
 
-- ``noise`` at slow_hot: 139.12
+- ``noise`` at slow_hot: 143.23
 - ``power`` at tt: 1.31
-- ``offset`` at tt, 3sigma of 30 samples: -7.20 and 7.09
+- ``offset`` at tt, 3sigma of 30 samples: -6.38 and 6.64
 
 Misses
 ------
 
 The run printed these misses::
 
-    fail hd3: -34.223 dBc (at most -40) at sf_cold_hv_high; 38 values from -41.389 to -34.223, 27 outside
-    fail power: 1.31177 mW (at most 1) at tt
-    fail cm_loop_second: 41.7832 % (at most 40) at sf_cold_hv_high; 38 values from 36.87 to 41.783, 21 outside
-    fail second_input_margin: 0.0209323 V (at least 0.1) at fs_hot_lv_low; 38 values from 0.020932 to 0.2791, 4 outside
-    fail section_f0: 4.67413 % (at most 3) at sf_cold_hv_high; 38 values from 1.0491 to 4.6741, 8 outside
-    note: stretch row dynamic_range, missed on the schematic: 52.465 dB (at least 60) at sf_hot_lv_high; 38 values from 52.465 to 57.656, 38 outside
+    fail power: 1.31165 mW (at most 1) at tt [open: 1.31 mW at tt (limit 1.0), as in hydrofilter6:spec:power]
+    fail second_input_margin: 0.0212417 V (at least 0.1) at fs_hot_lv_low; 38 values from 0.021242 to 0.28105, 4 outside [open: 0.021 V at fs, 70 C, 1.62 V, passives low (limit 0.1), 4 of 38 corners outside: the high-Q section's follower overdrive, which the follower_swing row would need larger, leaves its input pair that little VSD (doc/failures.rst)]
+    fail section_f0: 3.39399 % (at most 3) at fast_hot_cm120; 38 values from 0.90741 to 3.394, 4 outside [open: 3.39 % at fast, 70 C, input common mode 1.20 V (limit 3), 4 of 38 corners outside (4.67 % and 8 before the third section's change): the sections' gm track each other over process and input common mode only to about 3.4 %]
+    fail follower_swing: 115.944 % (at most 60) at sf_cold_hv_high; 38 values from 66.172 to 115.94, 38 outside [open: 66 to 116 % (limit 60), every corner outside, as in hydrofilter6:spec:follower_swing]
+    note: stretch row dynamic_range, missed on the schematic: 56.6299 dB (at least 60) at sf_hot_lv_high; 38 values from 56.63 to 60.602, 37 outside

@@ -784,7 +784,7 @@ Every row, cell and fault of the specification is built, and ``signoff run`` end
 Sixth-order version
 -------------------
 
-The sixth-order version, ``hydrofilter6`` (``design/hydrofilter6.spice``), has the fourth order's ports, bias and buffer and three mixed-integrator sections at 5 MHz in place of two. It buys anti-alias rejection: an ideal sixth-order Butterworth at 5 MHz rejects 20 MHz by 72 dB against 48 dB for the fourth order. It is held to every locked row of the specification at the four corners and 30 seeds by ``signoff/hydrofilter6.toml``, and to rows of the project's own: 20 MHz rejection of at least 66 dB, the high-Q section's f0 within 3 % of each of the other two at every code, each section's common-mode kick under 40 %, and the sink and input margins of the fourth order. It is a first cut. Its sections are not drawn, so they are simulated from their schematics with the fourth order's estimated wire loads, while the bias and the buffer are the drawn cells, simulated from their extractions.
+The sixth-order version, ``hydrofilter6`` (``design/hydrofilter6.spice``), has the fourth order's ports, bias and buffer and three mixed-integrator sections at 5 MHz in place of two. It buys anti-alias rejection: an ideal sixth-order Butterworth at 5 MHz rejects 20 MHz by 72 dB against 48 dB for the fourth order. It is held to every locked row of the specification at the four corners and 30 seeds by ``signoff/hydrofilter6.toml``, and to rows of the project's own: 20 MHz rejection of at least 66 dB, the high-Q section's f0 within 3 % of each of the other two at every code, each section's common-mode kick under 40 %, and the sink and input margins of the fourth order, and every follower's signal current at 5 MHz within 60 % of its bias (case N5). Its sections are not drawn, so they are simulated from their schematics with the fourth order's estimated wire loads, while the bias and the buffer are the drawn cells, simulated from their extractions.
 
 .. list-table::
    :header-rows: 1
@@ -804,14 +804,16 @@ The sixth-order version, ``hydrofilter6`` (``design/hydrofilter6.spice``), has t
      - biquad2's (PMOS input, feedback and replica units, x sinks)
      - 1.932
      - biquad6a's output
-     - input pair of 7 units (gain 7/8), 15 sink units, replica at one fifth of the first section's branch, follower on 10 sink units with w=6
+     - input pair of 7 units (gain 7/8), 15 sink units, replica at one fifth of the first section's branch, follower on 10 sink units with w=6, C2's fixed part one capacitor between the outputs
    * - biquad6c
      - biquad2's
      - 0.707
      - biquad6b's output
-     - input pair of 7 units, 15 sink units, replica at one fifth
+     - 14 input and 16 feedback units, each pair on a source segment of about 2 kohm, 15 sink units, replica at one fifth, C1 at 0.73 and C2 at 1.07 times
 
-The high-Q section comes second. Placed last, its own noise and the third section's are referred to the input through the other sections' loss near the band edge. The budget below reads 184.7 uV at the fourth order's currents in that order against 157.2 uV with it second. Two PMOS sections at the second biquad's 6/8 would leave the DC gain under -3 dB, so both run at 7/8. All three sections use one capacitor law, so their f0s move together with the trim code, and the ac bench prints each section's f0 and Q and the high-Q section's largest f0 distance from the other two over the 16 codes.
+The high-Q section comes second. Placed last, its own noise and the third section's are referred to the input through the other sections' loss near the band edge. The budget below reads 184.7 uV at the fourth order's currents in that order against 157.2 uV with it second. Two PMOS sections at the second biquad's 6/8 would leave the DC gain under -3 dB, so both run near 7/8. All three sections use one capacitor law, so their f0s move together with the trim code, and the ac bench prints each section's f0 and Q and the high-Q section's largest f0 distance from the other two over the 16 codes.
+
+Two changes from the parents hold the linearity. The high-Q section's fixed C2 is one capacitor between its two outputs, which the signal sees at twice its value on each side and the common mode does not see at all. The common-mode loop then runs at about half the differential Q, without common-mode feedback: the section's common-mode kick overshoots by 19 to 25 % rather than 41 %, and a supply step by 0.16 % at most rather than 1.75 %. The third section's input and feedback pairs each stand on a source segment of about 2 kohm (gm R near 1). Without it, each pair's even-order current set up a common-mode second harmonic at the section's output that the feedback pair mixed back into the signal, and the third section alone made -42 dBc of HD3 at slow_cold. A degenerated unit carries less current at the same gate voltage, so 30 units share the 15 sink units' current, which keeps the output common mode on the input's, and the DC gain follows both the unit ratio (14/16) and the segments' ratio (16/17.1). C2's fixed part in that section is 19 units rather than 26, since the 16 feedback units' gate capacitance at its output stands for the rest (design failures).
 
 Budget from the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -850,7 +852,7 @@ The budget was made with ``python3 -m hydrofilter.budget build/signoff/hydrofilt
      - 157.2
      - 620, and each PMOS section's replica
 
-Within 1.0 mW at 1.8 V (556 uA), the least noise is 193.4 uV with the fourth order's replica copy (75 uA a section) and 171.4 uV with a copy at one fifth (30 uA a section), in both cases over the 150 uV limit. The budget therefore finds no split that meets both the noise and the power limit. It is an estimate: it treats every group as scaling with its units and leaves out the third section's output loading. The first cut below keeps the noise limit with 11 uV to spare and leaves the power row unmet, and both rows are written in ``signoff/pending``.
+Within 1.0 mW at 1.8 V (556 uA), the least noise is 193.4 uV with the fourth order's replica copy (75 uA a section) and 171.4 uV with a copy at one fifth (30 uA a section), in both cases over the 150 uV limit. The budget therefore finds no split that meets both the noise and the power limit. It is an estimate: it treats every group as scaling with its units and leaves out the third section's output loading. The version below keeps the noise limit with 6.8 uV to spare and leaves the power row unmet, and both rows are written in ``signoff/pending``.
 
 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -868,50 +870,50 @@ From ``signoff run signoff/hydrofilter6.toml``: the three sections on their sche
      - limit
      - state
    * - -3 dB cutoff (MHz)
-     - 4.60
-     - 4.97
+     - 4.56
+     - 4.98
      - 4.98
      - 4 to 6
      - met
    * - DC gain (dB)
-     - -1.55
-     - -1.04
-     - -0.69
+     - -1.46
+     - -0.93
+     - -0.52
      - -3 to 0
      - met
    * - passband peaking (dB)
      - 0.00
      - 0.00
-     - 0.63
+     - 0.24
      - at most 1
      - met
    * - Q of the three sections
-     - 0.491, 1.861, 0.682
-     - 0.516, 1.928, 0.719
-     - 0.542, 1.970, 0.753
+     - 0.491, 1.874, 0.700
+     - 0.516, 1.934, 0.716
+     - 0.542, 1.968, 0.726
      - shown
      -
    * - high-Q section's f0 from the other two, worst code (%)
-     - 2.07
-     - 2.11
-     - 2.91
+     - 0.98
+     - 0.98
+     - 2.59
      - at most 3 (project's own)
      - met
    * - HD3, 200 mVpp at 1 MHz (dBc)
-     - -40.9
-     - -38.7
-     - -37.0
+     - -46.8
+     - -46.5
+     - -46.3
      - at most -40
-     - unmet at tt, slow_cold and slow_hot
+     - met
    * - input-referred noise, slow_hot (uV)
      -
-     - 139.1
+     - 143.2
      -
      - at most 150
      - met
    * - output offset, 3 sigma (mV)
      -
-     - 7.09
+     - 6.64
      -
      - within 10
      - met
@@ -922,51 +924,57 @@ From ``signoff run signoff/hydrofilter6.toml``: the three sections on their sche
      - at most 1.0
      - unmet
    * - 20 MHz rejection against 1 MHz (dB)
-     - 70.9
-     - 72.2
-     - 77.5
+     - 70.3
+     - 71.7
+     - 77.0
      - at least 66 (project's own), 40 (specification)
      - met
    * - start-up from the enable (us)
-     - 1.66
-     - 1.72
-     - 1.85
+     - 1.31
+     - 1.33
+     - 1.58
      - at most 20
      - met
    * - common-mode overshoot, supply step (%)
-     - 0.72
-     - 0.72
-     - 1.75
+     - 0.12
+     - 0.14
+     - 0.16
      - at most 40
      - met
    * - common-mode kick, first, high-Q, third section (%)
-     - 0.0, 38.8, 2.4
-     - 0.0, 40.0, 3.5
-     - 0.1, 40.9, 4.7
+     - 0.0, 19.3, 2.2
+     - 0.0, 22.5, 2.6
+     - 0.0, 25.3, 2.8
      - at most 40 (project's own)
-     - unmet for the high-Q section at tt, slow_cold and slow_hot
+     - met
    * - PMOS sections' input pair margin (V)
-     - 0.102
-     - 0.163
-     - 0.194
+     - 0.103
+     - 0.165
+     - 0.196
      - at least 0.1 (project's own)
      - met
+   * - follower signal current over bias at 5 MHz, first, high-Q, third section (%)
+     - 19.8, 77.9, 20.7
+     - 24.1, 97.4, 29.7
+     - 27.6, 104.5, 30.4
+     - at most 60 (project's own)
+     - unmet for the high-Q section at every corner
    * - model cutoff against the transistors (%)
-     - 0.10
-     - 0.12
      - 0.15
+     - 0.19
+     - 0.20
      - at most 3
      - met
    * - model dynamic range (dB)
-     - 53.7
-     - 55.0
-     - 56.4
+     - 57.8
+     - 58.6
+     - 59.0
      - at least 60 (stretch)
      - missed
    * - group delay at 100 kHz (ns)
-     - 127.5
-     - 128.8
-     - 138.2
+     - 129.8
+     - 129.8
+     - 140.9
      - shown
      -
 
@@ -983,16 +991,17 @@ The specification's HD3 row looks at one tone at 1 MHz, while the followers' cur
 
    Larger IM3 product against the tones' centre at tt and slow_cold, from ``signoff sim sweeps/sweeps.toml imd_sweep`` (fourth order, four blocks extracted) and ``signoff sim sweeps/sweeps6.toml imd_sweep`` (sixth order, sections on their schematics, bias and buffer extracted), drawn by ``sweeps/records.py``.
 
-The fourth order reads -52.0 to -39.8 dBc at tt and -49.6 to -35.4 dBc at slow_cold from 1 to 4 MHz. The sixth order's first cut holds -47 dBc up to 1.5 MHz and then falls away much faster, to -24.7 dBc at tt and -18.5 dBc at slow_cold at 4 MHz. That is the high-Q section's follower of case N5: near the band edge its C2 current is a large part of its bias even after the raise to ten sink units, and the same common-mode path that sets HD3 at 1 MHz carries it back.
+The fourth order reads -52.0 to -39.8 dBc at tt and -49.6 to -35.4 dBc at slow_cold from 1 to 4 MHz. The sixth order matches it to within 1 dB up to 2 MHz (-51.8 dBc at tt and -51.0 dBc at slow_cold at 1 MHz) and then falls away much faster, to -23.5 dBc at tt and -18.6 dBc at slow_cold at 4 MHz. That is the high-Q section's follower of case N5: near the band edge its signal current approaches its bias (78 to 105 % at 5 MHz in the swing bench), so it leaves its square-law region on every cycle.
 
 Crossings
 ~~~~~~~~~
 
-``make crossings6`` runs every row of the sixth order at the four locked corners and the 34 crossings of the fourth order's record, and writes ``doc/crossings6.rst`` (905 s of sign-off on 8 cores, sections on their schematics). Beside the rows already unmet at the corners, three more miss at crossings: HD3 reads -34.2 dBc at worst (sf, 0 C, 1.98 V, passives high) and misses at 27 of 38 corners, the high-Q section's f0 is 4.67 % from the others at the same crossing (8 outside 3 %), and the PMOS sections' input pair keeps only 0.021 V at fs, 70 C, 1.62 V with passives low (4 outside 0.1 V), since the high-Q section's narrower follower runs at a higher VGS. The common-mode kick reads up to 41.8 % (21 outside). The cutoff, DC gain, peaking, rejection, start-up and noise hold at every crossing.
+``make crossings6`` runs every row of the sixth order at the four locked corners and the 34 crossings of the fourth order's record, and writes ``doc/crossings6.rst`` (sections on their schematics). HD3 holds at every crossing, -42.1 dBc at worst (fs, 70 C, 1.62 V, passives low), and so do the common-mode kicks (26.6 % at worst in the high-Q section), the cutoff, DC gain, peaking, rejection (67.2 dB at worst), start-up and noise. Beside the power and the follower swing (66 to 116 %), two rows miss at a few crossings. The high-Q section's f0 is 3.39 % from the others at fast, 70 C with 1.20 V of input common mode, and 4 of 38 corners are outside 3 % (4.67 % and 8 corners before the third section was degenerated). The PMOS sections' input pair keeps only 0.021 V at fs, 70 C, 1.62 V with passives low (4 outside 0.1 V), since the high-Q section's narrower follower runs at a higher VGS.
 
 What stays open
 ~~~~~~~~~~~~~~~
 
-Three rows are unmet at the corners and stand in ``signoff/pending`` with their best figures, and the crossings add three more. HD3 reads -37.0 dBc at worst at the corners against -40 dBc. The model bench agrees with the transistors to 0.7 dB, and with the model's common-mode network removed HD3 falls to -57 dBc at slow_cold. So the third harmonic comes back through the common mode, and taking out the third section's input-pair curve moves it most (to -47 dBc): that pair mixes the signal with the common-mode second harmonic at its input, which the high-Q section's weakly damped common-mode loop leaves there (its kick overshoots by 40 %, against 23 % in the fourth order's second biquad). Raising the high-Q section's follower current (case N5) gained 1.0 dB at tt, and a third section with fewer feedback units (4/5 at a smaller C1, schematic run at slow_cold, not adopted) gained 0.5 dB (design failures). The power is 1.31 mW against 1.0 mW, which the budget above finds out of reach at 150 uV. The high-Q section's common-mode kick reads 40.9 % against 40 %.
+Two rows are unmet at the corners and stand in ``signoff/pending`` with their best figures, and the crossings add two more. The power is 1.31 mW against 1.0 mW, which the budget above finds out of reach at 150 uV. The high-Q section's follower carries a signal current of 78 to 105 % of its bias at 200 mVpp differential and 5 MHz, against the 60 % of case N5. At f0 that ratio is about 2 Q v over the follower's overdrive, so it falls only with a larger overdrive, and that would take the PMOS sections' input pair out of saturation, which already keeps only 0.021 V at one crossing. The two-tone record above shows what it costs near the band edge. The high-Q section's f0 moves up to 3.39 % from the others at four crossings.
 
-Not built yet: the high-Q follower's current swing at 5 MHz as a figure at every corner (case N5) and the drawn sections. Each stands as a row in ``signoff/pending``.
+The sections are not drawn yet, which stands as a row in ``signoff/pending``.
+

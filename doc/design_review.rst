@@ -238,7 +238,7 @@ The current-copy replica of case O1 changes biquad2's architecture, so it went t
 Review of the plan for the sixth order
 --------------------------------------
 
-The plan for the sixth-order version was reviewed before it was built. Cases N2 and N3 of that review are in the first table. The three below are answered by ``signoff run signoff/hydrofilter6.toml`` on the first cut (sections on their schematics, bias and buffer extracted) and by the model's budget, both in the datasheet's section on the sixth order.
+The plan for the sixth-order version was reviewed before it was built. Cases N2 and N3 of that review are in the first table. The three below are answered by ``signoff run signoff/hydrofilter6.toml`` on the current sections (on their schematics, bias and buffer extracted) and by the model's budget, both in the datasheet's section on the sixth order.
 
 .. list-table::
    :header-rows: 1
@@ -252,15 +252,15 @@ The plan for the sixth-order version was reviewed before it was built. Cases N2 
    * - N1
      - With the high-Q section last, at the fourth order's currents, noise and power cannot both hold. The section is referred through the others' loss near the band edge.
      - serious
-     - The high-Q section is second. The model's budget (``hydrofilter/budget.py`` on the fourth order's model bench at slow_hot) reads 157.2 uV with it second and 184.7 uV with it last at the fourth order's currents, and finds no split of 1.0 mW under 150 uV (171.4 uV at best). The first cut reads 139.1 uV at slow_hot and 1.31 mW at tt, so the power row is unmet and in ``signoff/pending``.
+     - The high-Q section is second. The model's budget (``hydrofilter/budget.py`` on the fourth order's model bench at slow_hot) reads 157.2 uV with it second and 184.7 uV with it last at the fourth order's currents, and finds no split of 1.0 mW under 150 uV (171.4 uV at best). The sections read 143.2 uV at slow_hot and 1.31 mW at tt, so the power row is unmet and in ``signoff/pending``.
      - Rows ``noise`` and ``power`` of ``signoff/hydrofilter6.toml``; the budget table in the datasheet.
    * - N4
      - The high-Q section's f0 was not budgeted. With its f0 8 % below the other two and its Q 10 % high, the passband peaks by 1.06 dB.
      - serious
-     - All three sections use one capacitor law, and biquad6a's fixed C2 allows for the next section's input gate capacitance. The ac bench prints each section's f0 and Q and the high-Q section's largest distance from the other two over the 16 codes: 2.07 to 2.91 % over the corners, but up to 4.67 % at 8 of the 38 corners of ``make crossings6``, which stands in ``signoff/pending``. Peaking reads 0 to 0.63 dB.
+     - All three sections use one capacitor law, and biquad6a's fixed C2 allows for the next section's input gate capacitance. The ac bench prints each section's f0 and Q and the high-Q section's largest distance from the other two over the 16 codes: 0.98 to 2.59 % over the corners, but up to 3.39 % at 4 of the 38 corners of ``make crossings6``, which stands in ``signoff/pending``. The third section's and the high-Q section's fixed C2 allow for their feedback units' gate capacitance too. Peaking reads 0 to 0.24 dB.
      - Row ``section_f0`` (at most 3 %, project's own) and row ``peaking`` at every corner; ``doc/crossings6.rst``.
    * - N5
      - The high-Q follower nearly cuts off at the band edge: at full scale and 5 MHz its C2 current is about 88 % of its bias.
      - minor
-     - The high-Q section's followers run on ten sink units with w=6 (42 uA against 25 uA). The figure of C2's current against the bias at 5 MHz is not built yet and stands in ``signoff/pending``. HD3 at 1 MHz gained 1.0 dB at tt with the change and still misses its row (design failures), and the two-tone record of ``make sweeps`` shows IM3 of the sixth order falling to -24.7 dBc at tt and -18.5 dBc at slow_cold at 4 MHz, against -39.8 and -35.4 dBc for the fourth order.
-     - Row ``hd3`` of ``signoff/hydrofilter6.toml``; the two-tone record (``doc/records/imd_sixth.csv``); the pending row for the 5 MHz figure.
+     - The high-Q section's followers run on ten sink units with w=6 (42 uA against 25 uA). The swing bench reads each follower's signal current over its bias at 200 mVpp differential and 5 MHz: 78 to 105 % for the high-Q section over the corners (20 to 30 % for the other two, and 39 to 60 % for the fourth order's second biquad), so the case is not answered. At f0 that ratio is about 2 Q v over the follower's overdrive, and the overdrive that 60 % needs would take the input pair out of saturation, so the row is unmet and in ``signoff/pending`` (design failures). HD3 at 1 MHz is met by other means (design failures), and the two-tone record of ``make sweeps`` shows how the sixth order's IM3 falls towards the band edge.
+     - Row ``follower_swing`` (at most 60 %, project's own) of ``signoff/hydrofilter6.toml``; the two-tone record (``doc/records/imd_sixth.csv``).

@@ -11,8 +11,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from hydrofilter import characterise
 from hydrofilter import model
 
@@ -28,13 +26,9 @@ FOLLOWER_UA = {"first": 34.0, "second": 50.0}
 FIXED_UA = {"bias": 38.0, "buffer": 58.0}
 
 
-def printed(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+# the fourth order's printed symbols that the budget reads
+SYMBOLS = [f"{name}_{symbol}_us" for name in ("first", "second") for symbol in ("gm1", "gm2", "gm3", "gx", "go")]
+SYMBOLS += ["buffer_gm_us", "buffer_pole_mhz"]
 
 
 def section(values, name, q):
@@ -68,7 +62,7 @@ def main(argv=None):
                         help="supply current of each PMOS section's replica")
     arguments = parser.parse_args(argv)
 
-    values = printed(arguments.folder / "command.log")
+    values = characterise.printed_values("budget", (arguments.folder / "command.log").read_text(), SYMBOLS)
     header = (arguments.folder / "header.spice").read_text()
     temperature = float(re.search(r"^\.temp\s+(\S+)", header, re.MULTILINE).group(1))
     measured = node_densities(arguments.folder)

@@ -13,7 +13,7 @@ hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff
  ien ---------> bias: constant-gm beta multiplier on one res_high_po R, start-up, enable
 ```
 
-The sixth-order version, `hydrofilter6`, has the same ports, bias and buffer and three sections, the high-Q one second. It is a first cut, its sections not drawn yet, and three of its rows are still unmet (see the last column of the results).
+The sixth-order version, `hydrofilter6`, has the same ports, bias and buffer and three sections, the high-Q one second. Its sections are not drawn yet, and two of its rows are still unmet: the power, and the high-Q section's follower current at 5 MHz (see the last column of the results).
 
 ```
             +-----------+        +-----------+        +-----------+        +---------+
@@ -27,32 +27,33 @@ The second biquad's input pair, feedback pair and sink replica are all one PMOS 
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below but the last column comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). Only the top level's few wires between the blocks are estimated, in `design/hydrofilter.spice`: 30 fF on each signal net between the blocks and 60 fF on nbias and pbias. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's. The last column is the sixth-order version's first cut, from `signoff run signoff/hydrofilter6.toml`, with its three sections on their schematics and the bias and buffer extracted; "not run" marks a bench that its configuration does not run.
+The datasheet is `doc/datasheet.rst`. Every figure below but the last column comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). Only the top level's few wires between the blocks are estimated, in `design/hydrofilter.spice`: 30 fF on each signal net between the blocks and 60 fF on nbias and pbias. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's. The last column is the sixth-order version, from `signoff run signoff/hydrofilter6.toml`, with its three sections on their schematics and the bias and buffer extracted; "not run" marks a bench that its configuration does not run.
 
 | figure | tt | over the four corners | limit | sixth order, over the four corners |
 |---|---|---|---|---|
-| -3 dB cutoff | 5.09 MHz | 4.60 (slow_hot) to 5.09 MHz (tt) | 4.0 to 6.0 MHz | 4.60 to 4.98 MHz |
-| DC gain | -1.29 dB | -1.54 dB (slow_cold) to -1.12 dB (fast_hot) | -3 to 0 dB | -1.55 to -0.69 dB |
-| passband peaking | 0.00 dB | 0.00 dB | at most 1 dB | 0.00 to 0.63 dB |
-| Q of biquad1, biquad2 | 0.550, 1.267 | 0.525 to 0.570, 1.215 to 1.306 | shown | three sections: 0.49 to 0.54, 1.86 to 1.97, 0.68 to 0.75 |
-| HD3, 200 mVpp differential at 1 MHz | -53.3 dBc | -50.6 dBc (slow_cold) | at most -40 dBc | -37.0 dBc (slow_cold), unmet |
-| input-referred noise, 1 kHz to 5 MHz | 100.6 uV (model bench's transistor run) | 119.0 uV (slow_hot, the row's corner) | at most 150 uV | 139.1 uV (slow_hot) |
-| output offset, 3 sigma of 30 samples | -7.2 to +6.3 mV | tt only | within 10 mV | +-7.1 mV |
+| -3 dB cutoff | 5.09 MHz | 4.60 (slow_hot) to 5.09 MHz (tt) | 4.0 to 6.0 MHz | 4.56 to 4.98 MHz |
+| DC gain | -1.29 dB | -1.54 dB (slow_cold) to -1.12 dB (fast_hot) | -3 to 0 dB | -1.46 to -0.52 dB |
+| passband peaking | 0.00 dB | 0.00 dB | at most 1 dB | 0.00 to 0.24 dB |
+| Q of biquad1, biquad2 | 0.550, 1.267 | 0.525 to 0.570, 1.215 to 1.306 | shown | three sections: 0.49 to 0.54, 1.87 to 1.97, 0.70 to 0.73 |
+| HD3, 200 mVpp differential at 1 MHz | -53.3 dBc | -50.6 dBc (slow_cold) | at most -40 dBc | -46.3 dBc (slow_cold) |
+| input-referred noise, 1 kHz to 5 MHz | 100.6 uV (model bench's transistor run) | 119.0 uV (slow_hot, the row's corner) | at most 150 uV | 143.2 uV (slow_hot) |
+| output offset, 3 sigma of 30 samples | -7.2 to +6.3 mV | tt only | within 10 mV | -6.4 to +6.6 mV |
 | power | 0.897 mW | tt only | at most 1.0 mW | 1.31 mW, unmet |
-| 20 MHz rejection against 1 MHz | 46.2 dB | 45.1 dB (fast_hot) | at least 40 dB | 70.9 dB (fast_hot); at least 66 dB (project's own) |
-| output common-mode overshoot, 50 mV supply step | 1.8 % | 2.0 % (slow_hot) | at most 40 % | 1.75 % (slow_hot) |
-| start-up and wake-up from the enable current, also after disables of 0.2 to 2 us | 1.38 us | 1.62 us (slow_cold) | at most 20 us; at most 3 us (project's own) | 1.85 us (slow_cold), first start |
+| 20 MHz rejection against 1 MHz | 46.2 dB | 45.1 dB (fast_hot) | at least 40 dB | 70.3 dB (fast_hot); at least 66 dB (project's own) |
+| output common-mode overshoot, 50 mV supply step | 1.8 % | 2.0 % (slow_hot) | at most 40 % | 0.16 % (fast_hot) |
+| start-up and wake-up from the enable current, also after disables of 0.2 to 2 us | 1.38 us | 1.62 us (slow_cold) | at most 20 us; at most 3 us (project's own) | 1.58 us (slow_cold), first start |
 | recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz, at 12 MHz | 0.52 us, 0.33 us | 0.69 us (slow_cold), 0.38 us (slow_hot) | at most 1.0 us (project's own) | not run |
 | supply current with no enable current | 0.33 nA | 1.07 nA (fast_hot) | at most 10 nA (project's own) | not run |
-| group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown | 127.5 to 138.2 ns, 39.7 to 92.8 ns |
+| group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown | 129.8 to 140.9 ns, 42.0 to 86.7 ns |
 | channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB, +-5.3 degrees | tt only | shown | not run |
 | inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.009 V (fast_hot) | at most 0.1 V (project's own) | not run |
-| output common mode | 1.403 V | 1.198 to 1.512 V | shown | 1.197 to 1.526 V |
+| follower signal current over its bias, 200 mVpp differential at 5 MHz: biquad1, biquad2 | 26.7 %, 51.4 % | 22.3 to 29.9 %, 39.4 to 59.6 % | shown; at most 60 % for the sixth order (project's own) | 19.8 to 27.6 %, 77.9 to 104.5 % (unmet), 20.7 to 30.4 % |
+| output common mode | 1.403 V | 1.198 to 1.512 V | shown | 1.174 to 1.527 V |
 | trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown | 5 (fast_hot) to 10 |
-| model cutoff against the transistors | 0.22 % | 0.26 % (fast_hot) | at most 3 % | 0.15 % (fast_hot) |
-| model dynamic range, HD3 of -40 dB over the input noise | 63.7 dB | 61.4 dB (slow_cold) | at least 60 dB (stretch) | 53.7 dB (slow_cold), missed |
-| model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown | -37.1 dBc (slow_cold) |
-| model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown | 139.2 uV (slow_hot) |
+| model cutoff against the transistors | 0.22 % | 0.26 % (fast_hot) | at most 3 % | 0.20 % (fast_hot) |
+| model dynamic range, HD3 of -40 dB over the input noise | 63.7 dB | 61.4 dB (slow_cold) | at least 60 dB (stretch) | 57.8 dB (slow_hot), missed |
+| model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown | -46.8 dBc (slow_cold) |
+| model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown | 143.3 uV (slow_hot) |
 
 The second biquad's replica became a DC copy of the first biquad's feedback-branch current so that the filter recovers from an overload burst within 1 us (it took 2.4 us) and wakes within 3 us after a short disable. The copy carries more mismatch than the filtered replica that it replaced, so the channel gain spread is wider (sigma 0.25 dB against 0.18 dB), and it draws 0.12 mW more than the build before it; the datasheet's receive-chain section gives both.
 
@@ -139,6 +140,6 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 
 Every bench drives the filter through 500 ohm per side from a 1.25 V common mode (the parameter `input_cm`, which the crossings move to 1.20 and 1.30 V), loads each output with 1 pF and starts the bias from the current into `ien`. Before it measures, each bench trims the part the way it would be trimmed at test: it searches the 4-bit code at 1.8 V and 27 C on the corner's own process and passives for the cutoff closest to 5 MHz, then returns to the corner's supply and temperature and keeps that code. So every row at a corner is measured on one part at one code. The ac bench also prints the untrimmed cutoff at code 8. Inner devices of every block are renamed by its extraction, so the benches read only nets: saturation margins come from probe devices biased by voltage copies of those nets and fed from a copy of vdd, the bias core current from a probe device on a copy of nbias (`benches/core_probe.inc`), and the buffer's gm and gds from its port voltages.
 
-The decks in `benches/` and `sweeps/` are the same for the fourth and the sixth order. A deck on the harness does not place the filter itself: `make benches` (`hydrofilter/benches.py`) writes each such deck to `build/benches/TOP/` with the top level's own file from `benches/top/` included after its title line. That file places the filter as `xdut`, with its section probes and the common-mode kick inputs, and sets `filter_sections`, from which the trim search sets a variable that the ac, hd3, cmkick and follower benches read to loop over the sections. Each configuration picks its top level with `[vars] top`, and the benches and rows that both versions share are in `signoff/filter.part.toml`, which both configurations include. The section outputs are `mid` and `pre` in the fourth order and `mid`, `mid2` and `pre` in the sixth.
+The decks in `benches/` and `sweeps/` are the same for the fourth and the sixth order. A deck on the harness does not place the filter itself: `make benches` (`hydrofilter/benches.py`) writes each such deck to `build/benches/TOP/` with the top level's own file from `benches/top/` included after its title line. That file places the filter as `xdut`, with its section probes and the common-mode kick inputs, and sets `filter_sections`, from which the trim search sets the lists of section outputs, section names and PMOS sections that the ac, hd3, cmkick, follower and swing benches loop over. Each configuration picks its top level with `[vars] top`, and the benches and rows that both versions share are in `signoff/filter.part.toml`, which both configurations include. The section outputs are `mid` and `pre` in the fourth order and `mid`, `mid2` and `pre` in the sixth.
 
 Settled values (offset, output common mode, power) come from transients that start with the bias off and enable it at 1 us. The ac and noise benches print the bias core current at their operating point, and a row of the project's own fails them when it is under about half its design value.
