@@ -1001,7 +1001,7 @@ Crossings
 What stays open
 ~~~~~~~~~~~~~~~
 
-Two rows are unmet at the corners and stand in ``signoff/pending`` with their best figures, and the crossings add two more. The power is 1.31 mW against 1.0 mW, which the budget above finds out of reach at 150 uV. The high-Q section's follower carries a signal current of 78 to 105 % of its bias at 200 mVpp differential and 5 MHz, against the 60 % of case N5. At f0 that ratio is about 2 Q v over the follower's overdrive, so it falls only with a larger overdrive, and that would take the PMOS sections' input pair out of saturation, which already keeps only 0.021 V at one crossing. The two-tone record above shows what it costs near the band edge. The high-Q section's f0 moves up to 3.39 % from the others at four crossings.
+Two rows are unmet at the corners and stand in ``signoff/pending`` with their best figures, and the crossings add two more. The power is 1.31 mW against 1.0 mW, which the budget above finds out of reach at 150 uV. Three attempts on the transistors confirm it: 1.241, 1.229 and 1.158 mW cost 147.4, 151.0 and 154.9 uV (design failures). The high-Q section's follower carries a signal current of 78 to 105 % of its bias at 200 mVpp differential and 5 MHz, against the 60 % of case N5. At f0 that ratio is about 2 Q v over the follower's overdrive, so it falls only with a larger overdrive, and that would take the PMOS sections' input pair out of saturation, which already keeps only 0.021 V at one crossing. A lower gain in that section (69 to 95 %) and a longer follower (62 to 91 %) were tried and not kept: the first costs 16 uV of noise, the second the input pair's saturation at a crossing (design failures). The two-tone record above shows what the swing costs near the band edge. The high-Q section's f0 moves up to 3.39 % from the others at four crossings.
 
 The sections are not drawn yet, which stands as a row in ``signoff/pending``.
 
