@@ -36,12 +36,25 @@ signoff: layout benches
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# every drawn block from its own klayout.db script
-LAYOUT_SCRIPTS := $(filter-out layout/sky130.py layout/plot_layout.py,$(wildcard layout/*.py))
+# every drawn block from its own klayout.db script, then the top level, which reads their GDS,
+# then a LEF abstract of each from Magic
+LAYOUT_SCRIPTS := $(filter-out layout/sky130.py layout/plot_layout.py layout/plot_macro.py layout/hydrofilter.py,$(wildcard layout/*.py)) layout/hydrofilter.py
+LAYOUT_CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS)))
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@for script in $(LAYOUT_SCRIPTS); do \
 		echo "klayout -zz -r $$script"; \
 		klayout -zz -r $$script || exit 1; \
+	done
+	@for cell in $(LAYOUT_CELLS); do \
+		[ -f build/layout/$$cell.gds ] || continue; \
+		echo "magic: build/layout/$$cell.lef"; \
+		rm -f build/layout/$$cell.lef; \
+		CELL=$$cell PYTHON=$(PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+			< /dev/null > build/layout/$$cell.lef.log 2>&1 \
+			&& [ -s build/layout/$$cell.lef ] \
+			|| { echo "no LEF for $$cell; see build/layout/$$cell.lef.log" >&2; exit 1; }; \
 	done
 
 # whole-filter decks written out for each top level

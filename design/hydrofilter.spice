@@ -4,12 +4,4 @@ xbias vdd vss ien nbias pbias bias
 xbq1 vdd vss inp inn mid_p mid_n nbias trim0 trim1 trim2 trim3 biquad1
 xbq2 vdd vss mid_p mid_n pre_p pre_n nbias trim0 trim1 trim2 trim3 biquad2
 xbuf vdd vss pre_p pre_n outp outn pbias buffer
-
-* wire loads
-cwmp mid_p vss 30f
-cwmn mid_n vss 30f
-cwpp pre_p vss 30f
-cwpn pre_n vss 30f
-cwnb nbias vss 60f
-cwpb pbias vss 60f
 .ends hydrofilter

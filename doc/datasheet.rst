@@ -1,9 +1,9 @@
 hydrofilter datasheet
 =====================
 
-hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), and it is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their output common mode without a CMFB loop. A constant-gm bias on one res_high_po resistor sets every transconductance, a 4-bit trim of the integrating capacitors sets the cutoff, and a PMOS source follower drives the ADC. Each biquad inverts and the buffer follows, so the filter as a whole does not invert. It draws 0.90 mW from 1.8 V. All four blocks are drawn, each by its own script, and signed off alone from its extraction; the top level is not drawn yet.
+hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), and it is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their output common mode without a CMFB loop. A constant-gm bias on one res_high_po resistor sets every transconductance, a 4-bit trim of the integrating capacitors sets the cutoff, and a PMOS source follower drives the ADC. Each biquad inverts and the buffer follows, so the filter as a whole does not invert. It draws 0.90 mW from 1.8 V. All four blocks and the top level are drawn, each by its own script. The assembled macro measures 729 by 367 um (0.268 mm2) and is signed off as one extraction, and each block is also signed off alone from its own.
 
-Every figure in this datasheet names the run that made it and what was simulated. "Transistors" means the whole filter with all four blocks simulated from their capacitance extractions (Magic), as ``signoff/hydrofilter.toml`` gives them, and only the top level's wires between the blocks estimated (30 fF on each signal net between blocks, 60 fF on nbias and pbias). signoff's own tables label these netlists "configured". "Schematic" means the blocks' hand-written netlists, and a figure from them says so. "Model" means the behavioural model of ``hydrofilter/model.py``, built at each corner from block simulations on the same netlists. The corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors at the kit's high corner) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The limits are the specification's.
+Every figure in this datasheet names the run that made it and what was simulated. "Transistors" means the whole filter with all four blocks simulated from their capacitance extractions (Magic), as ``signoff/hydrofilter.toml`` gives them, with the wires between the blocks as lumped capacitors. signoff's own tables label these netlists "configured". The figures of the fourth order were taken while those wires were estimated (30 fF on each signal net between blocks, 60 fF on nbias and pbias). The drawn macro (Macro) now gives them, and the benches add 38 fF on each mid wire, 20 fF on each pre wire, 40 fF on nbias and 19 fF on pbias. ``signoff run signoff/hydrofilter.toml`` with those values moves HD3 at slow_cold from -50.6 to -50.2 dBc, the largest supply-step overshoot from 2.0 to 1.9 %, biquad2's follower swing at 5 MHz from 59.6 to 63.3 % (slow_cold), the held amplitudes into the sampling capacitor by up to 0.23 mV, the inner bias nodes' excursion past the rails by under 1 mV, and no other figure by more than 0.3 %, apart from the first biquad's common-mode kick, a few thousandths of a percent that moves by 0.0001 points. "Schematic" means the blocks' hand-written netlists, and a figure from them says so. "Model" means the behavioural model of ``hydrofilter/model.py``, built at each corner from block simulations on the same netlists. The corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, 1.62 V, 0 and 70 C, resistors and capacitors at the kit's high corner) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The limits are the specification's.
 
 
 Block diagram
@@ -314,6 +314,57 @@ Ports
      - input
      - static cutoff code, 0 or vdd, with trim3 the most significant
 
+
+Macro
+-----
+
+``layout/hydrofilter.py`` places the four drawn blocks as instances of their own cells and draws the few wires between them. The two biquads sit side by side on one baseline, so their MIM arrays and fifth-metal vdd buses line up, and the bias and the buffer share a column on the right, the bias below the signal band and the buffer above it. The two differential paths run on fifth metal as matched pairs, 1.6 um wide at a 4 um pitch, in the band between the biquads' vdd bus and their transistors, and each pair's two wires have the same length (244.4 um for mid, 142.25 um for pre, checked by the script). nbias runs on fifth metal 64 um below the pairs, and pbias on second and third metal up the far right of the column, away from them. The supply rings are fourth metal, 3 um wide, with vss outside and vdd inside, and every strap into a block carries 0.5 mA within the kit's current limits.
+
+.. figure:: hydrofilter_layout.png
+
+   The assembled macro, from ``build/layout/hydrofilter.gds`` (``make layout``), rendered by ``layout/plot_layout.py``: biquad1 and biquad2 with their MIM arrays along the top, the buffer and the bias in the right-hand column.
+
+Every port is labelled on metal at the macro's edge. The positions below are the pins of the LEF abstract that Magic writes from the GDS in ``make layout`` (``build/layout/hydrofilter.lef``), in um from the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - edge
+     - layer
+     - pin
+   * - vss
+     - left (the outer ring)
+     - met4
+     - x 0 to 3, y 0 to 367
+   * - vdd
+     - left (a stub from the inner ring)
+     - met5
+     - x 0 to 5.9, y 258 to 262
+   * - trim0, trim1, trim2, trim3
+     - left
+     - met2
+     - 0.5 um wide at y 133.5, 132.5, 131.5 and 130.5
+   * - inp, inn
+     - bottom
+     - met3
+     - 0.5 um wide at x 189.0 and 192.5
+   * - ien
+     - bottom
+     - met3
+     - 0.5 um wide at x 609.0
+   * - outp, outn
+     - top
+     - met3
+     - 0.5 um wide at x 618.5 and 620.5
+
+.. figure:: macro_pins.png
+
+   Outline and pin centres of the macro, drawn from its LEF abstract by ``layout/plot_macro.py``.
+
+The views that an integrator needs are the GDS (``build/layout/hydrofilter.gds``), the LEF abstract (``build/layout/hydrofilter.lef``), the schematic (``design/hydrofilter.spice`` with the four block netlists) and the symbol ``xschem/hydrofilter.sym``, whose pin order is the subcircuit's. ``signoff run signoff/hydrofilter_macro.toml`` judges the macro as one layout: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in Netgen of 226 devices and 11 ports, a LEF abstract that agrees with the layout, and a capacitance extraction with 14.1 pF of wiring (signoff's ``hydrofilter.wiring_fF``). On that whole extraction, at the four locked corners and with the trim code that each corner finds, the cutoff reads 4.80 MHz (fast_hot, code 4) to 5.28 MHz (slow_cold, code 11), 5.08 MHz at tt, and the small-signal rejection of 20 MHz against 1 MHz reads 45.1 to 49.0 dB. A layout whose first biquad's outputs cross on their way to the second (mid_p into biquad2's inn) keeps the response's magnitude, so no row on it could see the slip, and LVS fails on it; it stands as the configuration's planted fault.
+
+The wires between the blocks add 36.8 and 38.7 fF to mid_p and mid_n, 21.6 and 19.0 fF to pre_p and pre_n, 40.5 fF to nbias and 18.7 fF to pbias, taken as the macro's extracted net capacitance less the blocks' own. The whole-filter benches of ``signoff/hydrofilter.toml`` simulate the four blocks' own extractions and add these wires as lumped capacitors (``benches/top/hydrofilter.inc``).
 
 Operating conditions
 --------------------
@@ -779,7 +830,7 @@ Crossings and open items
 
 ``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 2562 s of sign-off on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.60 to 5.35 MHz, the DC gain -1.90 to -0.72 dB and the HD3 -48.4 dBc at worst (sf, 0 C, 1.98 V, passives high), with trim codes 3 to 12. The 20 MHz rejection still holds by the least margin: 41.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz (design review record). Recovery from the bursts reads 0.42 to 0.69 us at 3 MHz and 0.29 to 0.38 us at 12 MHz, wake-up 1.08 to 2.03 us, and the power-down current 0.24 to 1.15 nA. biquad2's input pair keeps 0.131 V at worst (fs, 70 C, 1.62 V, passives low). The model's cutoff stays within 0.28 % of the transistors, its HD3 within 2.3 dB, and its dynamic range reads 60.2 to 69.1 dB, so the 60 dB stretch goal now holds at every crossing.
 
-Every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/`` but the sixth order's (next section), whose open rows are the only ones in ``signoff/pending``. The design review record keeps these cases open without a change, each with its reason: the DC gain spread over the crossings (V2), the first biquad's tail margin at 1.20 V of input common mode (V5), biquad2's gain following the input common mode through its replica's copy (D1) and the copy's cascode in triode at 1.62 V (D2). The outputs float in power-down (P2). The top level is not drawn yet.
+Every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/`` but the sixth order's (next section), whose open rows are the only ones in ``signoff/pending``. The design review record keeps these cases open without a change, each with its reason: the DC gain spread over the crossings (V2), the first biquad's tail margin at 1.20 V of input common mode (V5), biquad2's gain following the input common mode through its replica's copy (D1) and the copy's cascode in triode at 1.62 V (D2). The outputs float in power-down (P2).
 
 Sixth-order version
 -------------------

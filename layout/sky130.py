@@ -80,6 +80,43 @@ def stack(x, y, lower, upper):
         via(list(VIAS)[level], x, y)
 
 
+# cut spacing and the larger of the two metal enclosures, for arrays
+ARRAYS = {"via2": (0.2, 0.085), "via3": (0.2, 0.09), "via4": (0.8, 0.31)}
+
+
+def vias(cut, x0, y0, x1, y1):
+    """As many cuts as fit in a rectangle, with both metals covering it."""
+    lower, size, _, upper, _ = VIAS[cut]
+    space, margin = ARRAYS[cut]
+    for x in centred(x0 + margin, x1 - margin, size, size + space):
+        for y in centred(y0 + margin, y1 - margin, size, size + space):
+            box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    box(lower, x0, y0, x1, y1)
+    box(upper, x0, y0, x1, y1)
+
+
+def place(name, x, y):
+    """Places build/layout/NAME.gds as an instance of its own cell, its origin at (x, y). Returns
+    the box of the metal under each of the block's labels, in the top cell's um."""
+    block = db.Layout()
+    block.read(f"build/layout/{name}.gds")
+    cell = layout.create_cell(name)
+    cell.copy_tree(block.cell(name))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    ports = {}
+    for layer in METALS:
+        number = LAYERS[layer][0]
+        texts = layout.find_layer(number, 5)
+        if texts is None:
+            continue
+        metal = db.Region(cell.shapes(index[layer])).merged()
+        for text in cell.shapes(texts).each():
+            point = text.text.trans.disp
+            piece = next(polygon for polygon in metal.each() if polygon.inside(db.Point(point.x, point.y)))
+            ports[text.text_string] = piece.bbox().to_dtype(layout.dbu).moved(db.DVector(x, y))
+    return ports
+
+
 def drop_to_bus(segment, bus):
     """Joins a second-metal segment at its middle to a bus, by a fourth-metal line down to it."""
     middle = snap(sum(segment.xs) / len(segment.xs))

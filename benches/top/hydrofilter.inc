@@ -4,6 +4,17 @@
 xdut vdd 0 inp inn outp outn ien trim0 trim1 trim2 trim3 hydrofilter
 vsections sections 0 {filter_sections}
 
+* top-level wiring of the drawn macro
+* This configuration simulates the four leaf extractions, so the wires between them are added here
+* as the macro's extraction gives them: each net's capacitance less the blocks' own, averaged over
+* the two wires of a pair.
+cwire_mid_p xdut.mid_p 0 38f
+cwire_mid_n xdut.mid_n 0 38f
+cwire_pre_p xdut.pre_p 0 20f
+cwire_pre_n xdut.pre_n 0 20f
+cwire_nbias xdut.nbias 0 40f
+cwire_pbias xdut.pbias 0 19f
+
 * saturation probes
 * One finger of a drawn device, biased through voltage copies of its own gate and drain nets
 * and fed from a copy of vdd, so a probe loads nothing, draws nothing from the supply and reads

@@ -2,6 +2,10 @@
 
 hydrofilter is a fourth-order Butterworth anti-alias lowpass with a 5 MHz cutoff for the receive channel of a wearable ultrasound patch. It sits between the transducer preamplifier (500 ohm per side) and the sampling capacitors of the ADC (1 pF per side), runs from 1.62 to 1.98 V over 0 to 70 C, and is built on SKY130 from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. Two mixed-integrator biquads hold their common mode without a CMFB loop, a constant-gm bias on one fixed res_high_po resistor sets every transconductance, and a PMOS source follower drives the ADC. The cutoff is trimmed by switching binary groups of the integrating capacitors, so a code leaves gm times every resistor, and with it every gain, where it was.
 
+![The assembled macro, 729 by 367 um](doc/hydrofilter_layout.png)
+
+The assembled macro is 729 by 367 um (267 543 um2, 0.268 mm2), drawn by `layout/hydrofilter.py` from the four blocks: biquad1 and biquad2 side by side with their MIM arrays along the top, the buffer and the bias in the column on the right, fourth-metal supply rings, and the two differential paths on fifth metal as matched pairs. It is signed off as one layout (DRC, LVS, LEF and its extraction's cutoff) by `signoff/hydrofilter_macro.toml`, and its pins are in the datasheet's section on the macro.
+
 ```
             +-----------+        +-----------+        +---------+
  inp, inn ->|  biquad1  |------->|  biquad2  |------->| buffer  |-> outp, outn
@@ -27,37 +31,37 @@ The second biquad's input pair, feedback pair and sink replica are all one PMOS 
 
 ## Results
 
-The datasheet is `doc/datasheet.rst`. Every figure below but the last column comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). Only the top level's few wires between the blocks are estimated, in `design/hydrofilter.spice`: 30 fF on each signal net between the blocks and 60 fF on nbias and pbias. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's. The last column is the sixth-order version, from `signoff run signoff/hydrofilter6.toml`, with its three sections on their schematics and the bias and buffer extracted; "not run" marks a bench that its configuration does not run.
+The datasheet is `doc/datasheet.rst`. Every figure below but the last column comes from `signoff run signoff/hydrofilter.toml`: the whole filter with all four blocks drawn by their scripts in `layout/` and simulated from their capacitance extractions (Magic), at the four locked corners, with the trim code that each bench finds (8 at tt). The wires between the blocks come from the drawn macro's extraction and are added by the benches' top-level file as lumped capacitors: 38 fF on each mid wire, 20 fF on each pre wire, 40 fF on nbias and 19 fF on pbias. The rows of this table were run again with them, and the figures that moved are given as that run read them. The macro itself is judged as one extraction by `signoff/hydrofilter_macro.toml`. signoff's own table labels these netlists "configured"; they are written to `build/signoff/hydrofilter/netlists/`. Rows marked model come from the behavioural model, built at each corner from block simulations on the same netlists. The limits are the specification's, and rows marked "project's own" are the project's. The last column is the sixth-order version, from `signoff run signoff/hydrofilter6.toml`, with its three sections on their schematics and the bias and buffer extracted; "not run" marks a bench that its configuration does not run.
 
 | figure | tt | over the four corners | limit | sixth order, over the four corners |
 |---|---|---|---|---|
-| -3 dB cutoff | 5.09 MHz | 4.60 (slow_hot) to 5.09 MHz (tt) | 4.0 to 6.0 MHz | 4.56 to 4.98 MHz |
+| -3 dB cutoff | 5.08 MHz | 4.60 (slow_hot) to 5.08 MHz (tt) | 4.0 to 6.0 MHz | 4.56 to 4.98 MHz |
 | DC gain | -1.29 dB | -1.54 dB (slow_cold) to -1.12 dB (fast_hot) | -3 to 0 dB | -1.46 to -0.52 dB |
 | passband peaking | 0.00 dB | 0.00 dB | at most 1 dB | 0.00 to 0.24 dB |
-| Q of biquad1, biquad2 | 0.550, 1.267 | 0.525 to 0.570, 1.215 to 1.306 | shown | three sections: 0.49 to 0.54, 1.87 to 1.97, 0.70 to 0.73 |
-| HD3, 200 mVpp differential at 1 MHz | -53.3 dBc | -50.6 dBc (slow_cold) | at most -40 dBc | -46.3 dBc (slow_cold) |
+| Q of biquad1, biquad2 | 0.550, 1.266 | 0.525 to 0.571, 1.215 to 1.305 | shown | three sections: 0.49 to 0.54, 1.87 to 1.97, 0.70 to 0.73 |
+| HD3, 200 mVpp differential at 1 MHz | -53.4 dBc | -50.2 dBc (slow_cold) | at most -40 dBc | -46.3 dBc (slow_cold) |
 | input-referred noise, 1 kHz to 5 MHz | 100.6 uV (model bench's transistor run) | 119.0 uV (slow_hot, the row's corner) | at most 150 uV | 143.2 uV (slow_hot) |
 | output offset, 3 sigma of 30 samples | -7.2 to +6.3 mV | tt only | within 10 mV | -6.4 to +6.6 mV |
 | power | 0.897 mW | tt only | at most 1.0 mW | 1.31 mW, unmet |
 | 20 MHz rejection against 1 MHz | 46.2 dB | 45.1 dB (fast_hot) | at least 40 dB | 70.3 dB (fast_hot); at least 66 dB (project's own) |
-| output common-mode overshoot, 50 mV supply step | 1.8 % | 2.0 % (slow_hot) | at most 40 % | 0.16 % (fast_hot) |
+| output common-mode overshoot, 50 mV supply step | 1.8 % | 1.9 % (slow_hot) | at most 40 % | 0.16 % (fast_hot) |
 | start-up and wake-up from the enable current, also after disables of 0.2 to 2 us | 1.38 us | 1.62 us (slow_cold) | at most 20 us; at most 3 us (project's own) | 1.58 us (slow_cold), first start |
 | recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz, at 12 MHz | 0.52 us, 0.33 us | 0.69 us (slow_cold), 0.38 us (slow_hot) | at most 1.0 us (project's own) | not run |
 | supply current with no enable current | 0.33 nA | 1.07 nA (fast_hot) | at most 10 nA (project's own) | not run |
 | group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown | 129.8 to 140.9 ns, 42.0 to 86.7 ns |
 | channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB, +-5.3 degrees | tt only | shown | not run |
 | inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.009 V (fast_hot) | at most 0.1 V (project's own) | not run |
-| follower signal current over its bias, 200 mVpp differential at 5 MHz: biquad1, biquad2 | 26.7 %, 51.4 % | 22.3 to 29.9 %, 39.4 to 59.6 % | shown; at most 60 % for the sixth order (project's own) | 19.8 to 27.6 %, 77.9 to 104.5 % (unmet), 20.7 to 30.4 % |
+| follower signal current over its bias, 200 mVpp differential at 5 MHz: biquad1, biquad2 | 26.8 %, 51.4 % | 22.3 to 30.5 %, 39.3 to 63.3 % | shown; at most 60 % for the sixth order (project's own) | 19.8 to 27.6 %, 77.9 to 104.5 % (unmet), 20.7 to 30.4 % |
 | output common mode | 1.403 V | 1.198 to 1.512 V | shown | 1.174 to 1.527 V |
 | trim code | 8 | 4 (fast_hot) to 10 (slow corners) | shown | 5 (fast_hot) to 10 |
-| model cutoff against the transistors | 0.22 % | 0.26 % (fast_hot) | at most 3 % | 0.20 % (fast_hot) |
+| model cutoff against the transistors | 0.22 % | 0.25 % (fast_hot) | at most 3 % | 0.20 % (fast_hot) |
 | model dynamic range, HD3 of -40 dB over the input noise | 63.7 dB | 61.4 dB (slow_cold) | at least 60 dB (stretch) | 57.8 dB (slow_hot), missed |
 | model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown | -46.8 dBc (slow_cold) |
 | model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown | 143.3 uV (slow_hot) |
 
 The second biquad's replica became a DC copy of the first biquad's feedback-branch current so that the filter recovers from an overload burst within 1 us (it took 2.4 us) and wakes within 3 us after a short disable. The copy carries more mismatch than the filtered replica that it replaced, so the channel gain spread is wider (sigma 0.25 dB against 0.18 dB), and it draws 0.12 mW more than the build before it; the datasheet's receive-chain section gives both.
 
-Each block is also signed off alone from its extraction, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in Netgen, by its own configuration in `signoff/`. The areas are signoff's figures `NAME.area_um2`; each block row is the project's own.
+Each block is also signed off alone from its extraction, with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in Netgen and its LEF abstract checked against the layout, by its own configuration in `signoff/`. The areas are signoff's figures `NAME.area_um2`; each block row is the project's own.
 
 | block | area | block row on the extraction, four corners | limit |
 |---|---|---|---|
@@ -78,7 +82,7 @@ HD3 at 1 MHz against the differential input amplitude at tt, on transistors (fou
 
 ![The four blocks as drawn, at one scale](doc/blocks_layout.png)
 
-The four blocks as drawn by their scripts in `layout/`, at one scale, rendered by `layout/plot_layout.py`: biquad1 and biquad2 each with its MIM array of equal units in a ring of dummies, its interdigitated pairs and its followers in deep n-well islands, the bias with its interdigitated core and mirror and its segmented core resistor, and the buffer with its two interdigitated follower groups in their own n-wells. Each block also has its own picture in `doc/` (`bias_layout.png`, `biquad1_layout.png`, `biquad2_layout.png`, `buffer_layout.png`). The top level is not drawn yet.
+The four blocks as drawn by their scripts in `layout/`, at one scale, rendered by `layout/plot_layout.py`: biquad1 and biquad2 each with its MIM array of equal units in a ring of dummies, its interdigitated pairs and its followers in deep n-well islands, the bias with its interdigitated core and mirror and its segmented core resistor, and the buffer with its two interdigitated follower groups in their own n-wells. Each block also has its own picture in `doc/` (`bias_layout.png`, `biquad1_layout.png`, `biquad2_layout.png`, `buffer_layout.png`), and the assembled macro is at the top of this page (`hydrofilter_layout.png`).
 
 ## The cells and their views
 
@@ -88,9 +92,11 @@ The four blocks as drawn by their scripts in `layout/`, at one scale, rendered b
 | biquad1 | `design/biquad1.spice` | `layout/biquad1.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad1_block.sp` (`signoff/biquad1.toml`) |
 | biquad2 | `design/biquad2.spice` | `layout/biquad2.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad2_block.sp` (`signoff/biquad2.toml`) |
 | buffer | `design/buffer.spice` | `layout/buffer.py` | `Buffer` in `hydrofilter/model.py` | `benches/buffer_block.sp` (`signoff/buffer.toml`) |
-| hydrofilter | `design/hydrofilter.spice` | not drawn yet | `Filter` in `hydrofilter/model.py` | every bench in `benches/` (`signoff/hydrofilter.toml`) |
+| hydrofilter | `design/hydrofilter.spice` | `layout/hydrofilter.py`, the four blocks and the wires between them; LEF `build/layout/hydrofilter.lef`; symbol `xschem/hydrofilter.sym` | `Filter` in `hydrofilter/model.py` | every bench in `benches/` on the four blocks' extractions (`signoff/hydrofilter.toml`), and `benches/macro/ac.sp` on the macro's own extraction (`signoff/hydrofilter_macro.toml`) |
 | biquad6a, biquad6b, biquad6c | `design/biquad6a.spice`, `design/biquad6b.spice`, `design/biquad6c.spice` | not drawn yet | `Biquad` in `hydrofilter/model.py` | in the whole sixth-order filter only |
 | hydrofilter6 | `design/hydrofilter6.spice` | not drawn yet | `Filter` in `hydrofilter/model.py`, three sections | the whole-filter benches in `benches/` (`signoff/hydrofilter6.toml`) |
+
+Every drawn cell also gets a LEF abstract from its GDS, written by Magic in `make layout` (`layout/lef.tcl`), the top level's too. Each metal layer is a single obstruction with the pins cut out of it, and the outline is the GDS bounding box with the implants included. Only the ports of the cell's subcircuit become pins. The inner nets that the blocks label for the benches (enx, enb, pcore, rtop, kick and kp in the bias, cm in biquad2) stay under the obstruction. `python3 layout/plot_macro.py build/layout/NAME.lef` draws a macro's outline and pins into `doc/macro_pins.png` (committed for the top level), and `xschem/hydrofilter.sym` is the top level's symbol (see `xschem/README.md`).
 
 ## The behavioural model
 
@@ -103,8 +109,8 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | command | what it does |
 |---|---|
 | `make filter` | installs the Python packages and draws the blocks, then simulates the whole filter at tt (ac, hd3, noise, startup, function, overload) and builds the behavioural model beside it, each bench in its own run folder under `build/filter/` and all side by side, and prints one table of their rows (about 2 minutes (1 min 48 s measured) on this 8-core machine once the blocks are drawn) |
-| `make test` | installs the Python packages, runs the unit tests, draws the four blocks, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
-| `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer) |
+| `make test` | installs the Python packages, runs the unit tests, draws the four blocks and the macro with their LEF abstracts, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer), then the assembled macro `build/layout/hydrofilter.gds`, then writes a LEF abstract of each, `build/layout/NAME.lef`, with Magic (about 20 s in all) |
 | `make benches` | writes the whole-filter decks for each top level into `build/benches/TOP/` (every other target that simulates does this first) |
 | `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 50 minutes on 8 cores) and writes `doc/crossings.rst` |
 | `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model, and the two-tone intermodulation of both versions at tt and slow_cold (outside CI, about 10 minutes), into `doc/records/` and the plots in `doc/` |
@@ -127,7 +133,8 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | path | contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit for each block, the top level `hydrofilter.spice` and the sixth order's top level `hydrofilter6.spice` with its sections `biquad6a` to `biquad6c` |
-| `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks and device rows that they share (`sky130.py`), and the script that renders their pictures |
+| `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks and device rows that they share (`sky130.py`), the script that renders their pictures, the Magic script that writes the LEF abstracts (`lef.tcl`), and the script that draws a macro's outline and pins from its LEF (`plot_macro.py`) |
+| `xschem/` | the symbol of the top level |
 | `crossings/` | the crossings configurations of both versions and the corners they share (`corners.toml`), kept out of `signoff/` so that CI does not run them, and the script that writes their records |
 | `benches/` | ngspice testbenches, the shared harness (`harness.inc`), the trim search (`trim.inc`) and each top level's own file (`top/`) |
 | `hydrofilter/` | the behavioural model, its characterisation bench, the sixth order's budget (`budget.py`), the writer of the decks for each top level (`benches.py`), and the measurement code that the benches call after a run (HD3, tone rejection, noise contributors) |
