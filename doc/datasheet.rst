@@ -835,7 +835,7 @@ Every row, cell and fault of the specification is built, and ``signoff run`` end
 Sixth-order version
 -------------------
 
-The sixth-order version, ``hydrofilter6`` (``design/hydrofilter6.spice``), has the fourth order's ports, bias and buffer and three mixed-integrator sections at 5 MHz in place of two. It buys anti-alias rejection: an ideal sixth-order Butterworth at 5 MHz rejects 20 MHz by 72 dB against 48 dB for the fourth order. It is held to every locked row of the specification at the four corners and 30 seeds by ``signoff/hydrofilter6.toml``, and to rows of the project's own: 20 MHz rejection of at least 66 dB, the high-Q section's f0 within 3 % of each of the other two at every code, each section's common-mode kick under 40 %, and the sink and input margins of the fourth order, and every follower's signal current at 5 MHz within 60 % of its bias (case N5). Its sections are not drawn, so they are simulated from their schematics with the fourth order's estimated wire loads, while the bias and the buffer are the drawn cells, simulated from their extractions.
+The sixth-order version, ``hydrofilter6`` (``design/hydrofilter6.spice``), has the fourth order's ports, bias and buffer and three mixed-integrator sections at 5 MHz in place of two. It buys anti-alias rejection: an ideal sixth-order Butterworth at 5 MHz rejects 20 MHz by 72 dB against 48 dB for the fourth order. It is held to every locked row of the specification at the four corners and 30 seeds by ``signoff/hydrofilter6.toml``, and to rows of the project's own: 20 MHz rejection of at least 66 dB, the high-Q section's f0 within 3 % of each of the other two at every code, each section's common-mode kick under 40 %, and the sink and input margins of the fourth order, and every follower's signal current at 5 MHz within 60 % of its bias (case N5). Its three sections are drawn (``layout/biquad6a.py`` to ``layout/biquad6c.py``, 108 246, 92 539 and 126 090 um2) and each is signed off alone, but the whole version is simulated from the sections' schematics with the fourth order's estimated wire loads, while the bias and the buffer are the drawn cells, simulated from their extractions. On the sections' extractions the high-Q section's f0 falls 7 % against the other two, because the capacitor units were sized on the schematics (What stays open).
 
 .. list-table::
    :header-rows: 1
@@ -1054,5 +1054,5 @@ What stays open
 
 Two rows are unmet at the corners and stand in ``signoff/pending`` with their best figures, and the crossings add two more. The power is 1.31 mW against 1.0 mW, which the budget above finds out of reach at 150 uV. Three attempts on the transistors confirm it: 1.241, 1.229 and 1.158 mW cost 147.4, 151.0 and 154.9 uV (design failures). The high-Q section's follower carries a signal current of 78 to 105 % of its bias at 200 mVpp differential and 5 MHz, against the 60 % of case N5. At f0 that ratio is about 2 Q v over the follower's overdrive, so it falls only with a larger overdrive, and that would take the PMOS sections' input pair out of saturation, which already keeps only 0.021 V at one crossing. A lower gain in that section (69 to 95 %) and a longer follower (62 to 91 %) were tried and not kept: the first costs 16 uV of noise, the second the input pair's saturation at a crossing (design failures). The two-tone record above shows what the swing costs near the band edge. The high-Q section's f0 moves up to 3.39 % from the others at four crossings.
 
-The sections are not drawn yet, which stands as a row in ``signoff/pending``.
+The sections are drawn and each passes its own configuration, with its Q on the extraction within 1 to 8 % of the schematic's (0.517 to 0.536, 1.72 to 1.80 and 0.703 to 0.712 over the corners). With all three on their extractions, the ac bench reads the high-Q section's f0 9.6 to 12.9 % from the others and 1.38 dB of peaking at slow_cold, so the capacitor units must be sized again on the extractions before the version is simulated from them. That stands as a row in ``signoff/pending``, and the figures above are from the schematics.
 

@@ -286,3 +286,9 @@ def resistor(x, y, width, length):
 def implants(x0, y0, x1, y1):
     for layer, margin in (("psdm", 0.11), ("npc", 0.095), ("rpm", 0.2)):
         box(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def text(net, layer, x, y):
+    """Label without a pin, for an inner net that a bench reads."""
+    number = LAYERS[layer][0]
+    top.shapes(layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))

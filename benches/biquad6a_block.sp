@@ -1,0 +1,44 @@
+biquad6a block: Q, f0 and DC gain from the preamplifier into the two later sections
+.include design/bias.spice
+.include design/biquad6b.spice
+.include design/biquad6c.spice
+.include design/buffer.spice
+vsup vdd 0 {vdd}
+
+* bias block, enabled by its bench current
+xbias vdd 0 ien nbias pbias bias
+ienable vdd ien dc 1u
+
+* preamplifier, 500 ohm a side from a 1.25 V common mode
+vinp source_p 0 dc 1.25 ac 0.5
+vinn source_n 0 dc 1.25 ac 0.5 180
+rsourcep source_p inp 500
+rsourcen source_n inn 500
+
+* code 8, trim3 alone at vdd
+vtrim3 trim3 0 {vdd}
+xdut vdd 0 inp inn mid_p mid_n nbias 0 0 0 trim3 biquad6a
+
+* high-Q and third sections, buffer and ADC sampling capacitors as the load
+xbq2 vdd 0 mid_p mid_n mid2_p mid2_n nbias 0 0 0 trim3 biquad6b
+xbq3 vdd 0 mid2_p mid2_n pre_p pre_n nbias 0 0 0 trim3 biquad6c
+xbuf vdd 0 pre_p pre_n outp outn pbias buffer
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+save mid_p mid_n inp inn
+ac dec 100 1e4 1e8
+let response = (v(mid_p) - v(mid_n)) / (v(inp) - v(inn))
+let magnitude = mag(response)
+let response_real = real(response)
+meas ac f0 when response_real=0
+meas ac peak find magnitude at=f0
+let q_block = peak / magnitude[0]
+let f0_block_mhz = f0 / 1e6
+let gain_block_db = db(magnitude[0])
+echo "q_block = $&q_block"
+echo "f0_block_mhz = $&f0_block_mhz"
+echo "gain_block_db = $&gain_block_db"
+.endc
+.end

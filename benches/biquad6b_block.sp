@@ -1,0 +1,50 @@
+biquad6b block: Q, f0 and DC gain from its real source into the third section
+.include design/bias.spice
+.include design/biquad6c.spice
+.include design/buffer.spice
+vsup vdd 0 {vdd}
+
+* bias block, enabled by its bench current
+xbias vdd 0 ien nbias pbias bias
+ienable vdd ien dc 1u
+
+* first section's output level: its feedback pair, six PMOS fingers as in the first biquad,
+* diode-connected at the five bias units that they carry in the whole filter
+xmlevel mid mid vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=3 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsink mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* differential drive through the first section's output resistance, about 1 / gm3
+vin drive 0 dc 0 ac 1
+ep sp mid drive 0 0.5
+en sn mid drive 0 -0.5
+rsp sp inp 3.3k
+rsn sn inn 3.3k
+
+* code 8, trim3 alone at vdd
+vtrim3 trim3 0 {vdd}
+xdut vdd 0 inp inn pre_p pre_n nbias 0 0 0 trim3 biquad6b
+
+* third section with its wires as the load, then the buffer and the ADC sampling capacitors
+cwp pre_p 0 30f
+cwn pre_n 0 30f
+xload vdd 0 pre_p pre_n last_p last_n nbias 0 0 0 trim3 biquad6c
+xbuf vdd 0 last_p last_n outp outn pbias buffer
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+save pre_p pre_n inp inn
+ac dec 100 1e4 1e8
+let response = (v(pre_p) - v(pre_n)) / (v(inp) - v(inn))
+let magnitude = mag(response)
+let response_real = real(response)
+meas ac f0 when response_real=0
+meas ac peak find magnitude at=f0
+let q_block = peak / magnitude[0]
+let f0_block_mhz = f0 / 1e6
+let gain_block_db = db(magnitude[0])
+echo "q_block = $&q_block"
+echo "f0_block_mhz = $&f0_block_mhz"
+echo "gain_block_db = $&gain_block_db"
+.endc
+.end

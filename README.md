@@ -17,7 +17,7 @@ The assembled macro is 729 by 367 um (267 543 um2, 0.268 mm2), drawn by `layout/
  ien ---------> bias: constant-gm beta multiplier on one res_high_po R, start-up, enable
 ```
 
-The sixth-order version, `hydrofilter6`, has the same ports, bias and buffer and three sections, the high-Q one second. Its sections are not drawn yet, and two of its rows are still unmet: the power, and the high-Q section's follower current at 5 MHz (see the last column of the results).
+The sixth-order version, `hydrofilter6`, has the same ports, bias and buffer and three sections, the high-Q one second. Its sections are drawn and signed off alone, but the whole version is still simulated from their schematics until their capacitors are sized again on the extractions, and two of its rows are unmet: the power, and the high-Q section's follower current at 5 MHz (see the last column of the results).
 
 ```
             +-----------+        +-----------+        +-----------+        +---------+
@@ -69,6 +69,9 @@ Each block is also signed off alone from its extraction, with zero DRC errors in
 | biquad1 | 99 902 um2 | Q from the 500 ohm source into biquad2 and the buffer, code 8: 0.539 to 0.556 | 0.45 to 0.65 |
 | biquad2 | 93 293 um2 | Q through biquad1's output resistance into the buffer, code 8: 1.223 to 1.282 | 1.2 to 1.5 |
 | buffer | 2 409 um2 | gain into 1 pF from biquad2's output level: -0.156 to -0.146 dB | -0.3 to 0 dB |
+| biquad6a | 108 246 um2 | Q from the 500 ohm source into the other two sections and the buffer, code 8: 0.517 to 0.536 | 0.44 to 0.59 |
+| biquad6b | 92 539 um2 | Q from the second biquad's source into biquad6c and the buffer, code 8: 1.721 to 1.798 | 1.63 to 2.20 |
+| biquad6c | 126 090 um2 | Q from about 2.7 kohm into the buffer, code 8: 0.703 to 0.712 | 0.61 to 0.82 |
 
 The crossings of the specification's ranges (slow and cold with passives low and high, fast and hot at low supply, passives against transistors, mixed process, input common mode 1.20 and 1.30 V, enable current 0.5 and 2 uA) are run outside CI by `make crossings` on the same four extractions and recorded in `doc/crossings.rst`. `signoff/pending` lists every open item, and CI prints it; it holds the sixth order's open rows only.
 
@@ -93,7 +96,7 @@ The four blocks as drawn by their scripts in `layout/`, at one scale, rendered b
 | biquad2 | `design/biquad2.spice` | `layout/biquad2.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad2_block.sp` (`signoff/biquad2.toml`) |
 | buffer | `design/buffer.spice` | `layout/buffer.py` | `Buffer` in `hydrofilter/model.py` | `benches/buffer_block.sp` (`signoff/buffer.toml`) |
 | hydrofilter | `design/hydrofilter.spice` | `layout/hydrofilter.py`, the four blocks and the wires between them; LEF `build/layout/hydrofilter.lef`; symbol `xschem/hydrofilter.sym` | `Filter` in `hydrofilter/model.py` | every bench in `benches/` on the four blocks' extractions (`signoff/hydrofilter.toml`), and `benches/macro/ac.sp` on the macro's own extraction (`signoff/hydrofilter_macro.toml`) |
-| biquad6a, biquad6b, biquad6c | `design/biquad6a.spice`, `design/biquad6b.spice`, `design/biquad6c.spice` | not drawn yet | `Biquad` in `hydrofilter/model.py` | in the whole sixth-order filter only |
+| biquad6a, biquad6b, biquad6c | `design/biquad6a.spice`, `design/biquad6b.spice`, `design/biquad6c.spice` | `layout/biquad6a.py` (on biquad1's drawing code, `layout/nmos_biquad.py`), `layout/biquad6b.py`, `layout/biquad6c.py`; the whole sixth order still simulates their schematics | `Biquad` in `hydrofilter/model.py` | `benches/biquad6a_block.sp` to `benches/biquad6c_block.sp` (`signoff/biquad6a.toml` to `signoff/biquad6c.toml`), and the whole sixth-order filter |
 | hydrofilter6 | `design/hydrofilter6.spice` | not drawn yet | `Filter` in `hydrofilter/model.py`, three sections | the whole-filter benches in `benches/` (`signoff/hydrofilter6.toml`) |
 
 Every drawn cell also gets a LEF abstract from its GDS, written by Magic in `make layout` (`layout/lef.tcl`), the top level's too. Each metal layer is a single obstruction with the pins cut out of it, and the outline is the GDS bounding box with the implants included. Only the ports of the cell's subcircuit become pins. The inner nets that the blocks label for the benches (enx, enb, pcore, rtop, kick and kp in the bias, cm in biquad2) stay under the obstruction. `python3 layout/plot_macro.py build/layout/NAME.lef` draws a macro's outline and pins into `doc/macro_pins.png` (committed for the top level), and `xschem/hydrofilter.sym` is the top level's symbol (see `xschem/README.md`).
@@ -110,7 +113,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 |---|---|
 | `make filter` | installs the Python packages and draws the blocks, then simulates the whole filter at tt (ac, hd3, noise, startup, function, overload) and builds the behavioural model beside it, each bench in its own run folder under `build/filter/` and all side by side, and prints one table of their rows (about 2 minutes (1 min 48 s measured) on this 8-core machine once the blocks are drawn) |
 | `make test` | installs the Python packages, runs the unit tests, draws the four blocks and the macro with their LEF abstracts, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
-| `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer), then the assembled macro `build/layout/hydrofilter.gds`, then writes a LEF abstract of each, `build/layout/NAME.lef`, with Magic (about 20 s in all) |
+| `make layout` | draws the four blocks into `build/layout/NAME.gds` (bias, biquad1, biquad2, buffer) and the sixth order's three sections (biquad6a, biquad6b, biquad6c), then the assembled macro `build/layout/hydrofilter.gds`, then writes a LEF abstract of each, `build/layout/NAME.lef`, with Magic (about a minute in all) |
 | `make benches` | writes the whole-filter decks for each top level into `build/benches/TOP/` (every other target that simulates does this first) |
 | `make crossings` | runs every row at the crossings in `crossings/crossings.toml` (outside CI, about 50 minutes on 8 cores) and writes `doc/crossings.rst` |
 | `make sweeps` | records HD3 against amplitude, the input noise density and the start-up at tt, on transistors and on the model, and the two-tone intermodulation of both versions at tt and slow_cold (outside CI, about 10 minutes), into `doc/records/` and the plots in `doc/` |
