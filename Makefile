@@ -38,7 +38,7 @@ signoff: layout benches
 
 # every drawn block from its own klayout.db script, then the top level, which reads their GDS,
 # then a LEF abstract of each from Magic
-LAYOUT_SCRIPTS := $(filter-out layout/sky130.py layout/nmos_biquad.py layout/plot_layout.py layout/plot_macro.py layout/hydrofilter.py,$(wildcard layout/*.py)) layout/hydrofilter.py
+LAYOUT_SCRIPTS := $(filter-out layout/sky130.py layout/nmos_biquad.py layout/pmos_biquad.py layout/plot_layout.py layout/plot_macro.py layout/hydrofilter.py,$(wildcard layout/*.py)) layout/hydrofilter.py
 LAYOUT_CELLS := $(basename $(notdir $(LAYOUT_SCRIPTS)))
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

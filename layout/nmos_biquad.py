@@ -1,15 +1,6 @@
 # The first biquad's topology drawn from SKY130 layers: NMOS input pair into a mixed integrator,
 # its MIM arrays along the top. The block scripts give the arrays, the drops and the switch rows.
-import klayout.db as db
-
-import sky130
-from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, finish, guard_ring, implants, label, mos_row, resistor, stack, via, drop_to_bus, follower)
-
-
-def text(net, layer, x, y):
-    """Label without a pin, for an inner net that the benches read."""
-    number = sky130.LAYERS[layer][0]
-    sky130.top.shapes(sky130.layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+from sky130 import (HEAD, SD, Bus, box, begin, centred, connect, draw_array, finish, guard_ring, implants, label, mos_row, resistor, spread, stack, text, via, drop_to_bus, follower)
 
 
 def assign_units(array):
@@ -36,53 +27,8 @@ def assign_units(array):
         for unit, group in zip(positions, odd):
             units[unit] = group[side][:2]
     wanted = [group[0][2] // 2 for group in groups]
-    given = [0] * len(groups)
-    total = sum(wanted)
-    # places past the last wanted unit, farthest from the centre, stay dummies
-    for step, (_, p_pair, n_pair) in enumerate(quads[1:total + 1]):
-        choice = max(range(len(groups)), key=lambda g: (wanted[g] * (step + 1) / total - given[g], -g))
-        given[choice] += 1
-        for side, positions in enumerate((p_pair, n_pair)):
-            for unit in positions:
-                units[unit] = groups[choice][side][:2]
+    spread(units, quads[1:], groups, wanted)
     return units
-
-
-def draw_array(array, top_buses, bottom_buses):
-    units = assign_units(array)
-    (width, height), (pitch_x, pitch_y) = array["unit"], array["pitch"]
-    columns, rows = array["size"]
-    tracks, bottoms = array["tracks"], array["bottoms"]
-    for column in range(columns):
-        x = array["x"] + column * pitch_x
-        nets = [(units.get((column, row), ("vdd", "vdd")), row) for row in range(rows)]
-        for (top_net, bottom_net), row in nets:
-            y = row * pitch_y
-            box("capm", x, y, x + width, y + height)
-            box("met3", x - 0.2, y - 2.6, x + width + 0.2, y + height + 0.2)
-            track = x + tracks[top_net]
-            # centre on the grid first, or a unit height of odd 5 nm steps splits every via3 edge
-            for k in range(6):
-                cy = sky130.snap(y + height / 2) - 1.0 + 0.4 * k
-                box("via3", track - 0.1, cy - 0.1, track + 0.1, cy + 0.1)
-            slot = x + 0.55 + 0.7 * bottoms.index(bottom_net)
-            for cy in (y - 2.1, y - 1.7):
-                box("via2", slot - 0.1, cy - 0.1, slot + 0.1, cy + 0.1)
-        # top-plate tracks run over the whole column so that every unit sees the same metal
-        dummy_column = column in (0, columns - 1)
-        for net in (["vdd"] if dummy_column else tracks):
-            track = x + tracks[net]
-            bus = top_buses[net]
-            box("met4", track - 0.3, bus.y, track + 0.3, (rows - 1) * pitch_y + height - 0.3)
-            via("via4", track, bus.y)
-            bus.reach(track)
-        for net in sorted({bottom for (_, bottom), _ in nets}, key=bottoms.index):
-            slot = x + 0.55 + 0.7 * bottoms.index(net)
-            highest = max(row for (_, bottom), row in nets if bottom == net) * pitch_y
-            bus = bottom_buses[net]
-            box("met2", slot - 0.17, bus.y - 0.2, slot + 0.17, highest - 1.4)
-            via("via2", slot, bus.y)
-            bus.reach(slot)
 
 
 def resistor_across(x, y, width, length):
@@ -128,7 +74,7 @@ def draw(cell, c1, c2, drops, switches, ring_right):
     for array in (c1, c2):
         buses = {net: Bus("met3", -24.0 - 1.2 * k, 0.6) for k, net in enumerate(array["bottoms"][1:], 1)}
         bottom_buses.update(buses)
-        draw_array(array, top_buses, {**buses, "vdd": bottom_buses["vdd"]})
+        draw_array(array, assign_units(array), top_buses, {**buses, "vdd": bottom_buses["vdd"]})
 
     # PMOS block in one n-well and n+ ring
     ring_left, ring_top = 2.0, -37.0

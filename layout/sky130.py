@@ -292,3 +292,55 @@ def text(net, layer, x, y):
     """Label without a pin, for an inner net that a bench reads."""
     number = LAYERS[layer][0]
     top.shapes(layout.layer(number, 5)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
+
+def spread(units, quads, groups, wanted):
+    """Hands out the quads, nearest the centre first, one to the group furthest behind its
+    share of the pairs it wants; the p pair takes the group's p side and the n pair its n side.
+    Quads past the last wanted pair stay dummies."""
+    given = [0] * len(groups)
+    total = sum(wanted)
+    for step, (_, p_pair, n_pair) in enumerate(quads[:total]):
+        choice = max(range(len(groups)), key=lambda g: (wanted[g] * (step + 1) / total - given[g], -g))
+        given[choice] += 1
+        for side, positions in enumerate((p_pair, n_pair)):
+            for unit in positions:
+                units[unit] = groups[choice][side][:2]
+
+
+def draw_array(array, units, top_buses, bottom_buses):
+    """MIM units on a grid, each with its top plate on a met4 track of the column and its bottom
+    plate on a met2 slot down to a met3 bus. Places missing from units are dummies on vdd."""
+    (width, height), (pitch_x, pitch_y) = array["unit"], array["pitch"]
+    columns, rows = array["size"]
+    tracks, bottoms = array["tracks"], array["bottoms"]
+    for column in range(columns):
+        x = array["x"] + column * pitch_x
+        nets = [(units.get((column, row), ("vdd", "vdd")), row) for row in range(rows)]
+        for (top_net, bottom_net), row in nets:
+            y = row * pitch_y
+            box("capm", x, y, x + width, y + height)
+            box("met3", x - 0.2, y - 2.6, x + width + 0.2, y + height + 0.2)
+            track = x + tracks[top_net]
+            # centre on the grid first, or a unit height of odd 5 nm steps splits every via3 edge
+            for k in range(6):
+                cy = snap(y + height / 2) - 1.0 + 0.4 * k
+                box("via3", track - 0.1, cy - 0.1, track + 0.1, cy + 0.1)
+            slot = x + 0.55 + 0.7 * bottoms.index(bottom_net)
+            for cy in (y - 2.1, y - 1.7):
+                box("via2", slot - 0.1, cy - 0.1, slot + 0.1, cy + 0.1)
+        # top-plate tracks run over the whole column so that every unit sees the same metal
+        dummy_column = column in (0, columns - 1)
+        for net in (["vdd"] if dummy_column else tracks):
+            track = x + tracks[net]
+            bus = top_buses[net]
+            box("met4", track - 0.3, bus.y, track + 0.3, (rows - 1) * pitch_y + height - 0.3)
+            via("via4", track, bus.y)
+            bus.reach(track)
+        for net in sorted({bottom for (_, bottom), _ in nets}, key=bottoms.index):
+            slot = x + 0.55 + 0.7 * bottoms.index(net)
+            highest = max(row for (_, bottom), row in nets if bottom == net) * pitch_y
+            bus = bottom_buses[net]
+            box("met2", slot - 0.17, bus.y - 0.2, slot + 0.17, highest - 1.4)
+            via("via2", slot, bus.y)
+            bus.reach(slot)

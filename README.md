@@ -93,10 +93,10 @@ The four blocks as drawn by their scripts in `layout/`, at one scale, rendered b
 |---|---|---|---|---|
 | bias | `design/bias.spice` | `layout/bias.py` | not modelled: nbias and pbias are held at the operating point | `benches/bias_block.sp` (`signoff/bias.toml`) |
 | biquad1 | `design/biquad1.spice` | `layout/biquad1.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad1_block.sp` (`signoff/biquad1.toml`) |
-| biquad2 | `design/biquad2.spice` | `layout/biquad2.py` | `Biquad` in `hydrofilter/model.py` | `benches/biquad2_block.sp` (`signoff/biquad2.toml`) |
+| biquad2 | `design/biquad2.spice` | `layout/biquad2.py` (on the PMOS drawing code, `layout/pmos_biquad.py`) | `Biquad` in `hydrofilter/model.py` | `benches/biquad2_block.sp` (`signoff/biquad2.toml`) |
 | buffer | `design/buffer.spice` | `layout/buffer.py` | `Buffer` in `hydrofilter/model.py` | `benches/buffer_block.sp` (`signoff/buffer.toml`) |
 | hydrofilter | `design/hydrofilter.spice` | `layout/hydrofilter.py`, the four blocks and the wires between them; LEF `build/layout/hydrofilter.lef`; symbol `xschem/hydrofilter.sym` | `Filter` in `hydrofilter/model.py` | every bench in `benches/` on the four blocks' extractions (`signoff/hydrofilter.toml`), and `benches/macro/ac.sp` on the macro's own extraction (`signoff/hydrofilter_macro.toml`) |
-| biquad6a, biquad6b, biquad6c | `design/biquad6a.spice`, `design/biquad6b.spice`, `design/biquad6c.spice` | `layout/biquad6a.py` (on biquad1's drawing code, `layout/nmos_biquad.py`), `layout/biquad6b.py`, `layout/biquad6c.py`; the whole sixth order still simulates their schematics | `Biquad` in `hydrofilter/model.py` | `benches/biquad6a_block.sp` to `benches/biquad6c_block.sp` (`signoff/biquad6a.toml` to `signoff/biquad6c.toml`), and the whole sixth-order filter |
+| biquad6a, biquad6b, biquad6c | `design/biquad6a.spice`, `design/biquad6b.spice`, `design/biquad6c.spice` | `layout/biquad6a.py` (on biquad1's drawing code, `layout/nmos_biquad.py`), `layout/biquad6b.py` and `layout/biquad6c.py` (on biquad2's, `layout/pmos_biquad.py`); the whole sixth order still simulates their schematics | `Biquad` in `hydrofilter/model.py` | `benches/biquad6a_block.sp` to `benches/biquad6c_block.sp` (`signoff/biquad6a.toml` to `signoff/biquad6c.toml`), and the whole sixth-order filter |
 | hydrofilter6 | `design/hydrofilter6.spice` | not drawn yet | `Filter` in `hydrofilter/model.py`, three sections | the whole-filter benches in `benches/` (`signoff/hydrofilter6.toml`) |
 
 Every drawn cell also gets a LEF abstract from its GDS, written by Magic in `make layout` (`layout/lef.tcl`), the top level's too. Each metal layer is a single obstruction with the pins cut out of it, and the outline is the GDS bounding box with the implants included. Only the ports of the cell's subcircuit become pins. The inner nets that the blocks label for the benches (enx, enb, pcore, rtop, kick and kp in the bias, cm in biquad2) stay under the obstruction. `python3 layout/plot_macro.py build/layout/NAME.lef` draws a macro's outline and pins into `doc/macro_pins.png` (committed for the top level), and `xschem/hydrofilter.sym` is the top level's symbol (see `xschem/README.md`).
@@ -136,7 +136,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under `$PD
 | path | contents |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit for each block, the top level `hydrofilter.spice` and the sixth order's top level `hydrofilter6.spice` with its sections `biquad6a` to `biquad6c` |
-| `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks and device rows that they share (`sky130.py`), the script that renders their pictures, the Magic script that writes the LEF abstracts (`lef.tcl`), and the script that draws a macro's outline and pins from its LEF (`plot_macro.py`) |
+| `layout/` | one klayout.db script for each drawn block, the small module of layers, via stacks, device rows and MIM arrays that they share (`sky130.py`), the drawing code of the NMOS and PMOS biquads (`nmos_biquad.py`, `pmos_biquad.py`), the script that renders their pictures, the Magic script that writes the LEF abstracts (`lef.tcl`), and the script that draws a macro's outline and pins from its LEF (`plot_macro.py`) |
 | `xschem/` | the symbol of the top level |
 | `crossings/` | the crossings configurations of both versions and the corners they share (`corners.toml`), kept out of `signoff/` so that CI does not run them, and the script that writes their records |
 | `benches/` | ngspice testbenches, the shared harness (`harness.inc`), the trim search (`trim.inc`) and each top level's own file (`top/`) |
