@@ -30,18 +30,7 @@ clp outp 0 1p
 cln outn 0 1p
 
 .control
-save pre_p pre_n inp inn
-ac dec 100 1e4 1e8
-let response = (v(pre_p) - v(pre_n)) / (v(inp) - v(inn))
-let magnitude = mag(response)
-let response_real = real(response)
-meas ac f0 when response_real=0
-meas ac peak find magnitude at=f0
-let q_block = peak / magnitude[0]
-let f0_block_mhz = f0 / 1e6
-let gain_block_db = db(magnitude[0])
-echo "q_block = $&q_block"
-echo "f0_block_mhz = $&f0_block_mhz"
-echo "gain_block_db = $&gain_block_db"
+set section_output = pre
 .endc
+.include benches/section_response.inc
 .end
