@@ -1,6 +1,6 @@
-# Draws build/layout/NAME.gds into doc/NAME_layout.png for each block named and for the assembled top,
-# and the blocks side by side at one scale into doc/blocks_layout.png, run from the project root after
-# make layout
+# Draws build/layout/NAME.gds into doc/NAME_layout.png for each block named, each sixth-order section
+# and the assembled top, and the blocks side by side at one scale into doc/blocks_layout.png, run from
+# the project root after make layout
 import os
 import sys
 
@@ -8,6 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 BLOCKS = os.environ.get("BLOCKS", "bias biquad1 biquad2 buffer").split()
+SECTIONS = ["biquad6a", "biquad6b", "biquad6c"]
 TOP = "hydrofilter"
 
 # drawn layers, lowest first, with a fill colour each
@@ -61,11 +62,11 @@ def side_by_side():
 
 
 def main():
-    missing = [name for name in BLOCKS + [TOP] if not os.path.isfile(f"build/layout/{name}.gds")]
+    missing = [name for name in BLOCKS + SECTIONS + [TOP] if not os.path.isfile(f"build/layout/{name}.gds")]
     if missing:
         print(f"error: no GDS for {' '.join(missing)}; run make layout first", file=sys.stderr)
         return 1
-    for name in BLOCKS:
+    for name in BLOCKS + SECTIONS:
         draw(name)
     side_by_side()
     draw("blocks")

@@ -85,7 +85,7 @@ HD3 at 1 MHz against the differential input amplitude at tt, on transistors (fou
 
 ![The four blocks as drawn, at one scale](doc/blocks_layout.png)
 
-The four blocks as drawn by their scripts in `layout/`, at one scale, rendered by `layout/plot_layout.py`: biquad1 and biquad2 each with its MIM array of equal units in a ring of dummies, its interdigitated pairs and its followers in deep n-well islands, the bias with its interdigitated core and mirror and its segmented core resistor, and the buffer with its two interdigitated follower groups in their own n-wells. Each block also has its own picture in `doc/` (`bias_layout.png`, `biquad1_layout.png`, `biquad2_layout.png`, `buffer_layout.png`), and the assembled macro is at the top of this page (`hydrofilter_layout.png`).
+The four blocks as drawn by their scripts in `layout/`, at one scale, rendered by `layout/plot_layout.py`: biquad1 and biquad2 each with its MIM array of equal units in a ring of dummies, its interdigitated pairs and its followers in deep n-well islands, the bias with its interdigitated core and mirror and its segmented core resistor, and the buffer with its two interdigitated follower groups in their own n-wells. Each block also has its own picture in `doc/` (`bias_layout.png`, `biquad1_layout.png`, `biquad2_layout.png`, `buffer_layout.png`), as do the sixth order's sections (`biquad6a_layout.png` to `biquad6c_layout.png`), and the assembled macro is at the top of this page (`hydrofilter_layout.png`).
 
 ## The cells and their views
 
