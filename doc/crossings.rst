@@ -35,10 +35,10 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - model DR dB
    * - tt
      - 8
-     - 5.09
+     - 5.08
      - -1.29
      - 0.00
-     - -53.3
+     - -53.4
      - 46.2
      - 1.8
      - 22.9
@@ -57,16 +57,16 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 4.97
      - -1.54
      - 0.00
-     - -50.6
+     - -50.2
      - 48.8
-     - 1.9
+     - 1.8
      - 24.3
      - 1.62
      - 1.62
      - 0.69
      - 0.36
      - 0.24
-     - 0.003
+     - 0.002
      - 1.271
      - 0.201
      - 0.18
@@ -76,19 +76,19 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 4.60
      - -1.54
      - 0.00
-     - -53.5
+     - -53.2
      - 50.8
-     - 2.0
+     - 1.9
      - 24.0
      - 1.55
      - 1.55
      - 0.63
      - 0.38
      - 0.61
-     - 0.001
+     - 0.000
      - 1.198
      - 0.256
-     - 0.19
+     - 0.18
      - 62.0
    * - fast_hot
      - 4
@@ -107,7 +107,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.009
      - 1.512
      - 0.595
-     - 0.26
+     - 0.25
      - 67.5
    * - ss_cold_low
      - 3
@@ -116,14 +116,14 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -53.9
      - 43.9
-     - 7.0
+     - 6.3
      - 21.1
      - 1.48
      - 1.48
      - 0.49
      - 0.31
      - 0.24
-     - 0.005
+     - 0.004
      - 1.247
      - 0.145
      - 0.22
@@ -135,7 +135,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -55.5
      - 46.8
-     - 2.7
+     - 2.2
      - 21.5
      - 1.36
      - 1.36
@@ -145,8 +145,8 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.008
      - 1.162
      - 0.238
-     - 0.22
-     - 64.6
+     - 0.23
+     - 64.7
    * - ff_hot_lv_high
      - 11
      - 4.65
@@ -164,7 +164,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.005
      - 1.191
      - 0.299
-     - 0.18
+     - 0.17
      - 60.7
    * - ff_cold_high
      - 11
@@ -183,14 +183,14 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.007
      - 1.619
      - 0.601
-     - 0.19
+     - 0.18
      - 61.2
    * - sf_hot_lv
      - 8
      - 4.67
      - -0.92
      - 0.00
-     - -52.5
+     - -52.6
      - 49.9
      - 2.1
      - 22.9
@@ -202,7 +202,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.007
      - 1.203
      - 0.219
-     - 0.17
+     - 0.16
      - 61.9
    * - sf_cold_hv
      - 8
@@ -240,7 +240,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.161
      - 0.283
-     - 0.26
+     - 0.23
      - 64.4
    * - fs_cold_hv
      - 7
@@ -268,7 +268,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -54.7
      - 47.4
-     - 5.3
+     - 4.6
      - 21.3
      - 1.41
      - 1.41
@@ -278,7 +278,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.004
      - 1.187
      - 0.182
-     - 0.22
+     - 0.23
      - 63.8
    * - sf_hot_lv_high
      - 12
@@ -287,7 +287,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -50.2
      - 50.1
-     - 2.0
+     - 1.9
      - 24.7
      - 1.49
      - 1.49
@@ -297,8 +297,8 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.215
      - 0.245
-     - 0.19
-     - 60.2
+     - 0.16
+     - 60.3
    * - sf_cold_hv_low
      - 4
      - 5.13
@@ -313,7 +313,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.52
      - 0.30
      - 0.34
-     - 0.006
+     - 0.007
      - 1.616
      - 0.494
      - 0.22
@@ -339,12 +339,12 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 60.8
    * - fs_hot_lv_low
      - 3
-     - 4.79
+     - 4.78
      - -1.42
      - 0.00
      - -55.8
      - 45.4
-     - 4.2
+     - 3.6
      - 21.2
      - 1.37
      - 1.37
@@ -354,7 +354,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.008
      - 1.142
      - 0.247
-     - 0.23
+     - 0.24
      - 66.4
    * - fs_hot_lv_high
      - 10
@@ -373,7 +373,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.006
      - 1.174
      - 0.310
-     - 0.19
+     - 0.22
      - 62.5
    * - fs_cold_hv_low
      - 3
@@ -384,8 +384,8 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 41.4
      - 1.6
      - 21.1
-     - 1.21
-     - 1.21
+     - 1.25
+     - 1.25
      - 0.42
      - 0.29
      - 0.34
@@ -411,14 +411,14 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.601
      - 0.612
-     - 0.20
-     - 64.2
+     - 0.21
+     - 64.3
    * - tt_cm120
      - 8
      - 5.07
      - -1.37
      - 0.00
-     - -53.6
+     - -53.7
      - 46.2
      - 1.7
      - 23.0
@@ -453,10 +453,10 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 63.1
    * - tt_en0p5
      - 8
-     - 5.09
+     - 5.08
      - -1.29
      - 0.00
-     - -53.3
+     - -53.4
      - 46.2
      - 1.8
      - 22.9
@@ -465,17 +465,17 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.52
      - 0.33
      - 0.33
-     - 0.001
+     - 0.002
      - 1.403
      - 0.398
-     - 0.22
+     - 0.21
      - 63.7
    * - tt_en2
      - 8
      - 5.09
      - -1.29
      - 0.00
-     - -53.3
+     - -53.4
      - 46.2
      - 1.8
      - 22.9
@@ -484,7 +484,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.52
      - 0.33
      - 0.33
-     - 0.006
+     - 0.005
      - 1.403
      - 0.398
      - 0.22
@@ -497,13 +497,13 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - -50.7
      - 47.1
      - 1.8
-     - 24.8
+     - 24.7
      - 1.59
      - 1.59
      - 0.66
      - 0.34
      - 0.24
-     - 0.003
+     - 0.002
      - 1.269
      - 0.202
      - 0.17
@@ -522,7 +522,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.69
      - 0.36
      - 0.24
-     - 0.003
+     - 0.002
      - 1.272
      - 0.199
      - 0.17
@@ -537,11 +537,11 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 1.9
      - 24.3
      - 1.96
-     - 1.98
+     - 1.99
      - 0.69
      - 0.36
      - 0.24
-     - 0.004
+     - 0.003
      - 1.271
      - 0.201
      - 0.18
@@ -557,8 +557,8 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 24.3
      - 1.45
      - 1.45
-     - 0.69
-     - 0.36
+     - 0.67
+     - 0.34
      - 0.24
      - 0.000
      - 1.271
@@ -573,16 +573,16 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - -53.6
      - 49.1
      - 1.9
-     - 24.5
+     - 24.4
      - 1.52
      - 1.52
      - 0.61
      - 0.36
      - 0.61
-     - 0.001
+     - 0.000
      - 1.196
      - 0.258
-     - 0.20
+     - 0.18
      - 62.6
    * - slow_hot_cm130
      - 10
@@ -595,13 +595,13 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 23.9
      - 1.55
      - 1.55
-     - 0.63
+     - 0.62
      - 0.38
      - 0.61
-     - 0.001
+     - 0.000
      - 1.199
      - 0.254
-     - 0.19
+     - 0.18
      - 61.5
    * - slow_hot_en0p5
      - 10
@@ -612,15 +612,15 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 50.8
      - 2.0
      - 24.0
-     - 2.03
-     - 2.03
+     - 2.02
+     - 2.02
      - 0.63
      - 0.38
      - 0.61
      - 0.001
      - 1.198
      - 0.256
-     - 0.20
+     - 0.18
      - 62.0
    * - slow_hot_en2
      - 10
@@ -633,13 +633,13 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 24.0
      - 1.29
      - 1.29
-     - 0.63
-     - 0.38
+     - 0.61
+     - 0.36
      - 0.61
      - 0.000
      - 1.198
      - 0.256
-     - 0.18
+     - 0.19
      - 62.0
    * - fast_hot_cm120
      - 4
@@ -658,7 +658,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.009
      - 1.510
      - 0.598
-     - 0.26
+     - 0.25
      - 68.2
    * - fast_hot_cm130
      - 4
@@ -667,7 +667,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -56.6
      - 45.1
-     - 1.8
+     - 1.7
      - 21.1
      - 1.34
      - 1.34
@@ -677,7 +677,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.009
      - 1.514
      - 0.593
-     - 0.26
+     - 0.25
      - 66.1
    * - fast_hot_en0p5
      - 4
@@ -693,10 +693,10 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.45
      - 0.32
      - 1.07
-     - 0.003
+     - 0.002
      - 1.512
      - 0.595
-     - 0.26
+     - 0.25
      - 67.5
    * - fast_hot_en2
      - 4
@@ -715,7 +715,7 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.000
      - 1.512
      - 0.595
-     - 0.26
+     - 0.27
      - 67.5
    * - ss_cold_low_cm120
      - 3
@@ -724,14 +724,14 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -54.6
      - 43.9
-     - 7.0
+     - 6.3
      - 21.2
      - 1.48
      - 1.48
      - 0.49
      - 0.31
      - 0.24
-     - 0.005
+     - 0.004
      - 1.245
      - 0.147
      - 0.22
@@ -743,14 +743,14 @@ Verdict of the run: ``SIGNOFF PARTIAL crossings (not signed off): 1 passed; not 
      - 0.00
      - -53.2
      - 43.9
-     - 7.0
+     - 6.3
      - 21.0
      - 1.48
      - 1.48
      - 0.49
      - 0.31
      - 0.24
-     - 0.005
+     - 0.004
      - 1.248
      - 0.142
      - 0.22
@@ -781,7 +781,7 @@ Rows held at fewer corners
 These rows are judged only where the specification sets them, so the crossings
 do not move them:
 
-- ``noise`` at slow_hot: 118.99
+- ``noise`` at slow_hot: 118.98
 - ``power`` at tt: 0.90
 - ``offset`` at tt, 3sigma of 30 samples: -7.21 and 6.27
 

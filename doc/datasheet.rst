@@ -828,7 +828,7 @@ Curves
 Crossings and open items
 ------------------------
 
-``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted, 2562 s of sign-off on 8 cores). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.60 to 5.35 MHz, the DC gain -1.90 to -0.72 dB and the HD3 -48.4 dBc at worst (sf, 0 C, 1.98 V, passives high), with trim codes 3 to 12. The 20 MHz rejection still holds by the least margin: 41.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz (design review record). Recovery from the bursts reads 0.42 to 0.69 us at 3 MHz and 0.29 to 0.38 us at 12 MHz, wake-up 1.08 to 2.03 us, and the power-down current 0.24 to 1.15 nA. biquad2's input pair keeps 0.131 V at worst (fs, 70 C, 1.62 V, passives low). The model's cutoff stays within 0.28 % of the transistors, its HD3 within 2.3 dB, and its dynamic range reads 60.2 to 69.1 dB, so the 60 dB stretch goal now holds at every crossing.
+``make crossings`` runs every row above at the four locked corners and at 34 crossings of the specification's ranges: slow and cold, fast and hot at low supply, the passives against the transistors (sf and fs with the passives low and high), input common mode 1.20 and 1.30 V, and enable current 0.5 and 2 uA. The record is ``doc/crossings.rst`` (transistors and model, all four blocks extracted with the drawn macro's wiring between them). Every row of the specification and of the project's own holds at all 38. The cutoff reads 4.60 to 5.35 MHz, the DC gain -1.90 to -0.72 dB and the HD3 -48.4 dBc at worst (sf, 0 C, 1.98 V, passives high), with trim codes 3 to 12. The 20 MHz rejection still holds by the least margin: 41.4 dB at fs, 0 C, 1.98 V with passives low, where the trim lands on a cutoff of 5.22 MHz (design review record). Recovery from the bursts reads 0.42 to 0.69 us at 3 MHz and 0.29 to 0.38 us at 12 MHz, wake-up 1.08 to 2.03 us, and the power-down current 0.24 to 1.15 nA. biquad2's input pair keeps 0.131 V at worst (fs, 70 C, 1.62 V, passives low). The model's cutoff stays within 0.28 % of the transistors, its HD3 within 2.3 dB, and its dynamic range reads 60.2 to 69.1 dB, so the 60 dB stretch goal now holds at every crossing.
 
 Every row, cell and fault of the specification is built, and ``signoff run`` ends with SIGNOFF PASS on every configuration in ``signoff/`` but the sixth order's (next section), whose open rows are the only ones in ``signoff/pending``. The design review record keeps these cases open without a change, each with its reason: the DC gain spread over the crossings (V2), the first biquad's tail margin at 1.20 V of input common mode (V5), biquad2's gain following the input common mode through its replica's copy (D1) and the copy's cascode in triode at 1.62 V (D2). The outputs float in power-down (P2).
 
