@@ -602,7 +602,7 @@ An ultrasound receive chain is chosen on more than the response. The transmit pu
      - 30.6
      - ns
      - ac
-   * - gain at 1 MHz after the trim, mean less and plus 3 sigma, 30 samples
+   * - gain at 1 MHz after the trim, mean less and plus 3 sigma (30 samples, see Channel match)
      - -2.07
      - -1.33
      - -0.59
@@ -644,7 +644,7 @@ An ultrasound receive chain is chosen on more than the response. The transmit pu
      - 1.07
      - nA
      - powerdown
-   * - output common mode with no enable current, after 20 us
+   * - output common mode, powered up with no enable current
      - 0.31
      - 1.07
      - 1.07
@@ -684,12 +684,12 @@ Channel match
 
 The match bench trims each of 30 mismatch samples at tt as at test, then prints the differential gain and phase at 1, 2 and 3 MHz. The table gives the mean less and plus three standard deviations. For a beamformer the phase is the figure that counts: 5.3 degrees of 3-sigma spread at 3 MHz is 4.9 ns of timing there, against a period of 333 ns. Part of the spread is the trim itself. A part that lands on the neighbouring code, as the samples here do (codes 7 to 9, with 24 of the 30 on code 8), moves its phase at 3 MHz by 4.25 degrees (stretch row ``match_code_step``), because one code moves the cutoff by 3 to 6 %. A beamformer that needs better should trim the channels to a common phase reference rather than each to 5 MHz, or correct the phase digitally.
 
-The gain spread is wider than the phase's in relative terms. biquad2's gain is its unit ratio only while its sinks carry exactly what its input and feedback pairs need, and the replica's current copy has its own mismatch, which the feedback pair takes 1.75 times. With the copy at four fifths of biquad1's branch the gain sigma is 0.25 dB at 1 MHz on the four extractions. The schematics read 0.34 dB in the same bench, and the reason for the difference was not looked into. The build before it, whose replica was a filtered copy of biquad1's actual output common mode, read 0.18 dB in the same bench on its four extractions (design failures).
+The gain spread is wider than the phase's in relative terms. biquad2's gain is its unit ratio only while its sinks carry exactly what its input and feedback pairs need, and the replica's current copy has its own mismatch, which the feedback pair takes 1.75 times. With the copy at four fifths of biquad1's branch the gain sigma is 0.25 dB at 1 MHz on the four extractions. The schematics read 0.34 dB in the same bench. Thirty samples fix a standard deviation only to about 13 %, so the two figures do not differ beyond sampling, and a channel budget should take the larger, about 1.0 dB at 3 sigma. The build before it, whose replica was a filtered copy of biquad1's actual output common mode, read 0.18 dB in the same bench on its four extractions (design failures).
 
 Power-down
 ~~~~~~~~~~
 
-With no enable current, nbias is held at vss and pbias at vdd, and the powerdown bench reads 0.24 to 1.07 nA from the supply. The outputs then float, held only by leakage: after 20 us they sit at 1.07 V at tt and 0.97 V at slow_cold, and lower at the hot corners (0.31 V at slow_hot and 0.52 V at fast_hot, stretch row ``powerdown_cm``). An ADC that samples during power-down must not rely on that level. The first wake-up and a wake-up after a short disable take the same time, as the wake-up row above shows.
+With no enable current, nbias is held at vss and pbias at vdd, and the powerdown bench reads 0.24 to 1.07 nA from the supply. The outputs then float, held only by leakage: powered up with no enable current they sit at 1.07 V at tt and 0.97 V at slow_cold, and lower at the hot corners (0.31 V at slow_hot and 0.52 V at fast_hot, stretch row ``powerdown_cm``). After a disable they drift toward these levels by leakage alone and are still close to their operating level 20 us later. An ADC that samples during power-down must not rely on that level. The first wake-up and a wake-up after a short disable take the same time, as the wake-up row above shows.
 
 Driving a sampling ADC
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -200,7 +200,7 @@ The filter with all four blocks drawn went to a further review, which ran it at 
    * - P2
      - In power-down the outputs float, at about 1.07 V at tt and 0.52 V at ff, 70 C.
      - minor
-     - Stated in the datasheet, with no circuit change: the buffer has no control line of its own, and a pull-down driven from pbias would conduct in operation. The powerdown bench reads the floating level, 0.31 to 1.07 V after 20 us, and the supply current, 0.24 to 1.07 nA.
+     - Stated in the datasheet, with no circuit change: the buffer has no control line of its own, and a pull-down driven from pbias would conduct in operation. The powerdown bench reads the floating level with no enable current from power-up, 0.31 to 1.07 V, and the supply current, 0.24 to 1.07 nA.
      - Row ``powerdown`` (at most 10 nA, project's own) and stretch row ``powerdown_cm``, bench ``powerdown``, every corner.
    * - O3
      - ``make filter`` took 5 min 9 s with one core busy, because its benches ran one after another.

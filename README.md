@@ -49,7 +49,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below but the last column com
 | recovery after a 1 us burst of 1.6 Vpp differential at 3 MHz, at 12 MHz | 0.52 us, 0.33 us | 0.69 us (slow_cold), 0.38 us (slow_hot) | at most 1.0 us (project's own) | not run |
 | supply current with no enable current | 0.33 nA | 1.07 nA (fast_hot) | at most 10 nA (project's own) | not run |
 | group delay at 100 kHz, and its deviation over 0.1 to 4 MHz | 86.6 ns, 16.7 ns | 86.6 to 96.4 ns, 7.7 to 30.6 ns | shown | 129.8 to 140.9 ns, 42.0 to 86.7 ns |
-| channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB, +-5.3 degrees | tt only | shown | not run |
+| channel match after the trim, 3 sigma of 30 samples: gain at 1 MHz, phase at 3 MHz | +-0.74 dB (30 samples, see Channel match in the datasheet), +-5.3 degrees | tt only | shown | not run |
 | inner bias nodes past the rails, supply ramped in 10 us and 1 us | 0.001 V | 0.009 V (fast_hot) | at most 0.1 V (project's own) | not run |
 | follower signal current over its bias, 200 mVpp differential at 5 MHz: biquad1, biquad2 | 26.8 %, 51.4 % | 22.3 to 30.5 %, 39.3 to 63.3 % | shown; at most 60 % for the sixth order (project's own) | 19.8 to 27.6 %, 77.9 to 104.5 % (unmet), 20.7 to 30.4 % |
 | output common mode | 1.403 V | 1.198 to 1.512 V | shown | 1.174 to 1.527 V |
@@ -59,7 +59,7 @@ The datasheet is `doc/datasheet.rst`. Every figure below but the last column com
 | model HD3 at 200 mVpp, beside the transistors' | -53.2 dBc | -50.3 dBc (slow_cold) | shown | -46.8 dBc (slow_cold) |
 | model input noise, beside the transistors' | 100.6 uV | 119.0 uV (slow_hot) | shown | 143.3 uV (slow_hot) |
 
-The second biquad's replica became a DC copy of the first biquad's feedback-branch current so that the filter recovers from an overload burst within 1 us (it took 2.4 us) and wakes within 3 us after a short disable. The copy carries more mismatch than the filtered replica that it replaced, so the channel gain spread is wider (sigma 0.25 dB against 0.18 dB), and it draws 0.12 mW more than the build before it; the datasheet's receive-chain section gives both.
+The second biquad's replica became a DC copy of the first biquad's feedback-branch current so that the filter recovers from an overload burst within 1 us (it took 2.4 us) and wakes within 3 us after a short disable. The copy carries more mismatch than the filtered replica that it replaced, so the channel gain spread is wider (sigma 0.25 dB against 0.18 dB, each from 30 samples), and it draws 0.12 mW more than the build before it; the datasheet's receive-chain section gives both.
 
 Each block is also signed off alone from its extraction, with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in Netgen and its LEF abstract checked against the layout, by its own configuration in `signoff/`. The areas are signoff's figures `NAME.area_um2`; each block row is the project's own.
 
